@@ -1,0 +1,3 @@
+* tap_1, written by ibcel::views from cells/tap.tcl
+.SUBCKT tap_1 VDD VSS
+.ENDS

@@ -1,0 +1,106 @@
+#!/usr/bin/env bash
+# Runs both review decks at tt and ss and prints the tables of reports/review_cases.md.
+set -euo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+run=$(mkdir -p "${1:-$root/build/review}" && cd "${1:-$root/build/review}" && pwd)
+export PDK=ihp-sg13g2
+: "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+
+# run folders and decks
+for corner in tt ss; do
+    mkdir -p "$run/$corner"
+    cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/$corner/.spiceinit"
+    echo "set num_threads=1" >> "$run/$corner/.spiceinit"
+    for deck in nand2_tree mixed_chain; do
+        if [ "$corner" = ss ]; then
+            sed -e 's/^\.lib cornerMOSlv\.lib mos_tt$/.lib cornerMOSlv.lib mos_ss/' \
+                -e 's/^\.param vdd = 1\.2$/.param vdd = 1.08/' \
+                -e 's/^\.temp 25$/.temp 125/' "$here/$deck.sp" > "$run/$corner/$deck.sp"
+        else
+            cp "$here/$deck.sp" "$run/$corner/$deck.sp"
+        fi
+        if [ "$(grep -c '^\.lib cornerMOSlv\.lib mos_'"$corner"'$' "$run/$corner/$deck.sp")" != 1 ]; then
+            echo "run.sh: corner $corner not set in $deck.sp" >&2
+            exit 1
+        fi
+    done
+done
+
+# four single-thread runs side by side
+pids=()
+for corner in tt ss; do
+    for deck in nand2_tree mixed_chain; do
+        (cd "$run/$corner" && ngspice -b "$deck.sp" > "$deck.log" 2>&1) &
+        pids+=($!)
+    done
+done
+status=0
+for pid in "${pids[@]}"; do
+    wait "$pid" || status=1
+done
+if [ $status != 0 ]; then
+    echo "run.sh: an ngspice run failed, see $run/*/*.log" >&2
+    exit 1
+fi
+
+for corner in tt ss; do
+    grep '^nand ' "$run/$corner/nand2_tree.log" | sed "s/^nand /$corner /"
+done > "$run/nand2_tree.txt"
+for corner in tt ss; do
+    grep '^chain ' "$run/$corner/mixed_chain.log" | sed "s/^chain /$corner /"
+done > "$run/mixed_chain.txt"
+if [ "$(wc -l < "$run/nand2_tree.txt")" != 48 ] || [ "$(wc -l < "$run/mixed_chain.txt")" != 256 ]; then
+    echo "run.sh: missing measurements, see $run/*/*.log" >&2
+    exit 1
+fi
+
+# case 1 table
+awk '
+function ps(t) { return t < 0 ? "never" : sprintf("%.0f", t * 1e12) }
+BEGIN {
+    print "| corner | buffers before A, B | A | B | Y | Y - Y_N (V) | over VDD | high side (V) | wrong-way peak (mV) | at (ps) | right sign from (ps) | at least 0.30 VDD |"
+    print "|---|---|---|---|---|---|---|---|---|---|---|---|"
+}
+{
+    corner = $1; tree = $2; a = $4; b = $5; vdd = $6; sign = $7; diff = $8; high = $9; wrong = $10; twrong = $11; tright = $12
+    name = tree == "ref" ? "ideal" : sprintf("%d, %d", substr(tree, 1, 1) + 1, substr(tree, 2, 1) + 1)
+    ok = sign * diff >= 0.3 * vdd ? "yes" : "no"
+    peak = wrong > 1e-3 ? sprintf("%.0f", wrong * 1e3) : "none"
+    at = wrong > 1e-3 ? ps(twrong) : ""
+    from = wrong > 1e-3 ? ps(tright) : "0"
+    printf "| %s | %s | %d | %d | %d | %+.3f | %+.2f | %.3f | %s | %s | %s | %s |\n", corner, name, a, b, (sign + 1) / 2, diff, diff / vdd, high, peak, at, from, ok
+}' "$run/nand2_tree.txt" | tee "$run/nand2_tree.md"
+echo
+
+# case 2 tables, worst of the four measured cycles
+awk '
+{
+    key = $1 SUBSEP $4
+    if (!(key in diff) || $7 < diff[key]) diff[key] = $7
+    if (!(key in high) || $8 < high[key]) high[key] = $8
+    if (!(key in low) || $9 > low[key]) low[key] = $9
+    if (!(key in late) || late[key] >= 0 && ($10 < 0 || $10 > late[key])) late[key] = $10
+    vdd[$1] = $6; latched[$4] = $5
+    if ($4 > stages) stages = $4
+}
+END {
+    print "| stage | kind | tt diff over VDD | tt high (V) | tt low (V) | tt 0.30 VDD at (ps) | ss diff over VDD | ss high (V) | ss low (V) | ss 0.30 VDD at (ps) |"
+    print "|---|---|---|---|---|---|---|---|---|---|"
+    for (s = 1; s <= stages; s++) {
+        line = sprintf("| %d | %s", s, latched[s] ? "LDCML" : "DCML")
+        for (c = 1; c <= 2; c++) {
+            corner = c == 1 ? "tt" : "ss"
+            key = corner SUBSEP s
+            t = late[key] < 0 ? "never" : sprintf("%.0f", late[key] * 1e12)
+            line = line sprintf(" | %+.2f | %.3f | %.3f | %s", diff[key] / vdd[corner], high[key], low[key], t)
+            if (diff[key] >= 0.3 * vdd[corner] && !stop[corner]) safe[corner] = s
+            else stop[corner] = 1
+        }
+        print line " |"
+    }
+    depth = safe["tt"] < safe["ss"] ? safe["tt"] : safe["ss"]
+    print ""
+    printf "every stage up to %d keeps 0.30 VDD (tt %d, ss %d)\n", depth, safe["tt"], safe["ss"]
+}' "$run/mixed_chain.txt" | tee "$run/mixed_chain.md"

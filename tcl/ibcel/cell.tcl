@@ -1,0 +1,278 @@
+# Layout of one cell in Magic. Devices come from the kit's generators, each
+# made as its own cell, placed and flattened, because the kit's draw
+# procedure resets the box and cannot draw in place.
+
+namespace eval ibcel {
+    variable plans {}
+    variable terminals {}
+}
+
+proc ibcel::paths {cell} {
+    variable root
+    return [dict create \
+        mag [file join $root build mag $cell.mag] \
+        raw [file join $root build mag $cell.gds] \
+        bands [file join $root build mag $cell.bands] \
+        gds [file join $root build gds $cell.gds]]
+}
+
+proc ibcel::cell {cell args} {
+    variable plans
+    set plan [plan $cell $args]
+    set paths [paths $cell]
+    dict for {kind path} $paths {
+        file delete -force $path
+    }
+    if {[catch {draw $plan $paths} message options]} {
+        dict for {kind path} $paths {
+            file delete -force $path
+        }
+        catch {cellname delete $cell}
+        return -options $options $message
+    }
+    dict set plans $cell $plan
+    puts "ibcel: $cell drawn, [dict get $plan width] by $ibcel::template::row_height um"
+    return $cell
+}
+
+proc ibcel::um {value} {
+    return [format %.4fum $value]
+}
+
+proc ibcel::rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# device cell from the kit's generator, without gate contacts or vias
+proc ibcel::make_device {device} {
+    set model [dict get $device model]
+    set parameters [dict merge [sg13g2::${model}_defaults] [dict create \
+        w [dict get $device w] l [dict get $device l] nf [dict get $device nf] m 1 \
+        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
+    set parameters [sg13g2::${model}_check $parameters]
+    return [magic::gencell_makecell sg13g2::$model {*}$parameters]
+}
+
+# contact boxes of a device cell, left to right, and its diffusion box
+proc ibcel::measure_device {name row} {
+    if {$row eq "nmos"} {
+        set diffusion ndiff
+        set contact ndiffc
+    } else {
+        set diffusion pdiff
+        set contact pdiffc
+    }
+    load $name
+    select top cell
+    set whole [select bbox]
+    box values {*}$whole
+    select clear
+    select area $diffusion
+    set diff [select bbox]
+    lassign $whole x0 y0 x1 y1
+    set middle [expr {($x0 + $x1) / 2}]
+    set contacts {}
+    foreach half [list [list $x0 $y0 $middle $y1] [list $middle $y0 $x1 $y1]] {
+        box values {*}$half
+        select clear
+        select area $contact
+        lappend contacts [select bbox]
+    }
+    select clear
+    return [dict create diff $diff contacts $contacts]
+}
+
+proc ibcel::draw {plan paths} {
+    variable terminals
+    set cell [dict get $plan cell]
+    set width [dict get $plan width]
+
+    # devices first, as their own cells
+    set made {}
+    foreach device [dict get $plan devices] {
+        set name [make_device $device]
+        dict set made [dict get $device name] [list $name [measure_device $name [dict get $device row]]]
+    }
+
+    catch {cellname delete $cell}
+    cellname create $cell
+    load $cell
+    set terminals {}
+
+    # rails and well
+    foreach rail [ibcel::template::rails [dict get $plan sites]] {
+        rect m1 {*}[lrange $rail 1 end]
+    }
+    rect nwell 0 $ibcel::template::nwell_bottom $width $ibcel::template::nwell_top
+
+    # devices placed by gate centre and diffusion bottom
+    foreach device [dict get $plan devices] {
+        lassign [dict get $made [dict get $device name]] name geometry
+        lassign [dict get $geometry diff] dx0 dy0 dx1 dy1
+        set x [dict get $device x]
+        set y [dict get $device y]
+        set dx [expr {$x - ($dx0 + $dx1) / 2.0}]
+        set dy [expr {$y - $dy0}]
+        if {$dx0 + $dx < 0.105 - 1e-9 || $dx1 + $dx > $width - 0.105 + 1e-9} {
+            error "ibcel: [dict get $device name] of $cell has its diffusion within 0.105 um of the cell side (Act.b to a neighbour)"
+        }
+        box values 0 0 0 0
+        set instance [getcell $name child [um [expr {($dx0 + $dx1) / 2.0}]] [um $dy0] parent [um $x] [um $y]]
+        flatten -doinplace $instance
+        set shifted {}
+        foreach contact [dict get $geometry contacts] side {left right} {
+            lassign $contact cx0 cy0 cx1 cy1
+            dict set terminals [dict get $device name].$side \
+                [list [expr {$cx0 + $dx - 0.05}] [expr {$cy0 + $dy}] [expr {$cx1 + $dx + 0.05}] [expr {$cy1 + $dy}]]
+        }
+        set half [expr {[dict get $device l] / 2.0}]
+        dict set terminals [dict get $device name].gate \
+            [list [expr {$x - $half}] [expr {$dy0 + $dy - 0.18}] [expr {$x + $half}] [expr {$dy1 + $dy + 0.18}]]
+    }
+
+    # wiring
+    foreach line [dict get $plan wiring] {
+        wire $cell $line
+    }
+
+    # abutment box and LEF properties
+    select top cell
+    box values 0 0 [um $width] [um $ibcel::template::row_height]
+    property FIXED_BBOX [box values]
+    property LEFclass CORE
+    property LEFsite ibcel_site
+    property LEFsymmetry "X Y"
+    property ibcel_options [dict get $plan options]
+
+    # ports in their stated order
+    set index 0
+    foreach {port kind} [dict get $plan ports] {
+        incr index
+        set shapes [port_shapes $plan $port $kind]
+        if {$shapes eq ""} {
+            error "ibcel: port $port of $cell has no pin shape"
+        }
+        foreach shape $shapes {
+            box values {*}[lmap v $shape {um $v}]
+            label $port c m1
+            select clear
+            select area label
+            port make $index
+            switch -- $kind {
+                input {port class input; port use signal}
+                output {port class output; port use signal}
+                clock {port class input; port use clock}
+                power {port class inout; port use power}
+                ground {port class inout; port use ground}
+                default {error "ibcel: port $port of $cell has unknown kind '$kind'"}
+            }
+        }
+    }
+    select clear
+
+    # files
+    file mkdir [file dirname [dict get $paths mag]]
+    cellname filepath $cell [file dirname [dict get $paths mag]]
+    save
+    gds write [dict get $paths raw]
+    write_file [dict get $paths bands] "[join [dict get $plan bands] \n]\n"
+}
+
+proc ibcel::port_shapes {plan port kind} {
+    variable terminals
+    if {$kind in {power ground}} {
+        foreach rail [ibcel::template::rails [dict get $plan sites]] {
+            if {[lindex $rail 0] eq $port} {
+                return [list [lrange $rail 1 end]]
+            }
+        }
+    }
+    set shapes {}
+    foreach line [dict get $plan wiring] {
+        if {[lindex $line 0] eq "pin" && [lindex $line 1] eq $port} {
+            lappend shapes [shape [dict get $plan cell] [lrange $line 2 end]]
+        }
+    }
+    return $shapes
+}
+
+# four numbers, or the bounding box of terminals
+proc ibcel::shape {cell arguments} {
+    if {[llength $arguments] == 4 && [string is double -strict [lindex $arguments 0]]} {
+        return $arguments
+    }
+    set boxes [lmap name $arguments {terminal $cell $name}]
+    return [list \
+        [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] \
+        [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
+}
+
+proc ibcel::terminal {cell name} {
+    variable terminals
+    if {![dict exists $terminals $name]} {
+        error "ibcel: wiring of $cell names unknown terminal '$name'"
+    }
+    return [dict get $terminals $name]
+}
+
+# Wiring operations:
+#   rail NET TERMINAL            Metal1 from a contact to its row's rail
+#   strap NET TERMINAL ...       Metal1 over the bounding box of contacts
+#   m1, pin NET SHAPE            Metal1 or a Metal1 pin, over X0 Y0 X1 Y1 or terminals
+#   gates NET DEVICE DEVICE      GatPoly joining two gates of one column
+#   contact NET X Y              poly contact centred at X Y
+#   poly NET X0 Y0 X1 Y1
+#   tie nwell|substrate X0 Y0 X1 Y1   contacted active of a well or substrate tie
+proc ibcel::wire {cell line} {
+    set operation [lindex $line 0]
+    set net [lindex $line 1]
+    set arguments [lrange $line 2 end]
+    switch -- $operation {
+        rail {
+            lassign [terminal $cell [lindex $arguments 0]] x0 y0 x1 y1
+            if {$net eq "VSS"} {
+                rect m1 $x0 0 $x1 $y1
+            } elseif {$net eq "VDD"} {
+                rect m1 $x0 $y0 $x1 $ibcel::template::row_height
+            } else {
+                error "ibcel: rail of $cell must be VDD or VSS, got '$net'"
+            }
+        }
+        strap - m1 - pin {
+            rect m1 {*}[shape $cell $arguments]
+        }
+        gates {
+            lassign $arguments first second
+            lassign [terminal $cell $first.gate] ax0 ay0 ax1 ay1
+            lassign [terminal $cell $second.gate] bx0 by0 bx1 by1
+            rect poly [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] \
+                [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]
+        }
+        contact {
+            lassign $arguments x y
+            rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+        }
+        poly {
+            rect poly {*}$arguments
+        }
+        tie {
+            lassign [lrange $arguments 1 end] x0 y0 x1 y1
+            switch -- [lindex $arguments 0] {
+                nwell {set active nsubdiff; set cut nsubdiffcont}
+                substrate {set active psubdiff; set cut psubdiffcont}
+                default {error "ibcel: tie of $cell must be nwell or substrate"}
+            }
+            rect $active $x0 $y0 $x1 $y1
+            rect $cut [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
+            rect m1 [expr {$x0 + 0.02}] [expr {$y0 + 0.02}] [expr {$x1 - 0.02}] [expr {$y1 - 0.02}]
+        }
+        default {
+            error "ibcel: unknown wiring operation '$operation' in $cell"
+        }
+    }
+}

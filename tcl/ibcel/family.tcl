@@ -1,0 +1,142 @@
+# Cell families. A family is described once in cells/ as a dict: its cells,
+# ordered ports, options, width in sites, devices and wiring. ibcel::plan
+# evaluates a description with a set of option values.
+
+namespace eval ibcel {
+    variable families {}
+    variable cell_family {}
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+proc ibcel::family {name body} {
+    variable families
+    variable cell_family
+    foreach key {cells ports options sites devices wiring} {
+        if {![dict exists $body $key]} {
+            error "ibcel: family $name has no '$key'"
+        }
+    }
+    dict set families $name $body
+    foreach cell [dict get $body cells] {
+        dict set cell_family $cell $name
+    }
+}
+
+proc ibcel::load_families {} {
+    variable root
+    foreach path [lsort [glob -nocomplain -directory [file join $root cells] *.tcl]] {
+        source $path
+    }
+}
+
+proc ibcel::family_of {cell} {
+    variable cell_family
+    if {![dict exists $cell_family $cell]} {
+        error "ibcel: unknown cell '$cell' (known: [join [lsort [dict keys $cell_family]] {, }])"
+    }
+    return [dict get $cell_family $cell]
+}
+
+proc ibcel::option_defaults {cell} {
+    variable families
+    return [dict get $families [family_of $cell] options]
+}
+
+# A plan holds the cell, its option values, ports, width and the evaluated
+# devices and wiring, with nothing drawn yet.
+proc ibcel::plan {cell given} {
+    variable families
+    set family [family_of $cell]
+    set body [dict get $families $family]
+    set values [parse_options $cell [dict get $body options] $given]
+
+    set plan [dict create cell $cell family $family options $values]
+    dict with values {}
+    dict set plan ports [dict get $body ports]
+    dict set plan sites [expr [dict get $body sites]]
+    dict set plan width [ibcel::template::width [dict get $plan sites]]
+    foreach key {function verilog} {
+        if {[dict exists $body $key]} {
+            dict set plan $key [dict get $body $key]
+        }
+    }
+
+    set devices {}
+    foreach line [split [subst [dict get $body devices]] \n] {
+        if {[string trim $line] eq ""} continue
+        set device [device_record $cell $line]
+        check_value "[dict get $device name] width" width [dict get $device w]
+        check_value "[dict get $device name] length" length [dict get $device l]
+        check_finger "[dict get $device name] width" [dict get $device w] [dict get $device nf]
+        check_fit $cell $device
+        lappend devices $device
+    }
+    dict set plan devices $devices
+
+    set wiring {}
+    foreach line [split [subst [dict get $body wiring]] \n] {
+        if {[string trim $line] eq ""} continue
+        lappend wiring [string trim $line]
+    }
+    dict set plan wiring $wiring
+
+    if {[dict exists $body bands]} {
+        set bands [subst [dict get $body bands]]
+    } else {
+        set bands [ibcel::template::bands]
+    }
+    dict set plan bands [lmap line [split $bands \n] {
+        if {[string trim $line] eq ""} continue
+        string trim $line
+    }]
+    return $plan
+}
+
+# name model {left gate right} w l x ?key value ...?
+proc ibcel::device_record {cell line} {
+    if {[llength $line] < 6 || [llength $line] % 2} {
+        error "ibcel: device line of $cell cannot be read: '$line'"
+    }
+    lassign $line name model nets w l x
+    switch -- $model {
+        sg13_lv_nmos {set row nmos; set bulk VSS}
+        sg13_lv_pmos {set row pmos; set bulk VDD}
+        default {error "ibcel: device $name of $cell has unknown model '$model'"}
+    }
+    if {[llength $nets] != 3} {
+        error "ibcel: device $name of $cell needs nets {left gate right}, got '$nets'"
+    }
+    set record [dict create name $name model $model row $row nets $nets bulk $bulk \
+        w $w l $l x $x nf 1]
+    foreach {key value} [lrange $line 6 end] {
+        if {$key ni {nf y}} {
+            error "ibcel: device $name of $cell has unknown key '$key'"
+        }
+        dict set record $key $value
+    }
+    if {![dict exists $record y]} {
+        if {$row eq "nmos"} {
+            dict set record y [expr {$ibcel::template::nmos_top - $w / [dict get $record nf]}]
+        } else {
+            dict set record y $ibcel::template::pmos_bottom
+        }
+    }
+    return $record
+}
+
+# Each device must lie inside its row: NW.c and NW.d at the well edge, M1.e at the rails.
+proc ibcel::check_fit {cell device} {
+    set name [dict get $device name]
+    set bottom [dict get $device y]
+    set top [expr {$bottom + [dict get $device w] / [dict get $device nf]}]
+    if {[dict get $device row] eq "nmos"} {
+        set low $ibcel::template::nmos_bottom
+        set high $ibcel::template::nmos_top
+    } else {
+        set low $ibcel::template::pmos_bottom
+        set high $ibcel::template::pmos_top
+    }
+    if {$bottom < $low - 1e-9 || $top > $high + 1e-9} {
+        error "ibcel: $name of $cell spans y = [format %.3f $bottom] to [format %.3f $top] um, outside its row ($low to $high um)"
+    }
+}

@@ -1,0 +1,74 @@
+# Option checks. Everything here runs before anything is drawn.
+
+namespace eval ibcel {}
+
+# kinds: width, length, count
+proc ibcel::check_value {option kind value} {
+    if {![string is double -strict $value]} {
+        error "ibcel: $option expects a number, got '$value'"
+    }
+    switch -- $kind {
+        width {
+            if {$value < $ibcel::template::width_min - 1e-9} {
+                error "ibcel: $option $value um is below the kit's minimum width of $ibcel::template::width_min um"
+            }
+            if {![ibcel::template::on_grid $value]} {
+                error "ibcel: $option $value um is off the 5 nm grid"
+            }
+        }
+        length {
+            if {$value < $ibcel::template::length_min - 1e-9} {
+                error "ibcel: $option $value um is below the kit's minimum length of $ibcel::template::length_min um"
+            }
+            if {![ibcel::template::on_grid $value]} {
+                error "ibcel: $option $value um is off the 5 nm grid"
+            }
+        }
+        count {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "ibcel: $option must be a whole number of at least 1, got '$value'"
+            }
+        }
+        default {
+            error "ibcel: unknown option kind '$kind'"
+        }
+    }
+    return $value
+}
+
+# The kit's PCells leave a finger under 0.3 um without contacts unless it is a multiple of 10 nm.
+proc ibcel::check_finger {option width fingers} {
+    set finger [expr {$width / $fingers}]
+    if {$finger < 0.3 - 1e-9} {
+        set steps [expr {$finger / 0.01}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            error "ibcel: $option gives a finger of [format %.4g $finger] um, which under 0.3 um must be a multiple of 10 nm"
+        }
+    }
+}
+
+# defaults: dict of name {kind value}; given: the arguments after the cell name
+proc ibcel::parse_options {cell defaults given} {
+    if {[llength $given] % 2} {
+        error "ibcel: options of $cell come in pairs, got '$given'"
+    }
+    set values {}
+    dict for {name spec} $defaults {
+        dict set values $name [lindex $spec 1]
+    }
+    foreach {option value} $given {
+        set name [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $defaults $name]} {
+            set known [lmap n [dict keys $defaults] {string cat - $n}]
+            if {$known eq ""} {
+                error "ibcel: unknown option '$option' for $cell, which takes none"
+            }
+            error "ibcel: unknown option '$option' for $cell (known: [join $known {, }])"
+        }
+        dict set values $name $value
+    }
+    dict for {name value} $values {
+        check_value -$name [lindex [dict get $defaults $name] 0] $value
+    }
+    return $values
+}

@@ -1,0 +1,89 @@
+# Views of a drawn cell. The schematic and the model are written from the
+# description, never from the layout, so that LVS compares two renderings of
+# one intent. The LEF is Magic's abstract of the layout.
+
+proc ibcel::view_paths {cell} {
+    variable root
+    return [dict create \
+        lef [file join $root build lef $cell.lef] \
+        cdl [file join $root build cdl $cell.cdl] \
+        verilog [file join $root build verilog $cell.v]]
+}
+
+proc ibcel::views {cell args} {
+    variable plans
+    if {[dict exists $plans $cell] && $args eq ""} {
+        set plan [dict get $plans $cell]
+    } else {
+        set plan [plan $cell $args]
+    }
+    set paths [view_paths $cell]
+    dict for {kind path} $paths {
+        file mkdir [file dirname $path]
+    }
+    write_file [dict get $paths cdl] [cdl $plan]
+    write_file [dict get $paths verilog] [verilog $plan]
+    write_lef $cell [dict get $paths lef]
+    puts "ibcel: $cell views written"
+}
+
+proc ibcel::write_file {path text} {
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc ibcel::cdl {plan} {
+    set cell [dict get $plan cell]
+    set lines [list "* $cell, written by ibcel::views from cells/[dict get $plan family].tcl"]
+    set ports [lmap {port kind} [dict get $plan ports] {set port}]
+    lappend lines ".SUBCKT $cell [join $ports]"
+    foreach device [dict get $plan devices] {
+        lassign [dict get $device nets] left gate right
+        set line [format "M%s %s %s %s %s %s W=%su L=%su" [dict get $device name] \
+            $left $gate $right [dict get $device bulk] [dict get $device model] \
+            [format %g [dict get $device w]] [format %g [dict get $device l]]]
+        if {[dict get $device nf] > 1} {
+            append line " ng=[dict get $device nf]"
+        }
+        lappend lines $line
+    }
+    lappend lines ".ENDS"
+    return [join $lines \n]\n
+}
+
+proc ibcel::verilog {plan} {
+    set cell [dict get $plan cell]
+    set lines [list "// $cell, written by ibcel::views from cells/[dict get $plan family].tcl"]
+    set signals {}
+    set declarations {}
+    foreach {port kind} [dict get $plan ports] {
+        switch -- $kind {
+            input - clock {lappend signals $port; lappend declarations "  input $port;"}
+            output {lappend signals $port; lappend declarations "  output $port;"}
+        }
+    }
+    lappend lines "`timescale 1ns/1ps" "`celldefine"
+    lappend lines "module $cell ([join $signals {, }]);" {*}$declarations
+    if {[dict exists $plan verilog]} {
+        foreach line [split [string trim [dict get $plan verilog]] \n] {
+            lappend lines "  [string trim $line]"
+        }
+    }
+    lappend lines "endmodule" "`endcelldefine"
+    return [join $lines \n]\n
+}
+
+# Plain lef write puts the input poly into the pin; -pinonly moves it to OBS.
+proc ibcel::write_lef {cell path} {
+    load $cell
+    select top cell
+    lef write $path.part -pinonly
+    set channel [open $path.part]
+    set text [read $channel]
+    close $channel
+    file delete $path.part
+    set lines [split [string trimright $text \n] \n]
+    write_file $path "# $cell, written by ibcel::views (Magic lef write -pinonly)\n[join $lines \n]\n"
+}
