@@ -8,12 +8,12 @@ namespace eval ibcel {
 }
 
 proc ibcel::paths {cell} {
-    variable root
+    variable build
     return [dict create \
-        mag [file join $root build mag $cell.mag] \
-        raw [file join $root build mag $cell.gds] \
-        bands [file join $root build mag $cell.bands] \
-        gds [file join $root build gds $cell.gds]]
+        mag [file join $build mag $cell.mag] \
+        raw [file join $build mag $cell.gds] \
+        bands [file join $build mag $cell.bands] \
+        gds [file join $build gds $cell.gds]]
 }
 
 proc ibcel::cell {cell args} {

@@ -6,6 +6,10 @@ namespace eval ibcel {
     variable families {}
     variable cell_family {}
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable build [file join $root build]
+    if {[info exists ::env(IBCEL_BUILD)]} {
+        set build [file normalize $::env(IBCEL_BUILD)]
+    }
 }
 
 proc ibcel::family {name body} {
@@ -22,9 +26,12 @@ proc ibcel::family {name body} {
     }
 }
 
-proc ibcel::load_families {} {
+proc ibcel::load_families {{folder ""}} {
     variable root
-    foreach path [lsort [glob -nocomplain -directory [file join $root cells] *.tcl]] {
+    if {$folder eq ""} {
+        set folder [file join $root cells]
+    }
+    foreach path [lsort [glob -nocomplain -directory $folder *.tcl]] {
         source $path
     }
 }

@@ -3,11 +3,11 @@
 # one intent. The LEF is Magic's abstract of the layout.
 
 proc ibcel::view_paths {cell} {
-    variable root
+    variable build
     return [dict create \
-        lef [file join $root build lef $cell.lef] \
-        cdl [file join $root build cdl $cell.cdl] \
-        verilog [file join $root build verilog $cell.v]]
+        lef [file join $build lef $cell.lef] \
+        cdl [file join $build cdl $cell.cdl] \
+        verilog [file join $build verilog $cell.v]]
 }
 
 proc ibcel::views {cell args} {
@@ -86,4 +86,24 @@ proc ibcel::write_lef {cell path} {
     file delete $path.part
     set lines [split [string trimright $text \n] \n]
     write_file $path "# $cell, written by ibcel::views (Magic lef write -pinonly)\n[join $lines \n]\n"
+}
+
+proc ibcel::site_lef {} {
+    variable build
+    set path [file join $build lef ibcel_site.lef]
+    file mkdir [file dirname $path]
+    write_file $path [format {# ibcel_site, written by ibcel::site_lef from tcl/ibcel/template.tcl
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE ibcel_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE %.3f BY %.3f ;
+END ibcel_site
+
+END LIBRARY
+} $ibcel::template::site_width $ibcel::template::row_height]
+    return $path
 }

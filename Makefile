@@ -1,0 +1,59 @@
+# ibcel: cells, views and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) build.tcl
+SIGNOFF := signoff run signoff/ibcel.toml
+
+CELLS := inv_1 tap_1
+GENERATOR := build.tcl $(wildcard tcl/ibcel/*.tcl) $(wildcard cells/*.tcl)
+
+.PHONY: all cells views commit-views drc lvs pex test test-unit signoff pending clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: cells views
+
+cells: $(CELLS:%=build/gds/%.gds)
+views: $(CELLS:%=build/lef/%.lef) build/lef/ibcel_site.lef
+
+# layout and views of one cell, in one Magic run
+build/mag/%.gds build/mag/%.bands build/lef/%.lef build/cdl/%.cdl build/verilog/%.v &: $(GENERATOR)
+	@mkdir -p build/log
+	printf 'ibcel::cell %s\nibcel::views %s\nquit -noprompt\n' $* $* | $(MAGIC) > build/log/magic_$*.txt 2>&1 \
+	    || { tail -20 build/log/magic_$*.txt; exit 1; }
+	@grep -q "ibcel: $* views written" build/log/magic_$*.txt \
+	    || { grep -i "error\|ibcel" build/log/magic_$*.txt; exit 1; }
+
+build/lef/ibcel_site.lef: tcl/ibcel/template.tcl tcl/ibcel/views.tcl
+	@mkdir -p build/lef
+	echo 'lappend auto_path tcl; package require ibcel; ibcel::site_lef' | tclsh
+
+# template bands over Magic's layout
+build/gds/%.gds: build/mag/%.gds build/mag/%.bands klayout/template.py
+	$(PYTHON_EXE) klayout/template.py build/mag/$*.gds build/mag/$*.bands $@
+
+# copy rebuilt views over the committed ones, before a commit
+commit-views: views
+	cp $(CELLS:%=build/lef/%.lef) build/lef/ibcel_site.lef lef/
+	cp $(CELLS:%=build/cdl/%.cdl) cdl/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
+
+drc lvs pex: cells
+	$(SIGNOFF) --only $@ --out build/signoff/$@ -v
+
+test: test-unit signoff pending
+
+test-unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	$(SIGNOFF)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+namespace import -force tcltest::*
+
+proc plan_error {args} {
+    if {[catch {ibcel::plan {*}$args} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# widths
+test width-below-minimum {0.149 um is below the kit's minimum} {
+    plan_error inv_1 {-wn 0.149}
+} {ibcel: -wn 0.149 um is below the kit's minimum width of 0.15 um}
+
+test width-at-minimum {0.15 um is accepted} {
+    dict get [ibcel::plan inv_1 {-wn 0.15}] options wn
+} 0.15
+
+test width-off-grid {0.152 um is off the 5 nm grid} {
+    plan_error inv_1 {-wp 0.152}
+} {ibcel: -wp 0.152 um is off the 5 nm grid}
+
+test width-not-number {a width must be a number} {
+    plan_error inv_1 {-wn wide}
+} {ibcel: -wn expects a number, got 'wide'}
+
+test finger-off-10nm {a 0.155 um finger has no contacts in the kit's PCell} {
+    plan_error inv_1 {-wn 0.155}
+} {ibcel: N1 width gives a finger of 0.155 um, which under 0.3 um must be a multiple of 10 nm}
+
+test finger-on-10nm {a 0.16 um finger is accepted} {
+    dict get [ibcel::plan inv_1 {-wn 0.16}] options wn
+} 0.16
+
+test finger-over-0.3 {a finger of 0.305 um needs only the 5 nm grid} {
+    dict get [ibcel::plan inv_1 {-wn 0.305}] options wn
+} 0.305
+
+# lengths
+test length-below-minimum {0.125 um is below the kit's minimum length} {
+    plan_error inv_1 {-l 0.125}
+} {ibcel: -l 0.125 um is below the kit's minimum length of 0.13 um}
+
+test length-at-minimum {0.13 um is accepted} {
+    dict get [ibcel::plan inv_1 {-l 0.13}] options l
+} 0.13
+
+# stack, on a test family
+ibcel::load_families [file join $::ibcel_tests::here cases families]
+
+test stack-zero {a stack below 1 is refused} {
+    plan_error stack_probe_1 {-stack 0}
+} {ibcel: -stack must be a whole number of at least 1, got '0'}
+
+test stack-one {a stack of 1 is accepted} {
+    dict get [ibcel::plan stack_probe_1 {-stack 1}] options stack
+} 1
+
+test stack-fraction {a stack of 1.5 is refused} {
+    plan_error stack_probe_1 {-stack 1.5}
+} {ibcel: -stack must be a whole number of at least 1, got '1.5'}
+
+# names
+test unknown-option {an unknown option names the known ones} {
+    plan_error inv_1 {-wx 0.5}
+} {ibcel: unknown option '-wx' for inv_1 (known: -wn, -wp, -l)}
+
+test option-without-value {options come in pairs} {
+    plan_error inv_1 {-wn}
+} {ibcel: options of inv_1 come in pairs, got '-wn'}
+
+test option-on-tap {tap_1 takes no option} {
+    plan_error tap_1 {-wn 0.3}
+} {ibcel: unknown option '-wn' for tap_1, which takes none}
+
+test unknown-cell {an unknown cell is refused} {
+    string match "ibcel: unknown cell 'nand9_1' (known: *inv_1*tap_1*)" [plan_error nand9_1 {}]
+} 1
+
+# row fit
+test nmos-past-row {0.80 um of NMOS does not fit the row} {
+    plan_error inv_1 {-wn 0.8}
+} {ibcel: N1 of inv_1 spans y = 0.365 to 1.165 um, outside its row (0.37 to 1.165 um)}
+
+test nmos-fills-row {0.795 um of NMOS fits the row} {
+    dict get [lindex [dict get [ibcel::plan inv_1 {-wn 0.795}] devices] 0] y
+} 0.37
+
+test pmos-past-row {1.21 um of PMOS does not fit the row} {
+    plan_error inv_1 {-wp 1.21}
+} {ibcel: P1 of inv_1 spans y = 1.785 to 2.995 um, outside its row (1.785 to 2.99 um)}
+
+test pmos-fills-row {1.205 um of PMOS fits the row} {
+    dict get [ibcel::plan inv_1 {-wp 1.205}] options wp
+} 1.205
