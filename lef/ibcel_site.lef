@@ -1,4 +1,4 @@
-# ibcel_site: one site of the ibcel row (doc/template.rst)
+# ibcel_site, written by ibcel::site_lef from tcl/ibcel/template.tcl
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -6,7 +6,7 @@ DIVIDERCHAR "/" ;
 SITE ibcel_site
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.48 BY 3.36 ;
+  SIZE 0.480 BY 3.360 ;
 END ibcel_site
 
 END LIBRARY

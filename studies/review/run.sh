@@ -49,9 +49,9 @@ for corner in tt ss; do
     grep '^nand ' "$run/$corner/nand2_tree.log" | sed "s/^nand /$corner /"
 done > "$run/nand2_tree.txt"
 for corner in tt ss; do
-    grep '^chain ' "$run/$corner/mixed_chain.log" | sed "s/^chain /$corner /"
+    grep '^chain [0-9]' "$run/$corner/mixed_chain.log" | sed "s/^chain /$corner /"
 done > "$run/mixed_chain.txt"
-if [ "$(wc -l < "$run/nand2_tree.txt")" != 48 ] || [ "$(wc -l < "$run/mixed_chain.txt")" != 256 ]; then
+if [ "$(wc -l < "$run/nand2_tree.txt")" != 48 ] || [ "$(wc -l < "$run/mixed_chain.txt")" != 320 ]; then
     echo "run.sh: missing measurements, see $run/*/*.log" >&2
     exit 1
 fi
@@ -74,33 +74,48 @@ BEGIN {
 }' "$run/nand2_tree.txt" | tee "$run/nand2_tree.md"
 echo
 
-# case 2 tables, worst of the four measured cycles
+# case 2 tables, worst of the two measured cycles
 awk '
+function ps(t) { return t < 0 ? "never" : sprintf("%.0f", t * 1e12) }
 {
-    key = $1 SUBSEP $4
-    if (!(key in diff) || $7 < diff[key]) diff[key] = $7
-    if (!(key in high) || $8 < high[key]) high[key] = $8
-    if (!(key in low) || $9 > low[key]) low[key] = $9
-    if (!(key in late) || late[key] >= 0 && ($10 < 0 || $10 > late[key])) late[key] = $10
-    vdd[$1] = $6; latched[$4] = $5
-    if ($4 > stages) stages = $4
+    corner = $1; dcml = $2; stage = $5
+    key = corner SUBSEP dcml SUBSEP stage
+    if (!(key in diff) || $8 < diff[key]) diff[key] = $8
+    if (!(key in high) || $9 < high[key]) high[key] = $9
+    if (!(key in low) || $10 > low[key]) low[key] = $10
+    if (!(key in late) || late[key] >= 0 && ($11 < 0 || $11 > late[key])) late[key] = $11
+    vdd[corner] = $7; latched[dcml, stage] = $6
+    if (stage > stages[dcml]) stages[dcml] = stage
 }
 END {
     print "| stage | kind | tt diff over VDD | tt high (V) | tt low (V) | tt 0.30 VDD at (ps) | ss diff over VDD | ss high (V) | ss low (V) | ss 0.30 VDD at (ps) |"
     print "|---|---|---|---|---|---|---|---|---|---|"
-    for (s = 1; s <= stages; s++) {
-        line = sprintf("| %d | %s", s, latched[s] ? "LDCML" : "DCML")
+    for (s = 1; s <= stages[3]; s++) {
+        line = sprintf("| %d | %s", s, latched[3, s] ? "LDCML" : "DCML")
         for (c = 1; c <= 2; c++) {
             corner = c == 1 ? "tt" : "ss"
-            key = corner SUBSEP s
-            t = late[key] < 0 ? "never" : sprintf("%.0f", late[key] * 1e12)
-            line = line sprintf(" | %+.2f | %.3f | %.3f | %s", diff[key] / vdd[corner], high[key], low[key], t)
-            if (diff[key] >= 0.3 * vdd[corner] && !stop[corner]) safe[corner] = s
-            else stop[corner] = 1
+            key = corner SUBSEP 3 SUBSEP s
+            line = line sprintf(" | %+.2f | %.3f | %.3f | %s", diff[key] / vdd[corner], high[key], low[key], ps(late[key]))
         }
         print line " |"
     }
-    depth = safe["tt"] < safe["ss"] ? safe["tt"] : safe["ss"]
     print ""
-    printf "every stage up to %d keeps 0.30 VDD (tt %d, ss %d)\n", depth, safe["tt"], safe["ss"]
+    print "| DCML before each LDCML | corner | deepest stage with every stage at least 0.30 VDD | last LDCML in that depth | its diff over VDD | its high (V) | its low (V) | at the rails |"
+    print "|---|---|---|---|---|---|---|---|"
+    for (dcml = 3; dcml >= 0; dcml--) {
+        for (c = 1; c <= 2; c++) {
+            corner = c == 1 ? "tt" : "ss"
+            depth = 0; last = 0
+            for (s = 1; s <= stages[dcml]; s++) {
+                key = corner SUBSEP dcml SUBSEP s
+                if (diff[key] < 0.3 * vdd[corner]) break
+                depth = s
+                if (latched[dcml, s]) last = s
+            }
+            key = corner SUBSEP dcml SUBSEP last
+            rails = high[key] >= 0.95 * vdd[corner] && low[key] <= 0.05 * vdd[corner] ? "yes" : "no"
+            more = depth == stages[dcml] ? " or more" : ""
+            printf "| %d | %s | %d%s | %d | %+.2f | %.3f | %.3f | %s |\n", dcml, corner, depth, more, last, diff[key] / vdd[corner], high[key], low[key], rails
+        }
+    }
 }' "$run/mixed_chain.txt" | tee "$run/mixed_chain.md"
