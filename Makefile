@@ -43,7 +43,13 @@ commit-views: views
 drc lvs pex: cells
 	$(SIGNOFF) --only $@ --out build/signoff/$@ -v
 
-test: test-unit signoff pending
+# unit tests, sign-off, then the pending list, which is printed whatever signoff says
+test: all
+	@start=$$(date +%s); $(MAKE) --no-print-directory test-unit; status=$$?; \
+	    echo "stage unit tests: $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ] || exit $$status
+	@start=$$(date +%s); $(SIGNOFF); status=$$?; \
+	    echo "stage signoff run: $$(( $$(date +%s) - start )) s"; \
+	    $(MAKE) --no-print-directory pending; exit $$status
 
 test-unit:
 	tclsh tests/all.tcl
@@ -52,8 +58,8 @@ signoff: all
 	$(SIGNOFF)
 
 pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@echo "signoff/pending (open items and parts not built yet):"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
 clean:
 	rm -rf build
