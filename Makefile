@@ -1,7 +1,11 @@
 # ibcel: cells, views and sign-off
 
-PDK_ROOT ?= /opt/pdk
-PYTHON_EXE ?= python3
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
+ifndef PYTHON_EXE
+$(error PYTHON_EXE is not set; it must name a Python with KLayout's klayout module)
+endif
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) build.tcl
 SIGNOFF := signoff run signoff/ibcel.toml

@@ -86,14 +86,14 @@ test template-site-lef {the site LEF is one site by one row} {
 
 # band step
 proc run_bands {raw bands out} {
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set python $::env(PYTHON_EXE)
     set script [file join [file dirname $::ibcel_tests::here] klayout template.py]
     set code [catch {exec $python $script $raw $bands $out 2>@1} output]
     return [list $code [lindex [split [string trim $output] \n] 0]]
 }
 
 proc band_extent {gds layer} {
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set python $::env(PYTHON_EXE)
     return [exec $python -c "
 import klayout.db as db
 layout = db.Layout()

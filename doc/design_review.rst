@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, and each finding was shown
+with a schematic ngspice or OpenSTA run on the kit's models. This table keeps
+each finding with the test or run that covers it in this project. A covering
+run that does not exist yet has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 30 7 22 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - entry input untimed
+     - cmos2dr_1's input changing 40 ps into evaluate left the wrong sign at
+       the exit, and 90 ps in left the old value; OpenSTA saw no path from
+       the input
+     - high
+     - the input is launched on the falling clock edge, and ``block/sta.tcl``
+       puts setup and hold data checks on every DCML input that cmos2dr_1
+       drives
+     - an STA case with the input delay moved into evaluate, which must fail,
+       and ``make block-spice`` with the input 90 ps into evaluate (pending:
+       ``plan:block``, ``plan:block-spice``)
+   * - R2
+     - clock phase stated two ways
+     - the sense flip-flop sampled at the start of evaluate while STA
+       reported setup and hold met
+     - high
+     - one clocking table states each clock net, its inversions and what its
+       rising edge means
+     - ``make block-sim`` and ``make block-spice`` (pending:
+       ``plan:block-sim``, ``plan:block-spice``)
+   * - R3
+     - DCML data arcs unphysical and untimed
+     - with the function written on ``A_N`` rising, STA timed only the last
+       stage (0.13 ns against a 0.28 ns ripple), and signoff never simulates
+       these arcs
+     - high
+     - the function is written on the input that falls, with falling arcs
+       from a both-high start
+     - ``make ripple`` within 10 % of an extracted chain at tt and ss
+       (pending: ``plan:ripple``)
+   * - R4
+     - sense flip-flop fed below threshold
+     - a third DCML stage's high side at ss (0.41 V) is below the NMOS
+       threshold (0.447 V), so the sense pair integrates for about 0.7 ns
+       while its driver precharges 0.1 ns after the sample
+     - medium
+     - dr2cmos_1 is always fed from an LDCML stage
+     - an extracted LDCML and dr2cmos_1 run at ss and 500 MHz with random
+       data and a small offset in both polarities (pending:
+       ``plan:review:R4``)
+   * - R5
+     - planted faults that cannot be caught
+     - a check name that does not exist, a tail cut that reaches both views,
+       a fault without a build step
+     - medium
+     - each fault patches one file, has a build step and names CHECK:ITEM
+     - ``signoff run --only faults`` (pending: the four ``plan:fault`` rows)
+   * - R6
+     - CI budget does not close
+     - one DCML table on the kit's load index took 34 s at ss, bringing CI to
+       about 66 min on 2 cores
+     - high
+     - a DCML load index, runs that stop after the last edge, 4 by 4
+       constraint tables, three activities for the clocked chains, stage
+       times printed by ``.ci/run``
+     - a full ``.ci/run`` with its stage times and ``nproc`` in each closing
+       note; the characterisation and study stages are pending
+       (``plan:char``, ``plan:study:energy``)
+   * - R7
+     - kit load range beyond DCML drive
+     - at ss a 0.5 um tail gives 15.2 ns at 300 fF against a 1 ns evaluate
+       phase
+     - medium
+     - DCML load index 1 to 16 fF, slews to 1.5 ns, ``max_capacitance``
+       16 fF
+     - dcml_buf_1 characterised at ss with every delay under 0.98 ns, and
+       OpenSTA's max-capacitance report on the block (pending: ``plan:char``,
+       ``plan:block``)
+   * - R8
+     - energy figure ambiguous, clock term can read as zero
+     - integrating the clock source over whole cycles gave -0.016 fJ per
+       stage, because gate charge returns
+     - medium
+     - measured stages, load stage and clock driver each on their own
+       supply, the clock term taken from the driver's supply, a wiring
+       budget per net
+     - a C V squared hand check of the bench on a plain capacitor, then the
+       extracted energy bench at tt and ss (pending: ``plan:bench:energy``)
+   * - R9
+     - pSD band over tap_1 removes its NWell tie
+     - a band from edge to edge turns the N+ NWell tie into P+, and a notch
+       leaves slivers below pSD.a
+     - medium
+     - the band step takes a per-cell exclusion, and tap_1's substrate tie
+       gets a pSD island of at least 0.31 um and 0.25 um2
+     - signoff drc and lvs of tap_1 and abutment of tap_1 with inv_1 and
+       itself in every flip; ``bands-tap-exclusion`` in the unit tests
