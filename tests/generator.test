@@ -45,6 +45,25 @@ test generator-no-partial-cell {a cell that fails while drawing leaves nothing i
         [glob -nocomplain -directory $::magic_build -tails */side_probe_1.*]
 } {1 {}}
 
+set ::reloaded [run_magic {
+    ibcel::views inv_1
+    if {[catch {ibcel::views inv_1 -wn 0.5} message]} {puts "refused: $message"}
+    ibcel::load_families tests/cases/families
+    if {[catch {ibcel::views side_probe_1} message]} {puts "refused: $message"}
+}]
+
+test views-from-saved-layout {views in a new session follow the options that drew the cell} {
+    regexp {ibcel: inv_1 views written} $::reloaded
+} 1
+
+test views-take-no-options {views refuse options of their own} {
+    regexp {refused: ibcel: views of inv_1 take no options} $::reloaded
+} 1
+
+test views-of-undrawn-cell {views of a cell whose drawing failed are refused} {
+    regexp {refused: ibcel: side_probe_1 is not drawn yet; run ibcel::cell side_probe_1 first} $::reloaded
+} 1
+
 # template numbers that every cell keeps
 proc lef_size {cell} {
     regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} [read_text $::magic_build/lef/$cell.lef] -> width height

@@ -143,7 +143,8 @@ proc ibcel::draw {plan paths} {
     property LEFclass CORE
     property LEFsite ibcel_site
     property LEFsymmetry "X Y"
-    property ibcel_options [dict get $plan options]
+    # the word 'options' keeps the property set when a family has none
+    property ibcel_options [list options {*}[dict get $plan options]]
 
     # ports in their stated order
     set index 0

@@ -12,11 +12,28 @@ proc ibcel::view_paths {cell} {
 
 proc ibcel::views {cell args} {
     variable plans
-    if {[dict exists $plans $cell] && $args eq ""} {
-        set plan [dict get $plans $cell]
-    } else {
-        set plan [plan $cell $args]
+    if {$args ne ""} {
+        error "ibcel: views of $cell take no options; they follow the options that ibcel::cell drew it with"
     }
+    if {![dict exists $plans $cell]} {
+        set mag [dict get [paths $cell] mag]
+        family_of $cell
+        if {![file exists $mag]} {
+            error "ibcel: $cell is not drawn yet; run ibcel::cell $cell first"
+        }
+        addpath [file dirname $mag]
+        load $cell
+        set stored [property ibcel_options]
+        if {[lindex $stored 0] ne "options"} {
+            error "ibcel: $mag was not written by ibcel::cell"
+        }
+        set given {}
+        foreach {name value} [lrange $stored 1 end] {
+            lappend given -$name $value
+        }
+        dict set plans $cell [plan $cell $given]
+    }
+    set plan [dict get $plans $cell]
     set paths [view_paths $cell]
     dict for {kind path} $paths {
         file mkdir [file dirname $path]
