@@ -22,9 +22,13 @@ package require ibcel
 ibcel::load_families
 
 tcltest::configure -verbose {error}
+set broken 0
 foreach path [lsort [glob -directory $::ibcel_tests::here *.test]] {
     puts "== [file tail $path]"
-    source $path
+    if {[catch {source $path} message]} {
+        puts "[file tail $path] stopped: $message"
+        incr broken
+    }
 }
 
 # listed misses
@@ -37,7 +41,7 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
-set failed 0
+set failed $broken
 set missed 0
 foreach name $::ibcel_tests::failed {
     if {$name in $misses} {

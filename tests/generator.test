@@ -1,7 +1,7 @@
 namespace import -force tcltest::*
 
 # Magic runs the generator into a build folder of its own
-set ::magic_build [file join [tcltest::temporaryDirectory] ibcel_generator_[pid]]
+set ::magic_build [file join [file dirname $::ibcel_tests::here] build tests generator]
 file delete -force $::magic_build
 proc run_magic {script} {
     set root [file dirname $::ibcel_tests::here]
@@ -28,6 +28,7 @@ set ::generated [run_magic {
     if {[catch {ibcel::cell inv_1 -wn 0.149} message]} {puts "refused: $message"}
     ibcel::load_families tests/cases/families
     if {[catch {ibcel::cell side_probe_1} message]} {puts "refused: $message"}
+    if {[catch {ibcel::cell pin_probe_1} message]} {puts "refused: $message"}
 }]
 
 test generator-draws {inv_1 and tap_1 are drawn and their views written} {
@@ -63,6 +64,11 @@ test views-take-no-options {views refuse options of their own} {
 test views-of-undrawn-cell {views of a cell whose drawing failed are refused} {
     regexp {refused: ibcel: side_probe_1 is not drawn yet; run ibcel::cell side_probe_1 first} $::reloaded
 } 1
+
+test generator-pin-off-track {a signal pin with no Via1 landing is refused} {
+    list [regexp {refused: ibcel: pin A of pin_probe_1 has no Via1 landing on a Metal2 track} $::generated] \
+        [glob -nocomplain -directory $::magic_build -tails */pin_probe_1.*]
+} {1 {}}
 
 # template numbers that every cell keeps
 proc lef_size {cell} {

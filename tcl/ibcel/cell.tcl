@@ -154,6 +154,12 @@ proc ibcel::draw {plan paths} {
         if {$shapes eq ""} {
             error "ibcel: port $port of $cell has no pin shape"
         }
+        if {$kind ni {power ground}} {
+            set landings [concat {*}[lmap shape $shapes {ibcel::template::landings [dict get $plan sites] {*}$shape}]]
+            if {$landings eq ""} {
+                error "ibcel: pin $port of $cell has no Via1 landing on a Metal2 track"
+            }
+        }
         foreach shape $shapes {
             box values {*}[lmap v $shape {um $v}]
             label $port c m1

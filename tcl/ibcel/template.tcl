@@ -49,9 +49,12 @@ proc ibcel::template::rails {sites} {
     variable rail_width
     set width [width $sites]
     set half [expr {$rail_width / 2.0}]
-    return [list \
-        [list VSS 0 [expr {-$half}] $width $half] \
-        [list VDD 0 [expr {$row_height - $half}] $width [expr {$row_height + $half}]]]
+    set result {}
+    foreach {net centre} [list VSS 0 VDD $row_height] {
+        lappend result [list $net 0.000 [format %.3f [expr {$centre - $half}]] $width \
+            [format %.3f [expr {$centre + $half}]]]
+    }
+    return $result
 }
 
 proc ibcel::template::on_grid {value} {
@@ -67,4 +70,23 @@ proc ibcel::template::bands {} {
     variable psd_bottom
     variable psd_top
     return "nwell $nwell_bottom $nwell_top\npsd $psd_bottom $psd_top"
+}
+
+# Tracks on which a Via1 lands inside a Metal1 rectangle: the 0.19 um cut
+# with 0.01 um of Metal1 on two opposite sides and 0.05 um on the other two
+# (V1.a, V1.c, V1.c1), as the router's via does.
+proc ibcel::template::landings {sites x0 y0 x1 y1} {
+    set eps 1e-6
+    set half 0.095
+    set result {}
+    foreach x [tracks $sites] {
+        set left [expr {$x - $x0 - $half}]
+        set right [expr {$x1 - $x - $half}]
+        set height [expr {$y1 - $y0 - 2 * $half}]
+        if {($left >= 0.01 - $eps && $right >= 0.01 - $eps && $height >= 0.10 - $eps) ||
+            ($left >= 0.05 - $eps && $right >= 0.05 - $eps && $height >= 0.02 - $eps)} {
+            lappend result $x
+        }
+    }
+    return $result
 }

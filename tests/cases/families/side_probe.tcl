@@ -17,3 +17,19 @@ ibcel::family side_probe {
         pin A 0.3 1.3 0.6 1.6
     }
 }
+
+# Test family whose input pin misses every Metal2 track
+ibcel::family pin_probe {
+    cells {pin_probe_1}
+    ports {
+        A input
+        VDD power
+        VSS ground
+    }
+    options {}
+    sites 2
+    devices {}
+    wiring {
+        pin A 0.36 1.3 0.6 1.6
+    }
+}
