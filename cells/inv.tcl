@@ -26,7 +26,7 @@ ibcel::family inv {
         poly A 0.6 1.32 0.72 1.62
         pin A 0.13 1.32 0.62 1.62
         pin Y N1.right P1.right
-        pin Y 0.845 1.3 1.305 1.7
+        pin Y 1.105 1.3 1.305 1.7
     }
     verilog {
         not (Y, A);

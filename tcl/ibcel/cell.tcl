@@ -155,7 +155,7 @@ proc ibcel::draw {plan paths} {
             error "ibcel: port $port of $cell has no pin shape"
         }
         if {$kind ni {power ground}} {
-            set landings [concat {*}[lmap shape $shapes {ibcel::template::landings [dict get $plan sites] {*}$shape}]]
+            set landings [ibcel::template::landings [dict get $plan sites] $shapes]
             if {$landings eq ""} {
                 error "ibcel: pin $port of $cell has no Via1 landing on a Metal2 track"
             }

@@ -72,21 +72,55 @@ proc ibcel::template::bands {} {
     return "nwell $nwell_bottom $nwell_top\npsd $psd_bottom $psd_top"
 }
 
-# Tracks on which a Via1 lands inside a Metal1 rectangle: the 0.19 um cut
-# with 0.01 um of Metal1 on two opposite sides and 0.05 um on the other two
-# (V1.a, V1.c, V1.c1), as the router's via does.
-proc ibcel::template::landings {sites x0 y0 x1 y1} {
-    set eps 1e-6
+# Tracks on which a Via1 lands inside Metal1 rectangles (a pin's shapes,
+# which may abut): the 0.19 um cut with 0.01 um of Metal1 on two opposite
+# sides and 0.05 um on the other two (V1.a, V1.c, V1.c1), as the router's
+# via does. The cut is tried at every 5 nm step along the track.
+proc ibcel::template::landings {sites shapes} {
     set half 0.095
+    set y0 [tcl::mathfunc::min {*}[lmap shape $shapes {lindex $shape 1}]]
+    set y1 [tcl::mathfunc::max {*}[lmap shape $shapes {lindex $shape 3}]]
     set result {}
     foreach x [tracks $sites] {
-        set left [expr {$x - $x0 - $half}]
-        set right [expr {$x1 - $x - $half}]
-        set height [expr {$y1 - $y0 - 2 * $half}]
-        if {($left >= 0.01 - $eps && $right >= 0.01 - $eps && $height >= 0.10 - $eps) ||
-            ($left >= 0.05 - $eps && $right >= 0.05 - $eps && $height >= 0.02 - $eps)} {
+        set found 0
+        for {set y [expr {$y0 + $half}]} {$y <= $y1 - $half + 1e-9 && !$found} {set y [expr {$y + 0.005}]} {
+            foreach {across along} {0.01 0.05 0.05 0.01} {
+                set enclosure [list [expr {$x - $half - $across}] [expr {$y - $half - $along}] \
+                    [expr {$x + $half + $across}] [expr {$y + $half + $along}]]
+                if {[covered $enclosure $shapes]} {
+                    set found 1
+                    break
+                }
+            }
+        }
+        if {$found} {
             lappend result $x
         }
     }
     return $result
+}
+
+# whether rectangles cover a rectangle, by cutting each away in turn
+proc ibcel::template::covered {target shapes} {
+    set eps 1e-6
+    set left [list $target]
+    foreach shape $shapes {
+        lassign $shape sx0 sy0 sx1 sy1
+        set pieces {}
+        foreach piece $left {
+            lassign $piece x0 y0 x1 y1
+            if {$sx0 >= $x1 - $eps || $sx1 <= $x0 + $eps || $sy0 >= $y1 - $eps || $sy1 <= $y0 + $eps} {
+                lappend pieces $piece
+                continue
+            }
+            if {$sx0 > $x0 + $eps} {lappend pieces [list $x0 $y0 $sx0 $y1]}
+            if {$sx1 < $x1 - $eps} {lappend pieces [list $sx1 $y0 $x1 $y1]}
+            set mx0 [expr {max($x0, $sx0)}]
+            set mx1 [expr {min($x1, $sx1)}]
+            if {$sy0 > $y0 + $eps} {lappend pieces [list $mx0 $y0 $mx1 $sy0]}
+            if {$sy1 < $y1 - $eps} {lappend pieces [list $mx0 $sy1 $mx1 $y1]}
+        }
+        set left $pieces
+    }
+    return [expr {[llength $left] == 0}]
 }
