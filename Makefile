@@ -13,7 +13,7 @@ SIGNOFF := signoff run signoff/ibcel.toml
 CELLS := inv_1 tap_1
 GENERATOR := build.tcl $(wildcard tcl/ibcel/*.tcl) $(wildcard cells/*.tcl)
 
-.PHONY: all cells views commit-views drc lvs pex test test-unit signoff pending clean
+.PHONY: all cells views commit-views drc lvs pex test test-unit signoff pending review clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -64,6 +64,10 @@ signoff: all
 pending:
 	@echo "signoff/pending (open items and parts not built yet):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+# schematic runs of the second review's cases, tables in build/review
+review:
+	studies/review/run.sh build/review
 
 clean:
 	rm -rf build

@@ -104,3 +104,48 @@ run that does not exist yet has a row in ``signoff/pending``.
        gets a pSD island of at least 0.31 um and 0.25 um2
      - signoff drc and lvs of tap_1 and abutment of tap_1 with inv_1 and
        itself in every flip; ``bands-tap-exclusion`` in the unit tests
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan raised two cases about depth in one evaluate
+phase. Both were simulated on schematic netlists at tt and ss, 500 MHz and
+VBIAS = 0.7 V, with ``studies/review/run.sh``; the circuits and every figure
+are in ``reports/review_cases.md``. Neither part is built yet, so each case
+stands in ``signoff/pending`` with the rule below, which the part must keep
+when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 33 40
+
+   * - case
+     - finding
+     - what the schematic run showed
+     - rule for the part, and what covers it
+   * - S1
+     - dcml_nand2_1 fed from precharged stages pulls the wrong output
+       first
+     - holds: with A = B = 1 and every input coming from a DCML chain, Y_N
+       falls first by 157 to 220 mV and Y has the right sign only from 111
+       to 258 ps into evaluate. The swing the case predicted (at most
+       0.21 VDD) was not seen: the worst tree (four buffers on each input)
+       kept 0.37 VDD at tt and 0.40 VDD at ss. Its high side ends at 0.44 V
+       at ss, below the 0.447 V NMOS threshold.
+     - every tree gate gets a bench that drives each input pair from
+       precharged stages, for all input values at both corners, against
+       0.30 VDD after extraction, and its tree is sized or its depth limited
+       from that bench (pending: ``plan:review:S1``)
+   * - S2
+     - an LDCML stage does not reset the droop of the DCML stages after it
+     - holds: after an LDCML that resolves at 146 ps (tt) and 194 ps (ss),
+       the next three DCML stages keep a high side of only 0.44 to 0.51 V.
+       DCML x3, LDCML, DCML x3, LDCML still gives 0.85 VDD (tt) and 0.73 VDD
+       (ss) at stage 8, but a ninth stage gets 0.22 VDD and later stages
+       lose the sign. With two DCML before each LDCML the limit is 7 stages.
+     - at most 7 stages, DCML and LDCML together, in one evaluate phase, with
+       at most three DCML before each LDCML, and the LDCML that feeds
+       dr2cmos_1 at depth 6 or less, where every mix kept its high side at
+       the rail and its low side within 0.08 V of VSS. The limit
+       is set again on extracted chains at both corners before the release
+       block is built (pending: ``plan:review:S2``)

@@ -63,33 +63,33 @@ BB_N b_n 0 V = v(vdd) - v(b)
 
 * reference tree on ideal inputs
 XREF a a_n b b_n clk vbias y_ref yn_ref vdd 0 dcml_nand2_1
-XREFL y_ref yn_ref clk vbias l1_ref l1n_ref vdd 0 dcml_buf_1
+XREFL y_ref yn_ref clk vbias load_ref load_n_ref vdd 0 dcml_buf_1
 
 * trees fed through 2, 3 or 4 buffers on A and on B
-XA11 a a_n clk vbias a_11 an_11 vdd 0 chain2
-XB11 b b_n clk vbias b_11 bn_11 vdd 0 chain2
-X11 a_11 an_11 b_11 bn_11 clk vbias y_11 yn_11 vdd 0 dcml_nand2_1
-XL11 y_11 yn_11 clk vbias l1_11 l1n_11 vdd 0 dcml_buf_1
-
-XA22 a a_n clk vbias a_22 an_22 vdd 0 chain3
-XB22 b b_n clk vbias b_22 bn_22 vdd 0 chain3
+XA22 a a_n clk vbias a_22 an_22 vdd 0 chain2
+XB22 b b_n clk vbias b_22 bn_22 vdd 0 chain2
 X22 a_22 an_22 b_22 bn_22 clk vbias y_22 yn_22 vdd 0 dcml_nand2_1
-XL22 y_22 yn_22 clk vbias l1_22 l1n_22 vdd 0 dcml_buf_1
+XL22 y_22 yn_22 clk vbias load_22 load_n_22 vdd 0 dcml_buf_1
 
-XA33 a a_n clk vbias a_33 an_33 vdd 0 chain4
-XB33 b b_n clk vbias b_33 bn_33 vdd 0 chain4
+XA33 a a_n clk vbias a_33 an_33 vdd 0 chain3
+XB33 b b_n clk vbias b_33 bn_33 vdd 0 chain3
 X33 a_33 an_33 b_33 bn_33 clk vbias y_33 yn_33 vdd 0 dcml_nand2_1
-XL33 y_33 yn_33 clk vbias l1_33 l1n_33 vdd 0 dcml_buf_1
+XL33 y_33 yn_33 clk vbias load_33 load_n_33 vdd 0 dcml_buf_1
 
-XA13 a a_n clk vbias a_13 an_13 vdd 0 chain2
-XB13 b b_n clk vbias b_13 bn_13 vdd 0 chain4
-X13 a_13 an_13 b_13 bn_13 clk vbias y_13 yn_13 vdd 0 dcml_nand2_1
-XL13 y_13 yn_13 clk vbias l1_13 l1n_13 vdd 0 dcml_buf_1
+XA44 a a_n clk vbias a_44 an_44 vdd 0 chain4
+XB44 b b_n clk vbias b_44 bn_44 vdd 0 chain4
+X44 a_44 an_44 b_44 bn_44 clk vbias y_44 yn_44 vdd 0 dcml_nand2_1
+XL44 y_44 yn_44 clk vbias load_44 load_n_44 vdd 0 dcml_buf_1
 
-XA31 a a_n clk vbias a_31 an_31 vdd 0 chain4
-XB31 b b_n clk vbias b_31 bn_31 vdd 0 chain2
-X31 a_31 an_31 b_31 bn_31 clk vbias y_31 yn_31 vdd 0 dcml_nand2_1
-XL31 y_31 yn_31 clk vbias l1_31 l1n_31 vdd 0 dcml_buf_1
+XA24 a a_n clk vbias a_24 an_24 vdd 0 chain2
+XB24 b b_n clk vbias b_24 bn_24 vdd 0 chain4
+X24 a_24 an_24 b_24 bn_24 clk vbias y_24 yn_24 vdd 0 dcml_nand2_1
+XL24 y_24 yn_24 clk vbias load_24 load_n_24 vdd 0 dcml_buf_1
+
+XA42 a a_n clk vbias a_42 an_42 vdd 0 chain4
+XB42 b b_n clk vbias b_42 bn_42 vdd 0 chain2
+X42 a_42 an_42 b_42 bn_42 clk vbias y_42 yn_42 vdd 0 dcml_nand2_1
+XL42 y_42 yn_42 clk vbias load_42 load_n_42 vdd 0 dcml_buf_1
 
 .control
 set noaskquit
@@ -105,7 +105,7 @@ let b_value[2] = 1
 
 * rows: tree cycle A B vdd sign diff high wrong_peak t_wrong_peak t_right_sign
 * times from CLK rise, t_right_sign -1 when the sign never changes
-foreach tree ref 11 22 33 13 31
+foreach tree ref 22 33 44 24 42
   let diff = v(y_$tree) - v(yn_$tree)
   let cycle = 1
   while cycle < 5

@@ -56,27 +56,48 @@ if [ "$(wc -l < "$run/nand2_tree.txt")" != 48 ] || [ "$(wc -l < "$run/mixed_chai
     exit 1
 fi
 
-# case 1 table
+# case 1 tables
 awk '
 function ps(t) { return t < 0 ? "never" : sprintf("%.0f", t * 1e12) }
-BEGIN {
-    print "| corner | buffers before A, B | A | B | Y | Y - Y_N (V) | over VDD | high side (V) | wrong-way peak (mV) | at (ps) | right sign from (ps) | at least 0.30 VDD |"
-    print "|---|---|---|---|---|---|---|---|---|---|---|---|"
-}
 {
-    corner = $1; tree = $2; a = $4; b = $5; vdd = $6; sign = $7; diff = $8; high = $9; wrong = $10; twrong = $11; tright = $12
-    name = tree == "ref" ? "ideal" : sprintf("%d, %d", substr(tree, 1, 1) + 1, substr(tree, 2, 1) + 1)
-    ok = sign * diff >= 0.3 * vdd ? "yes" : "no"
-    peak = wrong > 1e-3 ? sprintf("%.0f", wrong * 1e3) : "none"
-    at = wrong > 1e-3 ? ps(twrong) : ""
-    from = wrong > 1e-3 ? ps(tright) : "0"
-    printf "| %s | %s | %d | %d | %d | %+.3f | %+.2f | %.3f | %s | %s | %s | %s |\n", corner, name, a, b, (sign + 1) / 2, diff, diff / vdd, high, peak, at, from, ok
+    corner = $1; tree = $2; a = $4; b = $5; vdd = $6; sign = $7; diff = $8; high = $9; wrong = $10
+    name = tree == "ref" ? "ideal" : substr(tree, 1, 1) ", " substr(tree, 2, 1)
+    if (!(corner SUBSEP name in seen)) { seen[corner, name] = 1; order[++rows] = corner SUBSEP name }
+    ratio[corner, name, a, b] = diff / vdd
+    if (sign * diff < 0.3 * vdd) short[corner, name, a, b] = 1
+    if (a == 1 && b == 1)
+        detail[corner, name] = sprintf("%+.3f | %+.2f | %.3f | %s | %s | %s", diff, diff / vdd, high,
+            wrong > 1e-3 ? sprintf("%.0f", wrong * 1e3) : "none", wrong > 1e-3 ? ps($11) : "", wrong > 1e-3 ? ps($12) : "0")
+    else if (wrong > 1e-3)
+        early[corner, name, a, b] = 1
+}
+END {
+    print "| corner | buffers before A, B | A, B = 0, 0 | 0, 1 | 1, 0 | 1, 1 |"
+    print "|---|---|---|---|---|---|"
+    for (r = 1; r <= rows; r++) {
+        split(order[r], k, SUBSEP)
+        line = "| " k[1] " | " k[2]
+        for (v = 0; v < 4; v++) {
+            a = v == 2 || v == 3; b = v == 1 || v == 3
+            mark = ((k[1], k[2], a, b) in short ? " short" : "") ((k[1], k[2], a, b) in early ? " wrong way first" : "")
+            line = line sprintf(" | %+.2f%s", ratio[k[1], k[2], a, b], mark)
+        }
+        print line " |"
+    }
+    print ""
+    print "| corner | buffers before A, B | Y - Y_N (V) | over VDD | Y_N (V) | wrong-way peak (mV) | at (ps) | right sign from (ps) |"
+    print "|---|---|---|---|---|---|---|---|"
+    for (r = 1; r <= rows; r++) {
+        split(order[r], k, SUBSEP)
+        print "| " k[1] " | " k[2] " | " detail[k[1], k[2]] " |"
+    }
 }' "$run/nand2_tree.txt" | tee "$run/nand2_tree.md"
 echo
 
 # case 2 tables, worst of the two measured cycles
 awk '
 function ps(t) { return t < 0 ? "never" : sprintf("%.0f", t * 1e12) }
+function zero(x, step) { return x > -step / 2 && x < step / 2 ? 0 : x }
 {
     corner = $1; dcml = $2; stage = $5
     key = corner SUBSEP dcml SUBSEP stage
@@ -95,7 +116,7 @@ END {
         for (c = 1; c <= 2; c++) {
             corner = c == 1 ? "tt" : "ss"
             key = corner SUBSEP 3 SUBSEP s
-            line = line sprintf(" | %+.2f | %.3f | %.3f | %s", diff[key] / vdd[corner], high[key], low[key], ps(late[key]))
+            line = line sprintf(" | %+.2f | %.3f | %.3f | %s", zero(diff[key] / vdd[corner], 0.01), zero(high[key], 0.001), zero(low[key], 0.001), ps(late[key]))
         }
         print line " |"
     }
@@ -115,7 +136,7 @@ END {
             key = corner SUBSEP dcml SUBSEP last
             rails = high[key] >= 0.95 * vdd[corner] && low[key] <= 0.05 * vdd[corner] ? "yes" : "no"
             more = depth == stages[dcml] ? " or more" : ""
-            printf "| %d | %s | %d%s | %d | %+.2f | %.3f | %.3f | %s |\n", dcml, corner, depth, more, last, diff[key] / vdd[corner], high[key], low[key], rails
+            printf "| %d | %s | %d%s | %d | %+.2f | %.3f | %.3f | %s |\n", dcml, corner, depth, more, last, diff[key] / vdd[corner], high[key], zero(low[key], 0.001), rails
         }
     }
 }' "$run/mixed_chain.txt" | tee "$run/mixed_chain.md"
