@@ -15,12 +15,12 @@ The project needs `signoff`, the sign-off command of this machine. Its last line
 
 ## Cells
 
-| cell | kind | sites | area (um2) | ports |
-|---|---|---|---|---|
-| inv_1 | CMOS inverter | 3 | 4.8384 | A, Y, VDD, VSS |
-| tap_1 | well tap | 2 | 3.2256 | VDD, VSS |
+| cell | kind | sites | area (um2) | wiring (fF) | ports |
+|---|---|---|---|---|---|
+| inv_1 | CMOS inverter | 3 | 4.8384 | 0.978 | A, Y, VDD, VSS |
+| tap_1 | well tap | 2 | 3.2256 | 0.109 | VDD, VSS |
 
-The areas are those that `signoff run signoff/ibcel.toml` reported for the current layouts. The row is described in `doc/template.rst`.
+The area and the wiring capacitance are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`.
 
 ## Generator
 
@@ -32,11 +32,12 @@ Magic runs the generator in batch or at its console:
 
 `ibcel::cell` writes `build/mag/CELL.mag` and Magic's GDS, and `ibcel::views` writes the LEF, CDL and Verilog under `build/`. `make` then runs `klayout/template.py`, which writes `build/gds/CELL.gds`. Options are checked before anything is drawn, and an error names the rule that was broken:
 
-| option | meaning | rule |
+| cell | options | defaults |
 |---|---|---|
-| -wn, -wp, -wtail | device widths in um | at least 0.15 um, on the 5 nm grid, a finger under 0.3 um a multiple of 10 nm, inside its row |
-| -l | channel length in um | at least 0.13 um, on the 5 nm grid |
-| -stack | series bias devices | a whole number of at least 1 |
+| inv_1 | -wn, -wp (widths), -l (length), in um | 0.74, 1.12, 0.13 |
+| tap_1 | none | |
+
+A width must be at least the kit's 0.15 um, on the 5 nm grid, and fit its row, and a finger under 0.3 um must be a multiple of 10 nm. A length must be at least 0.13 um and on the grid. An unknown cell or option, a count option below 1 and a signal pin that no Via1 on a Metal2 track can reach are errors too. A cell that fails while it is drawn leaves nothing in `build/`. `ibcel::views` takes no options, because the views follow the options that the cell was drawn with, which the `.mag` keeps.
 
 The committed views in `lef/`, `cdl/` and `verilog/` are rebuilt by `make` under `build/` and compared by signoff's `rebuilt` check. After a change to the generator or a description, `make commit-views` copies the rebuilt views over the committed ones.
 
@@ -49,4 +50,5 @@ The committed views in `lef/`, `cdl/` and `verilog/` are rebuilt by `make` under
 | `make test-unit` | tcltest unit tests, closing with `N passed, N failed` |
 | `make test` | unit tests, `signoff run signoff/ibcel.toml`, then `signoff/pending` |
 | `make commit-views` | copies the rebuilt views over the committed ones |
+| `make review` | schematic runs of the second review's cases (`reports/review_cases.md`) |
 | `make clean` | removes `build/` |
