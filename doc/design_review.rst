@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and each finding was shown
+Before any design work, the plan went through one design review, which showed each finding
 with a schematic ngspice or OpenSTA run on the kit's models. This table keeps
 each finding with the test or run that covers it in this project. A covering
 run that does not exist yet has a row in ``signoff/pending``.

@@ -34,10 +34,11 @@ band step all read.
      - y = 1.475 to 3.36 um, from edge to edge
      - pSD.b, pSD.c
    * - NMOS row
-     - active from y = 0.37 to 1.165 um
+     - active from y = 0.37 to 1.165 um, so at most 0.79 um of NMOS on the
+       10 nm size grid
      - NW.d (0.31 um from the well edge), M1.e from the drain contact to VSS
    * - PMOS row
-     - active from y = 1.785 to 2.99 um
+     - active from y = 1.785 to 2.99 um, so at most 1.20 um of PMOS
      - NW.c (0.31 um inside the well), M1.e from the drain contact to VDD
    * - sides
      - only rails, wells and implants reach the left and right edges, and

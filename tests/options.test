@@ -24,17 +24,25 @@ test width-not-number {a width must be a number} {
     plan_error inv_1 {-wn wide}
 } {ibcel: -wn expects a number, got 'wide'}
 
-test finger-off-10nm {a 0.155 um finger has no contacts in the kit's PCell} {
+test finger-off-10nm {a 0.155 um finger is an odd multiple of 5 nm} {
     plan_error inv_1 {-wn 0.155}
-} {ibcel: N1 width gives a finger of 0.155 um, which under 0.3 um must be a multiple of 10 nm}
+} {ibcel: -wn 0.155 um is an odd multiple of 5 nm, which the kit's generator draws as 0.160 um; use a multiple of 10 nm}
 
 test finger-on-10nm {a 0.16 um finger is accepted} {
     dict get [ibcel::plan inv_1 {-wn 0.16}] options wn
 } 0.16
 
-test finger-over-0.3 {a finger of 0.305 um needs only the 5 nm grid} {
-    dict get [ibcel::plan inv_1 {-wn 0.305}] options wn
-} 0.305
+test width-odd-5nm {0.795 um would be drawn 0.800 um wide} {
+    plan_error inv_1 {-wn 0.795}
+} {ibcel: -wn 0.795 um is an odd multiple of 5 nm, which the kit's generator draws as 0.800 um; use a multiple of 10 nm}
+
+test length-odd-5nm {0.135 um would be drawn 0.140 um long} {
+    plan_error inv_1 {-l 0.135}
+} {ibcel: -l 0.135 um is an odd multiple of 5 nm, which the kit's generator draws as 0.140 um; use a multiple of 10 nm}
+
+test length-on-10nm {0.14 um is accepted} {
+    dict get [ibcel::plan inv_1 {-l 0.14}] options l
+} 0.14
 
 # lengths
 test length-below-minimum {0.125 um is below the kit's minimum length} {
@@ -82,14 +90,18 @@ test nmos-past-row {0.80 um of NMOS does not fit the row} {
     plan_error inv_1 {-wn 0.8}
 } {ibcel: N1 of inv_1 spans y = 0.365 to 1.165 um, outside its row (0.37 to 1.165 um)}
 
-test nmos-fills-row {0.795 um of NMOS fits the row} {
-    dict get [lindex [dict get [ibcel::plan inv_1 {-wn 0.795}] devices] 0] y
-} 0.37
+test nmos-fills-row {0.79 um of NMOS fits the row} {
+    dict get [lindex [dict get [ibcel::plan inv_1 {-wn 0.79}] devices] 0] y
+} 0.375
 
 test pmos-past-row {1.21 um of PMOS does not fit the row} {
     plan_error inv_1 {-wp 1.21}
 } {ibcel: P1 of inv_1 spans y = 1.785 to 2.995 um, outside its row (1.785 to 2.99 um)}
 
-test pmos-fills-row {1.205 um of PMOS fits the row} {
-    dict get [ibcel::plan inv_1 {-wp 1.205}] options wp
-} 1.205
+test narrow-nmos-dogbone {a 0.16 um NMOS takes the 0.30 um of its contact dogbone under the row top} {
+    dict get [lindex [dict get [ibcel::plan inv_1 {-wn 0.16}] devices] 0] y
+} 0.865
+
+test pmos-fills-row {1.20 um of PMOS fits the row} {
+    dict get [ibcel::plan inv_1 {-wp 1.2}] options wp
+} 1.2

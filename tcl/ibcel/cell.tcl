@@ -48,7 +48,7 @@ proc ibcel::rect {layer x0 y0 x1 y1} {
 proc ibcel::make_device {device} {
     set model [dict get $device model]
     set parameters [dict merge [sg13g2::${model}_defaults] [dict create \
-        w [dict get $device w] l [dict get $device l] nf [dict get $device nf] m 1 \
+        w [dict get $device w] l [dict get $device l] nf 1 m 1 \
         guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
     set parameters [sg13g2::${model}_check $parameters]
     return [magic::gencell_makecell sg13g2::$model {*}$parameters]
@@ -120,7 +120,6 @@ proc ibcel::draw {plan paths} {
         box values 0 0 0 0
         set instance [getcell $name child [um [expr {($dx0 + $dx1) / 2.0}]] [um $dy0] parent [um $x] [um $y]]
         flatten -doinplace $instance
-        set shifted {}
         foreach contact [dict get $geometry contacts] side {left right} {
             lassign $contact cx0 cy0 cx1 cy1
             dict set terminals [dict get $device name].$side \

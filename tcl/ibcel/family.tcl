@@ -74,7 +74,6 @@ proc ibcel::plan {cell given} {
         set device [device_record $cell $line]
         check_value "[dict get $device name] width" width [dict get $device w]
         check_value "[dict get $device name] length" length [dict get $device l]
-        check_finger "[dict get $device name] width" [dict get $device w] [dict get $device nf]
         check_fit $cell $device
         lappend devices $device
     }
@@ -99,9 +98,9 @@ proc ibcel::plan {cell given} {
     return $plan
 }
 
-# name model {left gate right} w l x ?key value ...?
+# name model {left gate right} w l x ?y BOTTOM?
 proc ibcel::device_record {cell line} {
-    if {[llength $line] < 6 || [llength $line] % 2} {
+    if {[llength $line] != 6 && [llength $line] != 8} {
         error "ibcel: device line of $cell cannot be read: '$line'"
     }
     lassign $line name model nets w l x
@@ -114,28 +113,31 @@ proc ibcel::device_record {cell line} {
         error "ibcel: device $name of $cell needs nets {left gate right}, got '$nets'"
     }
     set record [dict create name $name model $model row $row nets $nets bulk $bulk \
-        w $w l $l x $x nf 1]
-    foreach {key value} [lrange $line 6 end] {
-        if {$key ni {nf y}} {
-            error "ibcel: device $name of $cell has unknown key '$key'"
+        w $w l $l x $x]
+    if {[llength $line] == 8} {
+        if {[lindex $line 6] ne "y"} {
+            error "ibcel: device $name of $cell has unknown key '[lindex $line 6]'"
         }
-        dict set record $key $value
-    }
-    if {![dict exists $record y]} {
-        if {$row eq "nmos"} {
-            dict set record y [expr {$ibcel::template::nmos_top - $w / [dict get $record nf]}]
-        } else {
-            dict set record y $ibcel::template::pmos_bottom
-        }
+        dict set record y [lindex $line 7]
+    } elseif {$row eq "nmos"} {
+        dict set record y [expr {$ibcel::template::nmos_top - [diffusion_height $w]}]
+    } else {
+        dict set record y $ibcel::template::pmos_bottom
     }
     return $record
+}
+
+# The kit's PCell widens the diffusion around its contacts to 0.30 um when
+# the device is narrower (a dogbone), so a narrow device needs that height.
+proc ibcel::diffusion_height {width} {
+    return [expr {max($width, 0.30)}]
 }
 
 # Each device must lie inside its row: NW.c and NW.d at the well edge, M1.e at the rails.
 proc ibcel::check_fit {cell device} {
     set name [dict get $device name]
     set bottom [dict get $device y]
-    set top [expr {$bottom + [dict get $device w] / [dict get $device nf]}]
+    set top [expr {$bottom + [diffusion_height [dict get $device w]]}]
     if {[dict get $device row] eq "nmos"} {
         set low $ibcel::template::nmos_bottom
         set high $ibcel::template::nmos_top

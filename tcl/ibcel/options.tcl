@@ -12,17 +12,13 @@ proc ibcel::check_value {option kind value} {
             if {$value < $ibcel::template::width_min - 1e-9} {
                 error "ibcel: $option $value um is below the kit's minimum width of $ibcel::template::width_min um"
             }
-            if {![ibcel::template::on_grid $value]} {
-                error "ibcel: $option $value um is off the 5 nm grid"
-            }
+            check_drawn $option $value
         }
         length {
             if {$value < $ibcel::template::length_min - 1e-9} {
                 error "ibcel: $option $value um is below the kit's minimum length of $ibcel::template::length_min um"
             }
-            if {![ibcel::template::on_grid $value]} {
-                error "ibcel: $option $value um is off the 5 nm grid"
-            }
+            check_drawn $option $value
         }
         count {
             if {![string is integer -strict $value] || $value < 1} {
@@ -36,14 +32,17 @@ proc ibcel::check_value {option kind value} {
     return $value
 }
 
-# The kit's PCells leave a finger under 0.3 um without contacts unless it is a multiple of 10 nm.
-proc ibcel::check_finger {option width fingers} {
-    set finger [expr {$width / $fingers}]
-    if {$finger < 0.3 - 1e-9} {
-        set steps [expr {$finger / 0.01}]
-        if {abs($steps - round($steps)) > 1e-6} {
-            error "ibcel: $option gives a finger of [format %.4g $finger] um, which under 0.3 um must be a multiple of 10 nm"
-        }
+# The kit's Magic generator centres a device on the 5 nm grid, so it draws
+# an odd multiple of 5 nm 5 nm larger (0.795 um becomes 0.800 um). Sizes are
+# therefore whole multiples of 10 nm, which also keeps a finger under 0.3 um
+# contacted in the kit's PCells.
+proc ibcel::check_drawn {option value} {
+    if {![ibcel::template::on_grid $value]} {
+        error "ibcel: $option $value um is off the 5 nm grid"
+    }
+    set steps [expr {$value / 0.01}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "ibcel: $option $value um is an odd multiple of 5 nm, which the kit's generator draws as [format %.3f [expr {$value + 0.005}]] um; use a multiple of 10 nm"
     }
 }
 

@@ -61,9 +61,6 @@ proc ibcel::cdl {plan} {
         set line [format "M%s %s %s %s %s %s W=%su L=%su" [dict get $device name] \
             $left $gate $right [dict get $device bulk] [dict get $device model] \
             [format %g [dict get $device w]] [format %g [dict get $device l]]]
-        if {[dict get $device nf] > 1} {
-            append line " ng=[dict get $device nf]"
-        }
         lappend lines $line
     }
     lappend lines ".ENDS"

@@ -37,7 +37,7 @@ Magic runs the generator in batch or at its console:
 | inv_1 | -wn, -wp (widths), -l (length), in um | 0.74, 1.12, 0.13 |
 | tap_1 | none | |
 
-A width must be at least the kit's 0.15 um, on the 5 nm grid, and fit its row, and a finger under 0.3 um must be a multiple of 10 nm. A length must be at least 0.13 um and on the grid. An unknown cell or option, a count option below 1 and a signal pin that no Via1 on a Metal2 track can reach are errors too. A cell that fails while it is drawn leaves nothing in `build/`. `ibcel::views` takes no options, because the views follow the options that the cell was drawn with, which the `.mag` keeps.
+A width must be at least the kit's 0.15 um and fit its row, and a length at least 0.13 um. Both must be whole multiples of 10 nm: a size off the 5 nm grid is refused, and so is an odd multiple of 5 nm, because the kit's Magic generator centres each device on the grid and draws such a size 5 nm larger (0.795 um becomes 0.800 um). The 10 nm rule also keeps a finger under 0.3 um contacted in the kit's PCells. A device narrower than 0.30 um takes 0.30 um of its row, because the generator widens the diffusion around its contacts. An unknown cell or option, a count option below 1 and a signal pin that no Via1 on a Metal2 track can reach are errors too. A cell that fails while it is drawn leaves nothing in `build/`. `ibcel::views` takes no options, because the views follow the options that the cell was drawn with, which the `.mag` keeps.
 
 The committed views in `lef/`, `cdl/` and `verilog/` are rebuilt by `make` under `build/` and compared by signoff's `rebuilt` check. After a change to the generator or a description, `make commit-views` copies the rebuilt views over the committed ones.
 
