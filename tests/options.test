@@ -105,3 +105,24 @@ test narrow-nmos-dogbone {a 0.16 um NMOS takes the 0.30 um of its contact dogbon
 test pmos-fills-row {1.20 um of PMOS fits the row} {
     dict get [ibcel::plan inv_1 {-wp 1.2}] options wp
 } 1.2
+
+# descriptions
+test family-unknown-key {a misspelt key in a description is refused} {
+    catch {ibcel::family typo_probe {cells {typo_probe_1} ports {} options {} sites 1 devices {} wiring {} wirng {}}} message
+    set message
+} {ibcel: family typo_probe has unknown key 'wirng'}
+
+test family-missing-key {a description without wiring is refused} {
+    catch {ibcel::family typo_probe {cells {typo_probe_1} ports {} options {} sites 1 devices {}}} message
+    set message
+} {ibcel: family typo_probe has no 'wiring'}
+
+test device-line-garbled {a device line with a missing field is refused} {
+    catch {ibcel::device_record inv_1 {N1 sg13_lv_nmos {VSS A Y} 0.74 0.13}} message
+    set message
+} {ibcel: device line of inv_1 cannot be read: 'N1 sg13_lv_nmos {VSS A Y} 0.74 0.13'}
+
+test device-unknown-model {a device of another model is refused} {
+    catch {ibcel::device_record inv_1 {N1 sg13_hv_nmos {VSS A Y} 0.74 0.45 0.72}} message
+    set message
+} {ibcel: device N1 of inv_1 has unknown model 'sg13_hv_nmos'}

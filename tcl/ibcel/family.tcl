@@ -20,6 +20,11 @@ proc ibcel::family {name body} {
             error "ibcel: family $name has no '$key'"
         }
     }
+    foreach key [dict keys $body] {
+        if {$key ni {cells ports options sites devices wiring bands verilog}} {
+            error "ibcel: family $name has unknown key '$key'"
+        }
+    }
     dict set families $name $body
     foreach cell [dict get $body cells] {
         dict set cell_family $cell $name
@@ -44,11 +49,6 @@ proc ibcel::family_of {cell} {
     return [dict get $cell_family $cell]
 }
 
-proc ibcel::option_defaults {cell} {
-    variable families
-    return [dict get $families [family_of $cell] options]
-}
-
 # A plan holds the cell, its option values, ports, width and the evaluated
 # devices and wiring, with nothing drawn yet.
 proc ibcel::plan {cell given} {
@@ -62,10 +62,8 @@ proc ibcel::plan {cell given} {
     dict set plan ports [dict get $body ports]
     dict set plan sites [expr [dict get $body sites]]
     dict set plan width [ibcel::template::width [dict get $plan sites]]
-    foreach key {function verilog} {
-        if {[dict exists $body $key]} {
-            dict set plan $key [dict get $body $key]
-        }
+    if {[dict exists $body verilog]} {
+        dict set plan verilog [dict get $body verilog]
     }
 
     set devices {}
