@@ -126,3 +126,16 @@ test device-unknown-model {a device of another model is refused} {
     catch {ibcel::device_record inv_1 {N1 sg13_hv_nmos {VSS A Y} 0.74 0.45 0.72}} message
     set message
 } {ibcel: device N1 of inv_1 has unknown model 'sg13_hv_nmos'}
+
+# wiring against the devices
+test wiring-wrong-net {a pin on a contact of another net is refused} {
+    plan_error wire_probe_1 {}
+} {ibcel: wiring of wire_probe_1 puts N1.left, which is on VSS, on Y}
+
+test wiring-unknown-terminal {a wire to a device that does not exist is refused} {
+    plan_error terminal_probe_1 {}
+} {ibcel: wiring of terminal_probe_1 names unknown terminal 'N2.right'}
+
+test wiring-unknown-operation {an unknown wiring operation is refused} {
+    plan_error operation_probe_1 {}
+} {ibcel: unknown wiring operation 'via' in operation_probe_1}

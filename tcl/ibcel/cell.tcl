@@ -186,7 +186,6 @@ proc ibcel::draw {plan paths} {
 }
 
 proc ibcel::port_shapes {plan port kind} {
-    variable terminals
     if {$kind in {power ground}} {
         foreach rail [ibcel::template::rails [dict get $plan sites]] {
             if {[lindex $rail 0] eq $port} {

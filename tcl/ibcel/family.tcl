@@ -82,6 +82,7 @@ proc ibcel::plan {cell given} {
         if {[string trim $line] eq ""} continue
         lappend wiring [string trim $line]
     }
+    check_wiring $cell $devices $wiring
     dict set plan wiring $wiring
 
     if {[dict exists $body bands]} {
@@ -94,6 +95,40 @@ proc ibcel::plan {cell given} {
         string trim $line
     }]
     return $plan
+}
+
+# Every terminal that a wire names must exist and carry the wire's net.
+proc ibcel::check_wiring {cell devices wiring} {
+    set nets {}
+    foreach device $devices {
+        foreach side {left gate right} net [dict get $device nets] {
+            dict set nets [dict get $device name].$side $net
+        }
+    }
+    foreach line $wiring {
+        lassign $line operation net
+        set arguments [lrange $line 2 end]
+        switch -- $operation {
+            rail - strap {set names $arguments}
+            m1 - pin {
+                set names {}
+                if {![string is double -strict [lindex $arguments 0]]} {
+                    set names $arguments
+                }
+            }
+            gates {set names [lmap device $arguments {string cat $device .gate}]}
+            contact - poly - tie {set names {}}
+            default {error "ibcel: unknown wiring operation '$operation' in $cell"}
+        }
+        foreach name $names {
+            if {![dict exists $nets $name]} {
+                error "ibcel: wiring of $cell names unknown terminal '$name'"
+            }
+            if {[dict get $nets $name] ne $net} {
+                error "ibcel: wiring of $cell puts $name, which is on [dict get $nets $name], on $net"
+            }
+        }
+    }
 }
 
 # name model {left gate right} w l x ?y BOTTOM?
