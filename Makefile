@@ -47,13 +47,14 @@ commit-views: views
 drc lvs pex: cells
 	$(SIGNOFF) --only $@ --out build/signoff/$@ -v
 
-# unit tests, sign-off, then the pending list, which is printed whatever signoff says
+# unit tests, sign-off, then the pending list; all three run, and the first failure is the result
 test: all
-	@start=$$(date +%s); $(MAKE) --no-print-directory test-unit; status=$$?; \
-	    echo "stage unit tests: $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ] || exit $$status
-	@start=$$(date +%s); $(SIGNOFF); status=$$?; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory test-unit; unit=$$?; \
+	    echo "stage unit tests: $$(( $$(date +%s) - start )) s"; \
+	    start=$$(date +%s); $(SIGNOFF); signoff=$$?; \
 	    echo "stage signoff run: $$(( $$(date +%s) - start )) s"; \
-	    $(MAKE) --no-print-directory pending; exit $$status
+	    $(MAKE) --no-print-directory pending; \
+	    [ $$unit -eq 0 ] && exit $$signoff; exit $$unit
 
 test-unit:
 	tclsh tests/all.tcl
