@@ -4,8 +4,8 @@ Row template
 Every ibcel cell sits in one row of 3.36 um, eight Metal1 tracks of 0.42 um,
 and is a whole number of sites of 0.48 um. Rows are flipped in turn, so each
 rail is shared with the row above or below. The numbers below are held once
-in ``tcl/ibcel/template.tcl``, which the generator, the site LEF and the
-band step all read.
+in ``tcl/ibcel/template.tcl``, which the generator and the site LEF read. The
+band step gets its bands from the generator.
 
 .. list-table::
    :header-rows: 1

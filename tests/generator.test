@@ -27,7 +27,9 @@ set ::generated [run_magic {
     ibcel::views tap_1
     if {[catch {ibcel::cell inv_1 -wn 0.149} message]} {puts "refused: $message"}
     ibcel::load_families tests/cases/families
-    if {[catch {ibcel::cell side_probe_1} message]} {puts "refused: $message"}
+    ibcel::cell side_probe_1
+    if {[catch {ibcel::cell side_probe_1 -l 0.2} message]} {puts "refused: $message"}
+    if {[catch {ibcel::views side_probe_1} message]} {puts "refused views: $message"}
     if {[catch {ibcel::cell pin_probe_1} message]} {puts "refused: $message"}
 }]
 
@@ -41,10 +43,15 @@ test generator-refuses-in-magic {a bad option in Magic names the rule} {
     regexp {refused: ibcel: -wn 0.149 um is below the kit's minimum width of 0.15 um} $::generated
 } 1
 
-test generator-no-partial-cell {a cell that fails while drawing leaves nothing in build} {
-    list [regexp {refused: ibcel: N1 of side_probe_1 has its diffusion within 0.105 um of the cell side} $::generated] \
+test generator-no-partial-cell {a cell that fails while drawing leaves nothing in build, not even its last good layout} {
+    list [regexp {ibcel: side_probe_1 drawn} $::generated] \
+        [regexp {refused: ibcel: N1 of side_probe_1 has its diffusion within 0.105 um of the cell side} $::generated] \
         [glob -nocomplain -directory $::magic_build -tails */side_probe_1.*]
-} {1 {}}
+} {1 1 {}}
+
+test generator-no-stale-views {views after a failed drawing refuse rather than follow the earlier plan} {
+    regexp {refused views: ibcel: side_probe_1 is not drawn yet} $::generated
+} 1
 
 set ::reloaded [run_magic {
     ibcel::views inv_1

@@ -20,6 +20,9 @@ proc ibcel::cell {cell args} {
     variable plans
     set plan [plan $cell $args]
     set paths [paths $cell]
+
+    # the old layout goes now, so views never follow a plan it no longer has
+    dict unset plans $cell
     dict for {kind path} $paths {
         file delete -force $path
     }
@@ -215,11 +218,9 @@ proc ibcel::shape {cell arguments} {
         [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
 }
 
+# terminals were checked against the devices by ibcel::check_wiring
 proc ibcel::terminal {cell name} {
     variable terminals
-    if {![dict exists $terminals $name]} {
-        error "ibcel: wiring of $cell names unknown terminal '$name'"
-    }
     return [dict get $terminals $name]
 }
 

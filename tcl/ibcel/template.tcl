@@ -1,5 +1,5 @@
-# Row template of ibcel. Every number here is stated once in doc/template.rst;
-# the generator and the band step read them from this file.
+# Row template of ibcel, explained in doc/template.rst. The generator and the
+# site LEF read these numbers, and the generator hands the bands to the band step.
 
 namespace eval ibcel::template {
     variable site_width 0.48

@@ -1,4 +1,6 @@
-# Test family whose device reaches past the cell side, so drawing fails after the devices are made
+# Test family whose device keeps 0.115 um from the cell side at the default
+# length and reaches within 0.08 um at 0.2 um, so drawing then fails after
+# the devices are made
 ibcel::family side_probe {
     cells {side_probe_1}
     ports {
@@ -7,14 +9,14 @@ ibcel::family side_probe {
         VSS ground
     }
     options {
-        wn {width 0.5}
+        l {length 0.13}
     }
-    sites 2
+    sites 3
     devices {
-        N1 sg13_lv_nmos {VSS A VSS} $wn 0.13 0.2
+        N1 sg13_lv_nmos {VSS A VSS} 0.5 $l 0.52
     }
     wiring {
-        pin A 0.3 1.3 0.6 1.6
+        pin A 0.13 1.32 0.62 1.62
     }
 }
 
