@@ -88,7 +88,7 @@ test unknown-cell {an unknown cell is refused} {
 # row fit
 test nmos-past-row {0.80 um of NMOS does not fit the row} {
     plan_error inv_1 {-wn 0.8}
-} {ibcel: N1 of inv_1 spans y = 0.365 to 1.165 um, outside its row (0.37 to 1.165 um)}
+} {ibcel: N1 of inv_1 is 0.8 um in 1 finger(s) of 0.800 um; a finger holds at most 0.79 um in the nmos row}
 
 test nmos-fills-row {0.79 um of NMOS fits the row} {
     dict get [lindex [dict get [ibcel::plan inv_1 {-wn 0.79}] devices] 0] y
@@ -96,7 +96,7 @@ test nmos-fills-row {0.79 um of NMOS fits the row} {
 
 test pmos-past-row {1.21 um of PMOS does not fit the row} {
     plan_error inv_1 {-wp 1.21}
-} {ibcel: P1 of inv_1 spans y = 1.785 to 2.995 um, outside its row (1.785 to 2.99 um)}
+} {ibcel: P1 of inv_1 is 1.21 um in 1 finger(s) of 1.210 um; a finger holds at most 1.20 um in the pmos row}
 
 test narrow-nmos-dogbone {a 0.16 um NMOS takes the 0.30 um of its contact dogbone under the row top} {
     dict get [lindex [dict get [ibcel::plan inv_1 {-wn 0.16}] devices] 0] y

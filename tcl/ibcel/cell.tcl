@@ -91,10 +91,11 @@ proc ibcel::draw {plan paths} {
     set cell [dict get $plan cell]
     set width [dict get $plan width]
 
-    # devices first, as their own cells
+    # devices first, as their own cells, one for each finger
     set made {}
     foreach device [dict get $plan devices] {
-        set name [make_device $device]
+        set finger [dict replace $device w [format %.3f [finger_width $device]]]
+        set name [make_device $finger]
         dict set made [dict get $device name] [list $name [measure_device $name [dict get $device row]]]
     }
 
@@ -109,29 +110,44 @@ proc ibcel::draw {plan paths} {
     }
     rect nwell 0 $ibcel::template::nwell_bottom $width $ibcel::template::nwell_top
 
-    # devices placed by gate centre and diffusion bottom
+    # fingers placed by gate centre and diffusion bottom
+    set placed {}
     foreach device [dict get $plan devices] {
-        lassign [dict get $made [dict get $device name]] name geometry
+        set name [dict get $device name]
+        lassign [dict get $made $name] master geometry
         lassign [dict get $geometry diff] dx0 dy0 dx1 dy1
-        set x [dict get $device x]
-        set y [dict get $device y]
-        set dx [expr {$x - ($dx0 + $dx1) / 2.0}]
-        set dy [expr {$y - $dy0}]
-        if {$dx0 + $dx < 0.105 - 1e-9 || $dx1 + $dx > $width - 0.105 + 1e-9} {
-            error "ibcel: [dict get $device name] of $cell has its diffusion within 0.105 um of the cell side (Act.b to a neighbour)"
+        set nets [device_terminals $device]
+        set k 0
+        foreach finger [dict get $device fingers] {
+            incr k
+            set x [dict get $finger x]
+            set y [dict get $device y]
+            set dx [expr {$x - ($dx0 + $dx1) / 2.0}]
+            set dy [expr {$y - $dy0}]
+            if {$dx0 + $dx < 0.105 - 1e-9 || $dx1 + $dx > $width - 0.105 + 1e-9} {
+                error "ibcel: $name of $cell has its diffusion within 0.105 um of the cell side (Act.b to a neighbour)"
+            }
+            box values 0 0 0 0
+            set instance [getcell $master child [um [expr {($dx0 + $dx1) / 2.0}]] [um $dy0] parent [um $x] [um $y]]
+            flatten -doinplace $instance
+            set boxes {}
+            foreach contact [dict get $geometry contacts] side {left right} {
+                lassign $contact cx0 cy0 cx1 cy1
+                set terminal [list [expr {$cx0 + $dx - 0.05}] [expr {$cy0 + $dy}] [expr {$cx1 + $dx + 0.05}] [expr {$cy1 + $dy}]]
+                dict set terminals $name.$k.$side $terminal
+                if {$k == 1} {dict set terminals $name.$side $terminal}
+                lappend boxes [list [expr {$cx0 + $dx}] [expr {$cx1 + $dx}] [dict get $nets $name.$k.$side]]
+            }
+            set half [expr {[dict get $device l] / 2.0}]
+            set gate [list [expr {$x - $half}] [expr {$dy0 + $dy - 0.18}] [expr {$x + $half}] [expr {$dy1 + $dy + 0.18}]]
+            dict set terminals $name.$k.gate $gate
+            if {$k == 1} {dict set terminals $name.gate $gate}
+            lappend placed [dict create name $name.$k row [dict get $device row] \
+                box [list [expr {$dx0 + $dx}] [expr {$dy0 + $dy}] [expr {$dx1 + $dx}] [expr {$dy1 + $dy}]] \
+                contacts $boxes width [finger_width $device]]
         }
-        box values 0 0 0 0
-        set instance [getcell $name child [um [expr {($dx0 + $dx1) / 2.0}]] [um $dy0] parent [um $x] [um $y]]
-        flatten -doinplace $instance
-        foreach contact [dict get $geometry contacts] side {left right} {
-            lassign $contact cx0 cy0 cx1 cy1
-            dict set terminals [dict get $device name].$side \
-                [list [expr {$cx0 + $dx - 0.05}] [expr {$cy0 + $dy}] [expr {$cx1 + $dx + 0.05}] [expr {$cy1 + $dy}]]
-        }
-        set half [expr {[dict get $device l] / 2.0}]
-        dict set terminals [dict get $device name].gate \
-            [list [expr {$x - $half}] [expr {$dy0 + $dy - 0.18}] [expr {$x + $half}] [expr {$dy1 + $dy + 0.18}]]
     }
+    check_diffusions $cell $placed
 
     # wiring
     foreach line [dict get $plan wiring] {
@@ -156,25 +172,25 @@ proc ibcel::draw {plan paths} {
         if {$shapes eq ""} {
             error "ibcel: port $port of $cell has no pin shape"
         }
-        if {$kind ni {power ground}} {
-            set landings [ibcel::template::landings [dict get $plan sites] $shapes]
+        if {$kind ni {power ground bias}} {
+            set metal1 [lmap shape $shapes {lrange $shape 1 end}]
+            set landings [ibcel::template::landings [dict get $plan sites] $metal1]
             if {$landings eq ""} {
                 error "ibcel: pin $port of $cell has no Via1 landing on a Metal2 track"
             }
         }
         foreach shape $shapes {
-            box values {*}[lmap v $shape {um $v}]
-            label $port c m1
+            box values {*}[lmap v [lrange $shape 1 end] {um $v}]
+            label $port c [lindex $shape 0]
             select clear
             select area label
             port make $index
             switch -- $kind {
-                input {port class input; port use signal}
+                input - bias {port class input; port use signal}
                 output {port class output; port use signal}
                 clock {port class input; port use clock}
                 power {port class inout; port use power}
                 ground {port class inout; port use ground}
-                default {error "ibcel: port $port of $cell has unknown kind '$kind'"}
             }
         }
     }
@@ -188,18 +204,62 @@ proc ibcel::draw {plan paths} {
     write_file [dict get $paths bands] "[join [dict get $plan bands] \n]\n"
 }
 
+# Fingers whose diffusions touch must share one contact exactly, with the
+# same net and width on both sides; any others keep Act.b (0.21 um) apart.
+# A narrower finger beside a wider one would bring its gate too near the
+# wider diffusion (Gat.d), so shared contacts need equal widths.
+proc ibcel::check_diffusions {cell placed} {
+    set count [llength $placed]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set first [lindex $placed $i]
+            set second [lindex $placed $j]
+            if {[dict get $first row] ne [dict get $second row]} continue
+            if {[lindex [dict get $first box] 0] > [lindex [dict get $second box] 0]} {
+                lassign [list $second $first] first second
+            }
+            lassign [dict get $first box] ax0 ay0 ax1 ay1
+            lassign [dict get $second box] bx0 by0 bx1 by1
+            set xgap [expr {$bx0 - $ax1}]
+            set ygap [expr {max($by0 - $ay1, $ay0 - $by1)}]
+            set names "[dict get $first name] and [dict get $second name] of $cell"
+            if {$xgap >= 0.21 - 1e-9 || $ygap >= 0.21 - 1e-9} continue
+            if {$xgap >= -1e-9 || $ygap >= -1e-9} {
+                error "ibcel: $names keep less than 0.21 um between their diffusions (Act.b)"
+            }
+            lassign [lindex [dict get $first contacts] 1] rx0 rx1 rnet
+            lassign [lindex [dict get $second contacts] 0] lx0 lx1 lnet
+            if {abs($rx0 - $lx0) > 1e-6 || abs($rx1 - $lx1) > 1e-6} {
+                error "ibcel: $names overlap without sharing a contact"
+            }
+            if {$rnet ne $lnet} {
+                error "ibcel: $names share a contact but put it on $rnet and $lnet"
+            }
+            if {abs([dict get $first width] - [dict get $second width]) > 1e-6 || abs($ay0 - $by0) > 1e-6} {
+                error "ibcel: $names share a contact but differ in width or height (Gat.d)"
+            }
+        }
+    }
+}
+
+# pin shapes as {LAYER X0 Y0 X1 Y1}
 proc ibcel::port_shapes {plan port kind} {
     if {$kind in {power ground}} {
         foreach rail [ibcel::template::rails [dict get $plan sites]] {
             if {[lindex $rail 0] eq $port} {
-                return [list [lrange $rail 1 end]]
+                return [list [list m1 {*}[lrange $rail 1 end]]]
             }
         }
     }
     set shapes {}
     foreach line [dict get $plan wiring] {
         if {[lindex $line 0] eq "pin" && [lindex $line 1] eq $port} {
-            lappend shapes [shape [dict get $plan cell] [lrange $line 2 end]]
+            set arguments [lrange $line 2 end]
+            if {[lindex $arguments 0] eq "m2"} {
+                lappend shapes [list m2 {*}[lrange $arguments 1 end]]
+            } else {
+                lappend shapes [list m1 {*}[shape [dict get $plan cell] $arguments]]
+            }
         }
     }
     return $shapes
@@ -232,6 +292,10 @@ proc ibcel::terminal {cell name} {
 #   contact NET X Y              poly contact centred at X Y
 #   poly NET X0 Y0 X1 Y1
 #   tie nwell|substrate X0 Y0 X1 Y1   contacted active of a well or substrate tie
+#   link NET TERMINAL TERMINAL   Metal1 across two contacts where their heights meet
+#   bar NET Y TERMINAL ...       Metal1 bar 0.16 um high at Y, with a drop from each contact
+#   via1 NET X Y                 one Via1 cut, 0.01 um of both metals beside it and 0.05 um above and below
+#   m2 NET X0 Y0 X1 Y1, pin NET m2 X0 Y0 X1 Y1   Metal2, or a Metal2 pin
 proc ibcel::wire {cell line} {
     set operation [lindex $line 0]
     set net [lindex $line 1]
@@ -248,7 +312,40 @@ proc ibcel::wire {cell line} {
             }
         }
         strap - m1 - pin {
-            rect m1 {*}[shape $cell $arguments]
+            if {[lindex $arguments 0] eq "m2"} {
+                rect m2 {*}[lrange $arguments 1 end]
+            } else {
+                rect m1 {*}[shape $cell $arguments]
+            }
+        }
+        link {
+            lassign [terminal $cell [lindex $arguments 0]] ax0 ay0 ax1 ay1
+            lassign [terminal $cell [lindex $arguments 1]] bx0 by0 bx1 by1
+            set y0 [expr {max($ay0, $by0)}]
+            set y1 [expr {min($ay1, $by1)}]
+            if {$y1 - $y0 < 0.16 - 1e-9} {
+                error "ibcel: link $net of $cell joins contacts whose heights share less than 0.16 um"
+            }
+            rect m1 [expr {min($ax0, $bx0)}] $y0 [expr {max($ax1, $bx1)}] $y1
+        }
+        bar {
+            set y [lindex $arguments 0]
+            set centres {}
+            foreach name [lrange $arguments 1 end] {
+                lassign [terminal $cell $name] x0 y0 x1 y1
+                set centre [expr {($x0 + $x1) / 2.0}]
+                lappend centres $centre
+                rect m1 [expr {$centre - 0.08}] [expr {min($y0, $y)}] [expr {$centre + 0.08}] [expr {max($y1, $y + 0.16)}]
+            }
+            rect m1 [expr {[tcl::mathfunc::min {*}$centres] - 0.08}] $y \
+                [expr {[tcl::mathfunc::max {*}$centres] + 0.08}] [expr {$y + 0.16}]
+        }
+        via1 {
+            lassign $arguments x y
+            rect via1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+        }
+        m2 {
+            rect m2 {*}$arguments
         }
         gates {
             lassign $arguments first second

@@ -26,6 +26,28 @@ namespace eval ibcel::template {
     # kit device limits
     variable width_min 0.15
     variable length_min 0.13
+    variable metal2_min 0.20
+}
+
+# widest finger that a row holds, on the 10 nm size grid
+proc ibcel::template::finger_max {row} {
+    variable nmos_top
+    variable nmos_bottom
+    variable pmos_top
+    variable pmos_bottom
+    switch -- $row {
+        nmos {set height [expr {$nmos_top - $nmos_bottom}]}
+        pmos {set height [expr {$pmos_top - $pmos_bottom}]}
+        default {error "ibcel: unknown row '$row'"}
+    }
+    return [format %.2f [expr {floor($height / 0.01 + 1e-6) * 0.01}]]
+}
+
+# Gate pitch of devices that share a contact: the kit's PCell puts a contact
+# 0.19 um beyond the gate edge, and 0.03 um more where it draws a dogbone.
+proc ibcel::template::pitch {width length} {
+    set extra [expr {$width < 0.30 - 1e-9 ? 0.03 : 0.0}]
+    return [format %.3f [expr {$length + 2 * (0.19 + $extra)}]]
 }
 
 proc ibcel::template::width {sites} {
@@ -123,4 +145,36 @@ proc ibcel::template::covered {target shapes} {
         set left $pieces
     }
     return [expr {[llength $left] == 0}]
+}
+
+# A Via1 window on a Metal2 track that lies wholly in x = LOW to HIGH:
+# {X0 X1 TRACK}, nearest to NEAR, avoiding the tracks in AVOID while any
+# other is free. The window is 0.21 um wide (Metal1 0.01 um beside the cut)
+# or, with WIDE, 0.29 um (0.05 um beside it, for a pin only 0.21 um high).
+proc ibcel::template::reach {sites low high near {avoid {}} {wide 0}} {
+    set half [expr {$wide ? 0.145 : 0.105}]
+    set fits {}
+    foreach track [tracks $sites] {
+        if {$track - $half >= $low - 1e-9 && $track + $half <= $high + 1e-9} {
+            lappend fits $track
+        }
+    }
+    if {$fits eq ""} {
+        error "ibcel: no Metal2 track has a Via1 window within x = [format %.3f $low] to [format %.3f $high] um"
+    }
+    set avoid [lmap track $avoid {format %.3f $track}]
+    set free [lmap track $fits {expr {$track in $avoid ? [continue] : $track}}]
+    if {$free ne ""} {
+        set fits $free
+    }
+    set best [lindex [lsort -real -command [list apply {{near a b} {
+        expr {abs($a - $near) < abs($b - $near) ? -1 : abs($a - $near) > abs($b - $near) ? 1 : 0}
+    }} $near] $fits] 0]
+    return [list [format %.3f [expr {$best - $half}]] [format %.3f [expr {$best + $half}]] $best]
+}
+
+# number of sites that hold a shape reaching X, with Act.b/2 to the side
+proc ibcel::template::sites_for {x} {
+    variable site_width
+    return [expr {int(ceil(($x + 0.105) / $site_width - 1e-6))}]
 }

@@ -74,7 +74,7 @@ proc ibcel::verilog {plan} {
     set declarations {}
     foreach {port kind} [dict get $plan ports] {
         switch -- $kind {
-            input - clock {lappend signals $port; lappend declarations "  input $port;"}
+            input - clock - bias {lappend signals $port; lappend declarations "  input $port;"}
             output {lappend signals $port; lappend declarations "  output $port;"}
         }
     }

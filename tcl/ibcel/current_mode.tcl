@@ -1,0 +1,250 @@
+# Layout of a current-mode gate: the differential pair N1 and N2, the tail
+# chain (NB1 to NBs over NF) between them, and the precharge devices P1 and
+# P2 over the pair. The outputs run up the two ends of the cell, so TAIL,
+# the gate contacts and the clock stay between them:
+#
+#   NMOS row   N1 [Y_N A TAIL]  chain [TAIL VBIAS .. FOOT CLK VSS]  N2 [TAIL A_N Y]
+#   PMOS row   P1 [Y_N CLK VDD]                                     P2 [VDD CLK Y]
+#
+# TAIL crosses the chain on a Metal1 bar above the NMOS row. The clock
+# gates of P1, P2 and NF meet on a poly bridge under the VDD rail. The pins
+# take Via1 windows on Metal2 tracks found by ibcel::template::reach.
+
+namespace eval ibcel::current_mode {
+    # Y_N contact column; A's pin then reaches the track at 0.72 um
+    variable left 0.29
+
+    # heights of the gate contacts next to the NMOS row (pc 0.14 um above
+    # active) and of the first bar above them
+    variable pad_low 1.385
+    variable bar_first 1.775
+}
+
+proc ibcel::current_mode::um {value} {
+    return [format %.3f $value]
+}
+
+proc ibcel::current_mode::layout {wn wp wtail stack l} {
+    variable left
+    variable pad_low
+    variable bar_first
+    set g [dict create]
+    set devices {}
+    set wiring {}
+
+    # pair and chain positions
+    set fingers [ibcel::fingers $wtail nmos]
+    if {$fingers > 2} {
+        error "ibcel: -wtail $wtail needs $fingers fingers of NMOS; the current-mode layout draws one or two"
+    }
+    set pitch_n [ibcel::template::pitch $wn $l]
+    set pitch_p [ibcel::template::pitch $wp $l]
+    # N+ active that reaches below 0.695 um keeps 0.18 um from the side,
+    # where a tap's pSD island may abut (pSD.d)
+    set n_low [expr {$ibcel::template::nmos_top - [ibcel::diffusion_height $wn] < 0.695 - 1e-9}]
+    set xl [um [expr {$n_low ? max($left, 0.33) : $left}]]
+    set n1_gate [um [expr {$xl + $pitch_n / 2}]]
+    set n1_tail [um [expr {$xl + $pitch_n}]]
+    set chain_left [um [expr {max($n1_tail + 0.51, [first_track [expr {$xl + 0.365}]] + 0.365)}]]
+    set chain [ibcel::chain TAIL [list [list NB# VBIAS $stack] {NF CLK 1}] VSS sg13_lv_nmos \
+        $wtail $l $chain_left $fingers]
+    set pitch_t [dict get $chain pitch]
+    set chain_right [lindex [dict get $chain contacts] end]
+    set terminals [dict get $chain terminals]
+    set first_terminal [dict get $terminals 0]
+    set last_terminal [dict get $terminals [expr {[llength [dict get $chain contacts]] - 1}]]
+    set clk_gates [dict get [dict get $chain gates] CLK]
+    set bias_gates [lsort -real [dict get [dict get $chain gates] VBIAS]]
+
+    # N2 follows the chain: next to its TAIL end, or past an A_N contact
+    # beside its VSS end, which clears the NF gate by 0.18 um of poly
+    if {$fingers % 2 == 0} {
+        set n2_tail [um [expr {max($chain_right + 0.51, [first_track [expr {$chain_right + 0.365}]] - $pitch_n + 0.365)}]]
+    } else {
+        set an_pad [um [expr {$chain_right - $pitch_t / 2 + $l / 2 + 0.33}]]
+        set n2_tail [um [expr {max($chain_right + 0.51, $an_pad + 0.39)}]]
+    }
+    set n2_gate [um [expr {$n2_tail + $pitch_n / 2}]]
+    set xr [um [expr {$n2_tail + $pitch_n}]]
+    set sites [ibcel::template::sites_for [expr {$xr + 0.15 + ($n_low ? 0.075 : 0)}]]
+    set width [ibcel::template::width $sites]
+    dict set g sites $sites
+
+    lappend devices "N1 sg13_lv_nmos {Y_N A TAIL} $wn $l $n1_gate"
+    lappend devices [dict get $chain devices]
+    lappend devices "N2 sg13_lv_nmos {TAIL A_N Y} $wn $l $n2_gate"
+
+    # PMOS row, top-aligned so that the channel below stays free
+    set p_bottom [um [expr {$ibcel::template::pmos_top - [ibcel::diffusion_height $wp]}]]
+    set p1_gate [um [expr {$xl + $pitch_p / 2}]]
+    set p2_gate [um [expr {$xr - $pitch_p / 2}]]
+    if {$p_bottom - 0.18 < $pad_low + 0.15 + 0.18 - 1e-9} {
+        error "ibcel: -wp $wp brings the P1 and P2 gates within 0.18 um of the A contact; the current-mode layout holds at most [um [expr {$ibcel::template::pmos_top - $pad_low - 0.51}]] um"
+    }
+    lappend devices "P1 sg13_lv_pmos {Y_N CLK VDD} $wp $l $p1_gate y $p_bottom"
+    lappend devices "P2 sg13_lv_pmos {VDD CLK Y} $wp $l $p2_gate y $p_bottom"
+    dict set g p_bottom $p_bottom
+
+    # outputs up the two ends
+    set top [um [expr {$ibcel::template::pmos_top - 0.07}]]
+    lappend wiring "rail VDD P1.right" "rail VDD P2.left"
+
+    # nested bars of the chain copies, then TAIL over them
+    lassign [ibcel::chain_bars $chain 1.275 {TAIL VSS}] bars next
+    if {$bars ne ""} {lappend wiring $bars}
+    set tail_bar [um [expr {max($bar_first, $next)}]]
+    lappend wiring "link TAIL N1.right $first_terminal"
+    if {$fingers % 2 == 0} {
+        lappend wiring "link TAIL $last_terminal N2.left"
+        lappend wiring "bar TAIL $tail_bar $first_terminal $last_terminal"
+    } else {
+        lappend wiring "bar TAIL $tail_bar $first_terminal N2.left"
+    }
+    dict for {index name} $terminals {
+        if {[lindex [dict get $chain nodes] $index] eq "VSS"} {
+            lappend wiring "rail VSS $name"
+        }
+    }
+
+    # A and A_N contacts beside the NMOS row, pins on Metal1
+    set low_pc [um [expr {$pad_low - 0.08}]]
+    set high_pin [um [expr {$pad_low - 0.08 + 0.29}]]
+    set a_pad [um [expr {max($xl + 0.39, min($n1_gate + 0.255, $chain_left - 0.39))}]]
+    lappend wiring "contact A $a_pad $pad_low"
+    lappend wiring "poly A [um [expr {$n1_gate - $l / 2}]] 1.235 $a_pad [um [expr {$pad_low + 0.15}]]"
+    set used {}
+    lassign [ibcel::template::reach $sites [expr {$xl + 0.26}] [expr {$chain_left - 0.26}] $a_pad] x0 x1 track
+    lappend used $track
+    lappend wiring "pin A [um [expr {min($x0, $a_pad - 0.13)}]] $low_pc [um [expr {max($x1, $a_pad + 0.13)}]] $high_pin"
+    # VBIAS and CLK contacts over the bars
+    set pad_high [um [expr {$tail_bar + 0.42}]]
+    set pin_low [um [expr {$pad_high - 0.08}]]
+    set pin_high [um [expr {$pad_high + 0.21}]]
+    foreach x $bias_gates {
+        lappend wiring "poly VBIAS [um [expr {$x - $l / 2}]] 1.165 [um [expr {$x + $l / 2}]] $pad_high"
+    }
+    set runs [runs $bias_gates $pitch_t]
+    foreach run $runs {
+        set x [lindex $run 0]
+        lappend wiring "contact VBIAS $x $pad_high"
+        if {[llength $run] > 1} {
+            lappend wiring "poly VBIAS [um [expr {[lindex $run 0] - $l / 2}]] [um [expr {$pad_high - 0.15}]] [um [expr {[lindex $run end] + $l / 2}]] [um [expr {$pad_high + 0.15}]]"
+        }
+    }
+    set bias_first [lindex $runs 0 0]
+    set bias_last [lindex $runs end 0]
+    foreach x $clk_gates {
+        lappend wiring "poly CLK [um [expr {$x - $l / 2}]] 1.165 [um [expr {$x + $l / 2}]] 3.19"
+    }
+    set clk_x [lindex [lsort -real $clk_gates] end]
+
+    # Where the bias runs lie on both sides of the NF gates (two fingers),
+    # their Metal1 rises from each contact to a bar under the VDD rail, and
+    # the CLK contact stays between them at the contact height.
+    set crossed 0
+    foreach x $clk_gates {
+        if {$x > $bias_first && $x < $bias_last} {set crossed 1}
+    }
+    lappend wiring "contact CLK $clk_x $pad_high"
+    set clk_high [expr {min($xr - 0.26, $xr - $pitch_p - 0.13 - 0.18)}]
+    if {!$crossed} {
+        lassign [ibcel::template::reach $sites [expr {$xl + 0.26}] [expr {$clk_x - 0.31}] $bias_first $used] x0 x1 bias_track
+        set m1_left [um [expr {min($x0, $bias_first - 0.13)}]]
+        set m1_right [um [expr {max($x1, $bias_last + 0.13)}]]
+        lappend wiring "m1 VBIAS $m1_left $pin_low $m1_right $pin_high"
+        set via_y [um [expr {$pin_low + 0.145}]]
+        set clk_low [expr {$m1_right + 0.18}]
+    } else {
+        set rail_bar [um [expr {$top - 0.16}]]
+        set via_low [um [expr {$top - 0.29}]]
+        foreach run $runs {
+            set x [lindex $run 0]
+            lappend wiring "m1 VBIAS [um [expr {$x - 0.13}]] $pin_low [um [expr {$x + 0.13}]] $top"
+        }
+        lappend wiring "m1 VBIAS [um [expr {$bias_first - 0.08}]] $rail_bar [um [expr {$bias_last + 0.08}]] $top"
+        set inner [lindex $runs 0 0]
+        foreach run $runs {
+            if {[lindex $run 0] < $clk_x} {set inner [lindex $run 0]}
+        }
+        lassign [ibcel::template::reach $sites [expr {$bias_first - 0.3}] [expr {$clk_x - 0.31}] $inner $used] x0 x1 bias_track
+        lappend wiring "m1 VBIAS [um [expr {min($x0, $inner - 0.13)}]] $via_low [um [expr {max($x1, $inner + 0.13)}]] $top"
+        set via_y [um [expr {$via_low + 0.145}]]
+        set clk_low $xl
+        foreach run $runs {
+            set x [lindex $run 0]
+            if {$x < $clk_x} {set clk_low [expr {max($clk_low, $x + 0.31)}]}
+            if {$x > $clk_x} {set clk_high [expr {min($clk_high, $x - 0.31)}]}
+        }
+    }
+    lappend used $bias_track
+    lappend wiring "via1 VBIAS [um $bias_track] $via_y"
+    lappend wiring "pin VBIAS m2 [um [expr {$bias_track - 0.105}]] [um [expr {$via_y - 0.6}]] [um [expr {$bias_track + 0.105}]] [um [expr {$via_y + 0.145}]]"
+
+    # a low, wide CLK pin keeps clear of the bias bar above it
+    lassign [ibcel::template::reach $sites $clk_low $clk_high $clk_x $used $crossed] x0 x1 track
+    lappend used $track
+    set clk_top [expr {$crossed ? [um [expr {$pin_low + 0.21}]] : $pin_high}]
+    set x0 [expr {min($x0, $clk_x - 0.13)}]
+    set x1 [expr {max($x1, $clk_x + 0.13)}]
+    set short [expr {0.09 / ($clk_top - $pin_low) - ($x1 - $x0)}]
+    if {$short > 0} {
+        set x0 [expr {0.005 * floor(max($clk_low, $x0 - $short) / 0.005 + 1e-6)}]
+        set x1 [expr {0.005 * ceil(($x0 + 0.09 / ($clk_top - $pin_low)) / 0.005 - 1e-6)}]
+    }
+    lappend wiring "pin CLK [um $x0] $pin_low [um $x1] $clk_top"
+
+    # clock bridge of P1, P2 and NF under the VDD rail
+    lappend wiring "poly CLK [um [expr {$p1_gate - $l / 2}]] 3.06 [um [expr {$p2_gate + $l / 2}]] 3.19"
+
+    if {$fingers % 2 == 0} {
+        set an_pad [um [expr {min($xr - 0.39, max($n2_gate - 0.255, $chain_right + 0.39))}]]
+        set an_low [expr {$chain_right + 0.26}]
+    } else {
+        set an_low [expr {$chain_left + 0.26}]
+    }
+    set an_high [expr {$fingers % 2 == 0 ? $xr - 0.26 : $n2_tail - 0.26}]
+    lappend wiring "contact A_N $an_pad $pad_low"
+    lappend wiring "poly A_N $an_pad 1.235 [um [expr {$n2_gate + $l / 2}]] [um [expr {$pad_low + 0.15}]]"
+    lassign [ibcel::template::reach $sites $an_low $an_high $an_pad $used] x0 x1 track
+    lappend used $track
+    lappend wiring "pin A_N [um [expr {min($x0, $an_pad - 0.13)}]] $low_pc [um [expr {max($x1, $an_pad + 0.13)}]] $high_pin"
+
+    # output pins, each widened onto a track up to its PMOS contact, so
+    # that no notch is left below the contact
+    lassign [ibcel::template::reach $sites 0.09 [expr {$xl + 0.08}] $xl $used] x0 x1 track
+    lappend used $track
+    lappend wiring "pin Y_N [um [expr {$xl - 0.08}]] 0.935 [um [expr {$xl + 0.08}]] $top"
+    lappend wiring "pin Y_N $x0 $pin_low [um [expr {$xl + 0.08}]] $top"
+    lassign [ibcel::template::reach $sites [expr {$xr - 0.08}] [expr {$width - 0.09}] $xr $used] x0 x1 track
+    lappend wiring "pin Y [um [expr {$xr - 0.08}]] 0.935 [um [expr {$xr + 0.08}]] $top"
+    lappend wiring "pin Y [um [expr {$xr - 0.08}]] $pin_low $x1 $top"
+
+    dict set g devices [join $devices \n]
+    dict set g wiring [join $wiring \n]
+    dict set g left $xl
+    dict set g right $xr
+    dict set g width $width
+    return $g
+}
+
+# the first Metal2 track at or right of X
+proc ibcel::current_mode::first_track {x} {
+    set pitch $ibcel::template::track_pitch
+    set offset $ibcel::template::track_offset
+    return [expr {$offset + $pitch * ceil(($x - $offset) / $pitch - 1e-6)}]
+}
+
+# gate positions grouped into runs of neighbours one pitch apart
+proc ibcel::current_mode::runs {positions pitch} {
+    set runs {}
+    set run {}
+    foreach x $positions {
+        if {$run ne "" && abs($x - [lindex $run end] - $pitch) > 1e-6} {
+            lappend runs $run
+            set run {}
+        }
+        lappend run $x
+    }
+    lappend runs $run
+    return $runs
+}
