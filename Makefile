@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) build.tcl
 SIGNOFF := signoff run signoff/ibcel.toml
 
-CELLS := inv_1 tap_1 dcml_buf_1
+CELLS := inv_1 tap_1 dcml_buf_1 ldcml_buf_1
 GENERATOR := build.tcl $(wildcard tcl/ibcel/*.tcl) $(wildcard cells/*.tcl)
 
 .PHONY: all cells views commit-views drc lvs pex test test-unit signoff pending review clean

@@ -205,9 +205,10 @@ proc ibcel::draw {plan paths} {
 }
 
 # Fingers whose diffusions touch must share one contact exactly, with the
-# same net and width on both sides; any others keep Act.b (0.21 um) apart.
+# same net and bottom on both sides; any others keep Act.b (0.21 um) apart.
 # A narrower finger beside a wider one would bring its gate too near the
-# wider diffusion (Gat.d), so shared contacts need equal widths.
+# wider diffusion (Gat.d), unless the narrower one is under 0.30 um, whose
+# dogbone moves its gate 0.03 um further out.
 proc ibcel::check_diffusions {cell placed} {
     set count [llength $placed]
     for {set i 0} {$i < $count} {incr i} {
@@ -235,8 +236,10 @@ proc ibcel::check_diffusions {cell placed} {
             if {$rnet ne $lnet} {
                 error "ibcel: $names share a contact but put it on $rnet and $lnet"
             }
-            if {abs([dict get $first width] - [dict get $second width]) > 1e-6 || abs($ay0 - $by0) > 1e-6} {
-                error "ibcel: $names share a contact but differ in width or height (Gat.d)"
+            set narrow [expr {min([dict get $first width], [dict get $second width])}]
+            set wide [expr {max([dict get $first width], [dict get $second width])}]
+            if {abs($ay0 - $by0) > 1e-6 || ($wide - $narrow > 1e-6 && !($narrow < 0.30 - 1e-9 && $wide >= 0.30 - 1e-9))} {
+                error "ibcel: $names share a contact but differ in height, or in width without a dogbone on the narrower (Gat.d)"
             }
         }
     }

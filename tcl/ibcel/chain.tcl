@@ -11,7 +11,7 @@ namespace eval ibcel {}
 # Returns a dict: devices (lines), nodes (contact nets, left to right),
 # contacts (x of each contact), gates (net -> list of gate x), terminals
 # (contact index -> terminal name), width (of each finger), pitch.
-proc ibcel::chain {left stages right model width length x0 fingers} {
+proc ibcel::chain {left stages right model width length x0 fingers {mirror 0}} {
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "ibcel: a chain needs a whole number of fingers, got '$fingers'"
     }
@@ -83,8 +83,45 @@ proc ibcel::chain {left stages right model width length x0 fingers} {
         set nets [list [lindex $nodes $i] $gate [lindex $nodes [expr {$i + 1}]]]
         lappend lines "$name $model [list $nets] $width $length [list $positions]"
     }
-    return [dict create devices [join $lines \n] nodes $contact_nets contacts $contacts \
+    set chain [dict create devices [join $lines \n] nodes $contact_nets contacts $contacts \
         gates $gate_x terminals $terminals width $finger pitch $pitch]
+    if {$mirror} {
+        set chain [mirror_chain $chain $x0]
+    }
+    return $chain
+}
+
+# The same chain drawn right to left from X0, so that its last node comes
+# first: positions are reflected, fingers reversed and contacts renamed.
+proc ibcel::mirror_chain {chain x0} {
+    set contacts [dict get $chain contacts]
+    set last [expr {[llength $contacts] - 1}]
+    set span [expr {[lindex $contacts end] - $x0}]
+    set reflect [list apply {{x0 span x} {format %.3f [expr {2 * $x0 + $span - $x}]}} $x0 $span]
+    set lines {}
+    foreach line [split [dict get $chain devices] \n] {
+        lassign $line name model nets width length positions
+        set flipped [lmap finger $positions {
+            lassign $finger x flag
+            set x [{*}$reflect $x]
+            expr {$flag eq "reversed" ? $x : [list $x reversed]}
+        }]
+        lappend lines "$name $model [list $nets] $width $length [list $flipped]"
+    }
+    set terminals {}
+    dict for {index name} [dict get $chain terminals] {
+        set side [expr {[string match *.left $name] ? "right" : "left"}]
+        dict set terminals [expr {$last - $index}] [regsub {\.(left|right)$} $name .$side]
+    }
+    set gates [dict map {net positions} [dict get $chain gates] {
+        lmap x $positions {{*}$reflect $x}
+    }]
+    dict set chain devices [join $lines \n]
+    dict set chain nodes [lreverse [dict get $chain nodes]]
+    dict set chain contacts [lreverse [lmap x $contacts {{*}$reflect $x}]]
+    dict set chain terminals $terminals
+    dict set chain gates $gates
+    return $chain
 }
 
 # Nested bars joining the copies of each node that appears more than once,

@@ -248,3 +248,171 @@ proc ibcel::current_mode::runs {positions pitch} {
     lappend runs $run
     return $runs
 }
+
+# Layout of a latched current-mode gate. The latch devices P3 and P4 share
+# contacts with P1 and P2 in one PMOS strip, so the outputs sit near the
+# middle and TAIL runs under the NMOS row instead of over it:
+#
+#   NMOS row   chain [VSS CLK FOOT .. VBIAS TAIL]  N1 [TAIL A Y_N]  N2 [Y A_N TAIL]
+#   PMOS row   P1 [VDD CLK Y_N]  P3 [Y_N Y VDD]  P4 [VDD Y_N Y]  P2 [Y CLK VDD]
+#
+# Three Metal1 bands lie between the rows: the gate contacts of the NMOS
+# row, the Y_N jog with the contact of P4's gate, and the contact of P3's
+# gate. A narrow latch device may share a contact with a wider one because
+# its dogbone keeps its gate 0.07 um from the wider diffusion (Gat.d).
+proc ibcel::current_mode::latched {wn wp wtail stack l} {
+    variable pad_low
+    set g [dict create]
+    set devices {}
+    set wiring {}
+
+    # limits of this arrangement
+    set fingers [ibcel::fingers $wtail nmos]
+    if {$fingers > 1} {
+        error "ibcel: -wtail $wtail needs $fingers fingers of NMOS; the latched layout draws one"
+    }
+    if {[ibcel::diffusion_height $wn] > 0.455 + 1e-9} {
+        error "ibcel: -wn $wn leaves no room for TAIL under the NMOS row; the latched layout holds at most 0.45 um"
+    }
+    set p_bottom [um [expr {$ibcel::template::pmos_top - [ibcel::diffusion_height $wp]}]]
+    set band_high 2.195
+    if {$p_bottom < $band_high + 0.08 + 0.14 - 1e-9} {
+        error "ibcel: -wp $wp brings the PMOS strip within 0.14 um of the latch gate contacts; the latched layout holds at most [um [expr {$ibcel::template::pmos_top - $band_high - 0.22}]] um"
+    }
+    set band_mid 1.855
+    set latch_w 0.15
+
+    # NMOS row: chain with VSS at the side, then N1 and N2 back to back
+    set pitch_n [ibcel::template::pitch $wn $l]
+    set pitch_p [ibcel::template::pitch $wp $l]
+    set pitch_l [ibcel::template::pitch $latch_w $l]
+    set chain_vss [expr {[ibcel::template::nmos_low $wtail] ? 0.33 : 0.255}]
+    set chain [ibcel::chain TAIL [list [list NB# VBIAS $stack] {NF CLK 1}] VSS sg13_lv_nmos \
+        $wtail $l $chain_vss 1 1]
+    set pitch_t [dict get $chain pitch]
+    set contacts [dict get $chain contacts]
+    set chain_tail [lindex $contacts end]
+    set terminals [dict get $chain terminals]
+    set vss_terminal [dict get $terminals 0]
+    set tail_terminal [dict get $terminals [expr {[llength $contacts] - 1}]]
+    set clk_x [lindex [dict get [dict get $chain gates] CLK] 0]
+    set bias_gates [lsort -real [dict get [dict get $chain gates] VBIAS]]
+    lappend devices [dict get $chain devices]
+
+    set n1_tail [um [expr {$chain_tail + 0.51}]]
+    set n1_gate [um [expr {$n1_tail + $pitch_n / 2}]]
+    set out_n [um [expr {$n1_tail + $pitch_n}]]
+    set out_p [um [expr {$out_n + 0.51}]]
+    set n2_gate [um [expr {$out_p + $pitch_n / 2}]]
+    set n2_tail [um [expr {$out_p + $pitch_n}]]
+    lappend devices "N1 sg13_lv_nmos {TAIL A Y_N} $wn $l $n1_gate"
+    lappend devices "N2 sg13_lv_nmos {Y A_N TAIL} $wn $l $n2_gate"
+    lappend wiring "link TAIL $tail_terminal N1.left"
+    lappend wiring "bar TAIL 0.44 N1.left N2.right"
+    lappend wiring "rail VSS $vss_terminal"
+
+    # PMOS strip over the outputs, its Y_N contact on a Metal2 track
+    set strip_n [um [expr {[first_track [expr {$out_n - 0.24}]]}]]
+    set strip_p [um [expr {$strip_n + 2 * $pitch_l}]]
+    if {$strip_n - $pitch_p - 0.15 < $clk_x + $l / 2 + 0.07 - 1e-9} {
+        error "ibcel: the PMOS strip of the latched layout reaches the NF gate"
+    }
+    set p1_gate [um [expr {$strip_n - $pitch_p / 2}]]
+    set p3_gate [um [expr {$strip_n + $pitch_l / 2}]]
+    set p4_gate [um [expr {$strip_n + 1.5 * $pitch_l}]]
+    set p2_gate [um [expr {$strip_p + $pitch_p / 2}]]
+    lappend devices "P1 sg13_lv_pmos {VDD CLK Y_N} $wp $l $p1_gate y $p_bottom"
+    lappend devices "P3 sg13_lv_pmos {Y_N Y VDD} $latch_w $l $p3_gate y $p_bottom"
+    lappend devices "P4 sg13_lv_pmos {VDD Y_N Y} $latch_w $l $p4_gate y $p_bottom"
+    lappend devices "P2 sg13_lv_pmos {Y CLK VDD} $wp $l $p2_gate y $p_bottom"
+    lappend wiring "rail VDD P1.left" "rail VDD P3.right" "rail VDD P2.right"
+    set right [um [expr {$strip_p + $pitch_p + 0.15}]]
+
+    # clock: NF's gate rises to a poly bridge over the strip, which clears
+    # the latch gates by 0.18 um
+    set top [um [expr {$ibcel::template::pmos_top - 0.07}]]
+    set bridge [um [expr {$ibcel::template::pmos_top + 0.085}]]
+    lappend wiring "poly CLK [um [expr {$clk_x - $l / 2}]] 1.165 [um [expr {$clk_x + $l / 2}]] [um [expr {$bridge + 0.13}]]"
+    lappend wiring "poly CLK [um [expr {$clk_x - $l / 2}]] $bridge [um [expr {$p2_gate + $l / 2}]] [um [expr {$bridge + 0.13}]]"
+    lappend wiring "contact CLK $clk_x $pad_low"
+
+    # latch gates, each contacted straight under its gate so that the two
+    # poly pads keep 0.18 um apart: P3's on the band under the strip, to Y,
+    # and P4's on the band of the Y_N jog
+    set gate_bottom [um [expr {$p_bottom + 0.075 - 0.16}]]
+    set y_pad [um [expr {max($p3_gate, $strip_n + 0.37)}]]
+    set y_line [um [expr {$strip_p + 0.11}]]
+    set yn_line [um [expr {$strip_n - 0.02}]]
+    lappend wiring "poly Y [um [expr {$p3_gate - $l / 2}]] $band_high [um [expr {$p3_gate + $l / 2}]] $gate_bottom"
+    lappend wiring "contact Y $y_pad $band_high"
+    lappend wiring "m1 Y [um [expr {$y_pad - 0.13}]] [um [expr {$band_high - 0.08}]] [um [expr {$y_line + 0.08}]] [um [expr {$band_high + 0.08}]]"
+    lappend wiring "poly Y_N [um [expr {$p4_gate - $l / 2}]] $band_mid [um [expr {$p4_gate + $l / 2}]] $gate_bottom"
+    lappend wiring "contact Y_N $p4_gate $band_mid"
+
+    # outputs: Y_N up from N1, a jog left to the strip; Y up from N2, a
+    # jog right at the contact band
+    set jog_low [um [expr {$pad_low - 0.08}]]
+    lappend wiring "m1 Y_N [um [expr {$out_n - 0.08}]] 0.935 [um [expr {$out_n + 0.08}]] [um [expr {$band_mid + 0.08}]]"
+    lappend wiring "m1 Y_N [um [expr {$yn_line - 0.08}]] [um [expr {$band_mid - 0.08}]] [um [expr {$p4_gate + 0.13}]] [um [expr {$band_mid + 0.08}]]"
+    lappend wiring "m1 Y_N [um [expr {$yn_line - 0.08}]] [um [expr {$band_mid - 0.08}]] [um [expr {$yn_line + 0.08}]] $top"
+    lappend wiring "m1 Y [um [expr {$out_p - 0.08}]] 0.935 [um [expr {$out_p + 0.08}]] [um [expr {$pad_low + 0.08}]]"
+    lappend wiring "m1 Y [um [expr {$out_p - 0.08}]] $jog_low [um [expr {$y_line + 0.08}]] [um [expr {$pad_low + 0.08}]]"
+    lappend wiring "m1 Y [um [expr {$y_line - 0.08}]] $jog_low [um [expr {$y_line + 0.08}]] $top"
+
+    # contacts of the NMOS row and their pins
+    set used {}
+    set sites [ibcel::template::sites_for $right]
+    set bias_x [lindex $bias_gates 0]
+    lassign [ibcel::template::reach $sites 0.09 [expr {$bias_x - 0.31}] $clk_x $used] x0 x1 track
+    lappend used $track
+    set low_pin [um [expr {$pad_low - 0.08}]]
+    set high_pin [um [expr {$pad_low + 0.21}]]
+    lappend wiring "pin CLK [um [expr {min($x0, $clk_x - 0.13)}]] $low_pin [um [expr {max($x1, $clk_x + 0.13)}]] $high_pin"
+    set clk_right [expr {max($x1, $clk_x + 0.13)}]
+
+    foreach x $bias_gates {
+        lappend wiring "poly VBIAS [um [expr {$x - $l / 2}]] 1.165 [um [expr {$x + $l / 2}]] $pad_low"
+    }
+    if {[llength $bias_gates] > 1} {
+        lappend wiring "poly VBIAS [um [expr {[lindex $bias_gates 0] - $l / 2}]] [um [expr {$pad_low - 0.15}]] [um [expr {[lindex $bias_gates end] + $l / 2}]] [um [expr {$pad_low + 0.15}]]"
+    }
+    lappend wiring "contact VBIAS $bias_x $pad_low"
+    set a_pad [um [expr {min($n1_gate, $out_n - 0.39)}]]
+    lassign [ibcel::template::reach $sites [expr {$clk_right + 0.18}] [expr {$a_pad - 0.31}] $bias_x $used] x0 x1 bias_track
+    lappend used $bias_track
+    set bias_right [expr {max($x1, $bias_x + 0.13)}]
+    lappend wiring "m1 VBIAS [um [expr {min($x0, $bias_x - 0.13)}]] $low_pin [um $bias_right] $high_pin"
+    lappend wiring "via1 VBIAS [um $bias_track] [um [expr {$low_pin + 0.145}]]"
+    lappend wiring "pin VBIAS m2 [um [expr {$bias_track - 0.105}]] [um [expr {$low_pin - 0.3}]] [um [expr {$bias_track + 0.105}]] [um [expr {$low_pin + 0.6}]]"
+
+    lappend wiring "contact A $a_pad $pad_low"
+    lappend wiring "poly A $a_pad 1.235 [um [expr {$n1_gate + $l / 2}]] [um [expr {$pad_low + 0.15}]]"
+    lassign [ibcel::template::reach $sites [expr {$bias_right + 0.18}] [expr {$out_n - 0.26}] $a_pad $used] x0 x1 track
+    lappend used $track
+    lappend wiring "pin A [um [expr {min($x0, $a_pad - 0.13)}]] $low_pin [um [expr {max($x1, $a_pad + 0.13)}]] $high_pin"
+
+    # A_N's contact beyond the Y jog; its poly runs low under the jog
+    set an_pad [um [expr {$y_line + 0.39}]]
+    lappend wiring "contact A_N $an_pad $pad_low"
+    lappend wiring "poly A_N [um [expr {$n2_gate - $l / 2}]] 1.235 $an_pad 1.365"
+    set width [ibcel::template::width $sites]
+    lassign [ibcel::template::reach $sites [expr {$y_line + 0.26}] [expr {$width - 0.09}] $an_pad $used] x0 x1 track
+    lappend used $track
+    set an_right [expr {max($x1, $an_pad + 0.13)}]
+    lappend wiring "pin A_N [um [expr {min($x0, $an_pad - 0.13)}]] $low_pin [um $an_right] $high_pin"
+    set sites [ibcel::template::sites_for [expr {max($right, $an_right, $an_pad + 0.15)}]]
+
+    # output pins on their tracks: Y_N over the band of P3's contact, Y
+    # beside its line at that band, 0.18 um under the strip's contacts
+    lassign [ibcel::template::reach $sites [expr {$strip_n - $pitch_p + 0.13 + 0.18}] [expr {$strip_n + $pitch_l - 0.13 - 0.18}] $yn_line $used] x0 x1 track
+    lappend used $track
+    lappend wiring "pin Y_N [um [expr {min($x0, $yn_line - 0.08)}]] [um [expr {$band_high + 0.26}]] [um [expr {max($x1, $yn_line + 0.08)}]] $top"
+    lassign [ibcel::template::reach $sites [expr {$y_line - 0.08}] [expr {[ibcel::template::width $sites] - 0.09}] $y_line $used] x0 x1 track
+    set pin_top [um [expr {$p_bottom + 0.07 - 0.18}]]
+    lappend wiring "pin Y [um [expr {$y_line - 0.08}]] [um [expr {$pin_top - 0.29}]] [um [expr {max($x1, $y_line + 0.08)}]] $pin_top"
+
+    dict set g sites $sites
+    dict set g devices [join $devices \n]
+    dict set g wiring [join $wiring \n]
+    return $g
+}

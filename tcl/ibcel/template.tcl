@@ -173,6 +173,13 @@ proc ibcel::template::reach {sites low high near {avoid {}} {wide 0}} {
     return [list [format %.3f [expr {$best - $half}]] [format %.3f [expr {$best + $half}]] $best]
 }
 
+# whether N+ active of this width reaches below 0.695 um, where it must keep
+# 0.18 um from a side that a tap's pSD island may abut (pSD.d)
+proc ibcel::template::nmos_low {width} {
+    variable nmos_top
+    return [expr {$nmos_top - [ibcel::diffusion_height $width] < 0.695 - 1e-9}]
+}
+
 # number of sites that hold a shape reaching X, with Act.b/2 to the side
 proc ibcel::template::sites_for {x} {
     variable site_width
