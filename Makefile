@@ -11,9 +11,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) build.tcl
 SIGNOFF := signoff run signoff/ibcel.toml
 
 CELLS := inv_1 tap_1 dcml_buf_1 ldcml_buf_1
+CURRENT_MODE := dcml_buf_1 ldcml_buf_1
 GENERATOR := build.tcl $(wildcard tcl/ibcel/*.tcl) $(wildcard cells/*.tcl)
 
-.PHONY: all cells views commit-views drc lvs pex test test-unit signoff pending review clean
+.PHONY: all cells views commit-views drc lvs pex wiring test test-unit signoff pending review clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -46,6 +47,14 @@ commit-views: views
 
 drc lvs pex: cells
 	$(SIGNOFF) --only $@ --out build/signoff/$@ -v
+
+# wiring capacitance of each net of the current-mode cells, from the
+# netlists that signoff extracts
+wiring: cells
+	signoff extract signoff/ibcel.toml $(CURRENT_MODE)
+	{ printf '# Wiring capacitance\n\nWritten by `make wiring` from the netlists of `signoff extract signoff/ibcel.toml $(CURRENT_MODE)`. Each capacitor between two nets counts for both.\n\n'; \
+	    tclsh studies/wiring/wiring.tcl $(CURRENT_MODE:%=build/extracted/%.spice); } > reports/wiring.md.part
+	mv reports/wiring.md.part reports/wiring.md
 
 # unit tests, sign-off, then the pending list; all three run, and the first failure is the result
 test: all

@@ -7,17 +7,24 @@
 #   PMOS row   P1 [Y_N CLK VDD]                                     P2 [VDD CLK Y]
 #
 # TAIL crosses the chain on a Metal1 bar above the NMOS row. The clock
-# gates of P1, P2 and NF meet on a poly bridge under the VDD rail. The pins
-# take Via1 windows on Metal2 tracks found by ibcel::template::reach.
+# gates of P1, P2 and NF meet on a poly bridge over the PMOS row, which sits
+# low enough to keep the bridge off the VDD rail. The pins take Via1
+# windows on Metal2 tracks found by ibcel::template::reach.
 
 namespace eval ibcel::current_mode {
-    # Y_N contact column; A's pin then reaches the track at 0.72 um
-    variable left 0.29
+    # Y_N contact column. P1's active then keeps 0.18 um from the side, as
+    # every P+ active above 2.725 um must beside a tap (pSD.d), and A's pin
+    # reaches the track at 0.72 um.
+    variable left 0.33
 
     # heights of the gate contacts next to the NMOS row (pc 0.14 um above
     # active) and of the first bar above them
     variable pad_low 1.385
     variable bar_first 1.775
+
+    # top of the PMOS active of the DCML layout, 0.07 um under the top of
+    # the row, so that the clock bridge over it stays clear of the VDD rail
+    variable p_top 2.92
 }
 
 proc ibcel::current_mode::um {value} {
@@ -39,10 +46,10 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     }
     set pitch_n [ibcel::template::pitch $wn $l]
     set pitch_p [ibcel::template::pitch $wp $l]
-    # N+ active that reaches below 0.695 um keeps 0.18 um from the side,
-    # where a tap's pSD island may abut (pSD.d)
-    set n_low [expr {$ibcel::template::nmos_top - [ibcel::diffusion_height $wn] < 0.695 - 1e-9}]
-    set xl [um [expr {$n_low ? max($left, 0.33) : $left}]]
+    # N+ active that reaches below 0.695 um keeps 0.18 um from the right
+    # side too, where a tap's pSD island may abut (pSD.d)
+    set n_low [ibcel::template::nmos_low $wn]
+    set xl $left
     set n1_gate [um [expr {$xl + $pitch_n / 2}]]
     set n1_tail [um [expr {$xl + $pitch_n}]]
     set chain_left [um [expr {max($n1_tail + 0.51, [first_track [expr {$xl + 0.365}]] + 0.365)}]]
@@ -74,19 +81,21 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     lappend devices [dict get $chain devices]
     lappend devices "N2 sg13_lv_nmos {TAIL A_N Y} $wn $l $n2_gate"
 
-    # PMOS row, top-aligned so that the channel below stays free
-    set p_bottom [um [expr {$ibcel::template::pmos_top - [ibcel::diffusion_height $wp]}]]
+    # PMOS row, high enough that the channel below stays free
+    variable p_top
+    set p_bottom [um [expr {$p_top - [ibcel::diffusion_height $wp]}]]
     set p1_gate [um [expr {$xl + $pitch_p / 2}]]
     set p2_gate [um [expr {$xr - $pitch_p / 2}]]
     if {$p_bottom - 0.18 < $pad_low + 0.15 + 0.18 - 1e-9} {
-        error "ibcel: -wp $wp brings the P1 and P2 gates within 0.18 um of the A contact; the current-mode layout holds at most [um [expr {$ibcel::template::pmos_top - $pad_low - 0.51}]] um"
+        error "ibcel: -wp $wp brings the P1 and P2 gates within 0.18 um of the A contact; the current-mode layout holds at most [um [expr {$p_top - $pad_low - 0.51}]] um"
     }
     lappend devices "P1 sg13_lv_pmos {Y_N CLK VDD} $wp $l $p1_gate y $p_bottom"
     lappend devices "P2 sg13_lv_pmos {VDD CLK Y} $wp $l $p2_gate y $p_bottom"
     dict set g p_bottom $p_bottom
 
     # outputs up the two ends
-    set top [um [expr {$ibcel::template::pmos_top - 0.07}]]
+    set top [um [expr {$p_top - 0.07}]]
+    set bridge [um [expr {$p_top + 0.07}]]
     lappend wiring "rail VDD P1.right" "rail VDD P2.left"
 
     # nested bars of the chain copies, then TAIL over them
@@ -116,6 +125,7 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     lassign [ibcel::template::reach $sites [expr {$xl + 0.26}] [expr {$chain_left - 0.26}] $a_pad] x0 x1 track
     lappend used $track
     lappend wiring "pin A [um [expr {min($x0, $a_pad - 0.13)}]] $low_pc [um [expr {max($x1, $a_pad + 0.13)}]] $high_pin"
+
     # VBIAS and CLK contacts over the bars
     set pad_high [um [expr {$tail_bar + 0.42}]]
     set pin_low [um [expr {$pad_high - 0.08}]]
@@ -134,7 +144,7 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     set bias_first [lindex $runs 0 0]
     set bias_last [lindex $runs end 0]
     foreach x $clk_gates {
-        lappend wiring "poly CLK [um [expr {$x - $l / 2}]] 1.165 [um [expr {$x + $l / 2}]] 3.19"
+        lappend wiring "poly CLK [um [expr {$x - $l / 2}]] 1.165 [um [expr {$x + $l / 2}]] [um [expr {$bridge + 0.13}]]"
     }
     set clk_x [lindex [lsort -real $clk_gates] end]
 
@@ -151,23 +161,29 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
         lassign [ibcel::template::reach $sites [expr {$xl + 0.26}] [expr {$clk_x - 0.31}] $bias_first $used] x0 x1 bias_track
         set m1_left [um [expr {min($x0, $bias_first - 0.13)}]]
         set m1_right [um [expr {max($x1, $bias_last + 0.13)}]]
+
+        # 0.315 um by 0.29 um keeps the Metal1 area rule (M1.d, 0.09 um2)
+        if {$m1_right - $m1_left < 0.315 - 1e-9} {
+            set m1_left [um [expr {$m1_right - 0.315}]]
+        }
         lappend wiring "m1 VBIAS $m1_left $pin_low $m1_right $pin_high"
         set via_y [um [expr {$pin_low + 0.145}]]
         set clk_low [expr {$m1_right + 0.18}]
     } else {
-        set rail_bar [um [expr {$top - 0.16}]]
-        set via_low [um [expr {$top - 0.29}]]
+        set bias_top [um [expr {$ibcel::template::pmos_top - 0.07}]]
+        set rail_bar [um [expr {$bias_top - 0.16}]]
+        set via_low [um [expr {$bias_top - 0.29}]]
         foreach run $runs {
             set x [lindex $run 0]
-            lappend wiring "m1 VBIAS [um [expr {$x - 0.13}]] $pin_low [um [expr {$x + 0.13}]] $top"
+            lappend wiring "m1 VBIAS [um [expr {$x - 0.13}]] $pin_low [um [expr {$x + 0.13}]] $bias_top"
         }
-        lappend wiring "m1 VBIAS [um [expr {$bias_first - 0.08}]] $rail_bar [um [expr {$bias_last + 0.08}]] $top"
+        lappend wiring "m1 VBIAS [um [expr {$bias_first - 0.08}]] $rail_bar [um [expr {$bias_last + 0.08}]] $bias_top"
         set inner [lindex $runs 0 0]
         foreach run $runs {
             if {[lindex $run 0] < $clk_x} {set inner [lindex $run 0]}
         }
         lassign [ibcel::template::reach $sites [expr {$bias_first - 0.3}] [expr {$clk_x - 0.31}] $inner $used] x0 x1 bias_track
-        lappend wiring "m1 VBIAS [um [expr {min($x0, $inner - 0.13)}]] $via_low [um [expr {max($x1, $inner + 0.13)}]] $top"
+        lappend wiring "m1 VBIAS [um [expr {min($x0, $inner - 0.13)}]] $via_low [um [expr {max($x1, $inner + 0.13)}]] $bias_top"
         set via_y [um [expr {$via_low + 0.145}]]
         set clk_low $xl
         foreach run $runs {
@@ -194,7 +210,7 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     lappend wiring "pin CLK [um $x0] $pin_low [um $x1] $clk_top"
 
     # clock bridge of P1, P2 and NF under the VDD rail
-    lappend wiring "poly CLK [um [expr {$p1_gate - $l / 2}]] 3.06 [um [expr {$p2_gate + $l / 2}]] 3.19"
+    lappend wiring "poly CLK [um [expr {$p1_gate - $l / 2}]] $bridge [um [expr {$p2_gate + $l / 2}]] [um [expr {$bridge + 0.13}]]"
 
     if {$fingers % 2 == 0} {
         set an_pad [um [expr {min($xr - 0.39, max($n2_gate - 0.255, $chain_right + 0.39))}]]

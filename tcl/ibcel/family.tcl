@@ -317,7 +317,7 @@ proc ibcel::check_fingers {cell device} {
         error "ibcel: [dict get $device name] of $cell is [dict get $device w] um in $count finger(s) of [format %.3f $width] um; a finger holds at most $most um in the [dict get $device row] row"
     }
     if {$count > 1} {
-        check_value "[dict get $device name] finger width" width [format %.6f $width]
+        check_value "[dict get $device name] finger width" width [format %.3f $width]
     }
 }
 

@@ -170,7 +170,7 @@ proc ibcel::template::reach {sites low high near {avoid {}} {wide 0}} {
     set best [lindex [lsort -real -command [list apply {{near a b} {
         expr {abs($a - $near) < abs($b - $near) ? -1 : abs($a - $near) > abs($b - $near) ? 1 : 0}
     }} $near] $fits] 0]
-    return [list [format %.3f [expr {$best - $half}]] [format %.3f [expr {$best + $half}]] $best]
+    return [list [format %.3f [expr {$best - $half}]] [format %.3f [expr {$best + $half}]] [format %.3f $best]]
 }
 
 # whether N+ active of this width reaches below 0.695 um, where it must keep

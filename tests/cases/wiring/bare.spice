@@ -1,0 +1,2 @@
+* no subcircuit
+Cw0 Y VSS 1e-16

@@ -1,0 +1,3 @@
+.subckt unknown Y VSS
+R0 Y VSS 10
+.ends unknown

@@ -1,0 +1,137 @@
+namespace import -force tcltest::*
+
+ibcel::load_families [file join $::ibcel_tests::here cases families]
+
+proc plan_message {args} {
+    if {[catch {ibcel::plan {*}$args} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# bias pins
+test bias-on-metal1 {a bias pin on Metal1 is refused} {
+    plan_message bias_metal1_1 {}
+} {ibcel: bias port B of bias_metal1_1 needs exactly one pin on m2}
+
+test bias-off-track {a bias pin 5 nm off its track is refused} {
+    plan_message bias_track_1 {}
+} {ibcel: bias pin B of bias_track_1 must be at least 0.20 um of Metal2 centred on a track, got x = 1.0 to 1.21}
+
+test bias-on-rail {a bias net joined to a rail is refused} {
+    plan_message bias_rail_1 {}
+} {ibcel: bias port B of bias_rail_1 is joined to a rail}
+
+test input-on-metal2 {an input pin on Metal2 is refused} {
+    plan_message input_metal2_1 {}
+} {ibcel: pin B of input_metal2_1 is a input port and must be on Metal1}
+
+test bias-good {a bias pin centred on its track is taken} {
+    lindex [dict get [ibcel::plan bias_good_1 {}] wiring] 0
+} {pin B m2 1.095 1.0 1.305 2.0}
+
+# fingers
+test finger-split-odd {1.01 um in two fingers would be 0.505 um fingers} {
+    plan_message dcml_buf_1 {-wtail 1.01}
+} {ibcel: NB1 finger width 0.505 um is an odd multiple of 5 nm, which the kit's generator draws as 0.510 um; use a multiple of 10 nm}
+
+test finger-record {a device line with two fingers keeps both, the second reversed} {
+    dict get [ibcel::device_record probe {NB sg13_lv_nmos {TAIL V X} 1.0 0.13 {1.5 {3.0 reversed}}}] fingers
+} {{x 1.5 reversed 0} {x 3.0 reversed 1}}
+
+test finger-garbled {a finger that cannot be read is refused} {
+    catch {ibcel::device_record probe {NB sg13_lv_nmos {TAIL V X} 1.0 0.13 {1.5 {3.0 upside}}}} message
+    set message
+} {ibcel: device NB of probe has a finger that cannot be read: '3.0 upside'}
+
+test finger-terminals {the reversed finger's left contact carries the device's right net} {
+    set device [ibcel::device_record probe {NB sg13_lv_nmos {TAIL V X} 1.0 0.13 {1.5 {3.0 reversed}}}]
+    set terminals [ibcel::device_terminals $device]
+    list [dict get $terminals NB.1.left] [dict get $terminals NB.2.left] [dict get $terminals NB.right]
+} {TAIL X X}
+
+# wiring operations
+proc wiring_message {lines} {
+    if {[catch {ibcel::check_wiring probe {} $lines} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+test bar-one-terminal {a bar needs two terminals} {
+    set device [ibcel::device_record probe {N1 sg13_lv_nmos {A G B} 0.5 0.13 1.0}]
+    catch {ibcel::check_wiring probe [list $device] {{bar A 1.5 N1.left}}} message
+    set message
+} {ibcel: bar of probe needs a height and at least two terminals: 'bar A 1.5 N1.left'}
+
+test link-three-terminals {a link joins exactly two terminals} {
+    wiring_message {{link A N1.left N1.right N2.left}}
+} {ibcel: link of probe joins exactly two terminals: 'link A N1.left N1.right N2.left'}
+
+test via1-numbers {a Via1 needs two numbers} {
+    wiring_message {{via1 A 1.2 1.4 1.6}}
+} {ibcel: wiring of probe needs 2 numbers: 'via1 A 1.2 1.4 1.6'}
+
+test m2-off-grid {a Metal2 shape off the 5 nm grid is refused} {
+    wiring_message {{m2 A 1.2 1.4 1.602 2.0}}
+} {ibcel: wiring of probe has 1.602 um, off the 5 nm grid: 'm2 A 1.2 1.4 1.602 2.0'}
+
+test m2-not-number {a Metal2 shape needs numbers} {
+    wiring_message {{m2 A 1.2 low 1.6 2.0}}
+} {ibcel: wiring of probe has 'low' where a number belongs: 'm2 A 1.2 low 1.6 2.0'}
+
+test metal2-only-pins {only a pin takes the m2 layer word} {
+    wiring_message {{m1 A m2 1.2 1.4 1.6 2.0}}
+} {ibcel: wiring of probe names unknown terminal 'm2'}
+
+# geometry
+ibcel::family geometry_probe {
+    cells {geometry_probe_1}
+    ports {
+        VDD power
+        VSS ground
+    }
+    options {}
+    geometry {
+        error "no room"
+    }
+    sites 2
+    devices {}
+    wiring {}
+}
+
+test geometry-failure {a failing geometry script names its cell} {
+    plan_message geometry_probe_1 {}
+} {ibcel: geometry of geometry_probe_1 failed: no room}
+
+# current-mode descriptions
+test dcml-sites {dcml_buf_1 takes eight sites} {
+    dict get [ibcel::plan dcml_buf_1 {}] sites
+} 8
+
+test ldcml-sites {ldcml_buf_1 takes nine sites} {
+    dict get [ibcel::plan ldcml_buf_1 {}] sites
+} 9
+
+test dcml-stacked-devices {the stacked, wide variant has two bias devices in series and 1.0 um of tail} {
+    lmap device [dict get [ibcel::plan dcml_buf_1 {-wn 0.6 -wtail 1.0 -stack 2}] devices] {
+        if {![string match NB* [dict get $device name]] && [dict get $device name] ne "NF"} continue
+        list [dict get $device name] [dict get $device nets] [dict get $device w] [llength [dict get $device fingers]]
+    }
+} {{NB1 {TAIL VBIAS STACK1} 1.0 2} {NB2 {STACK1 VBIAS FOOT} 1.0 2} {NF {FOOT CLK VSS} 1.0 2}}
+
+test dcml-three-fingers {a tail that needs three fingers is refused with the reason} {
+    plan_message dcml_buf_1 {-wtail 1.6}
+} {ibcel: geometry of dcml_buf_1 failed: ibcel: -wtail 1.6 needs 3 fingers of NMOS; the current-mode layout draws one or two}
+
+test ldcml-wide-pair {a pair too wide for TAIL under the NMOS row is refused} {
+    plan_message ldcml_buf_1 {-wn 0.46}
+} {ibcel: geometry of ldcml_buf_1 failed: ibcel: -wn 0.46 leaves no room for TAIL under the NMOS row; the latched layout holds at most 0.45 um}
+
+test ldcml-pair-limit {a 0.45 um pair is drawn} {
+    dict get [ibcel::plan ldcml_buf_1 {-wn 0.45}] options wn
+} 0.45
+
+test ldcml-two-fingers {a tail of two fingers is refused in the latched layout} {
+    plan_message ldcml_buf_1 {-wtail 0.8}
+} {ibcel: geometry of ldcml_buf_1 failed: ibcel: -wtail 0.8 needs 2 fingers of NMOS; the latched layout draws one}
