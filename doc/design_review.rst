@@ -45,8 +45,8 @@ run that does not exist yet has a row in ``signoff/pending``.
      - high
      - the function is written on the input that falls, with falling arcs
        from a both-high start
-     - ``make ripple`` within 10 % of an extracted chain at tt and ss
-       (pending: ``plan:ripple``)
+     - ``make ripple`` against extracted chains at tt and ss, made one-sided
+       by R10 (pending: ``plan:ripple``)
    * - R4
      - sense flip-flop fed below threshold
      - a third DCML stage's high side at ss (0.41 V) is below the NMOS
@@ -63,7 +63,10 @@ run that does not exist yet has a row in ``signoff/pending``.
        a fault without a build step
      - medium
      - each fault patches one file, has a build step and names CHECK:ITEM
-     - ``signoff run --only faults`` (pending: the four ``plan:fault`` rows)
+     - ``signoff run signoff/ibcel.toml --only faults``: the three dcml_buf_1
+       faults are caught by ``logic:dcml_buf_1/tt/verilog/Y``,
+       ``lvs:dcml_buf_1`` and ``lvs:dcml_buf_1/port_order`` (pending:
+       ``plan:fault:dcml_mux2_1/swapped_select``)
    * - R6
      - CI budget does not close
      - one DCML table on the kit's load index took 34 s at ss, bringing CI to
@@ -81,7 +84,7 @@ run that does not exist yet has a row in ``signoff/pending``.
        phase
      - medium
      - DCML load index 1 to 16 fF, slews to 1.5 ns, ``max_capacitance``
-       16 fF
+       16 fF, narrowed to 8 fF by R14
      - dcml_buf_1 characterised at ss with every delay under 0.98 ns, and
        OpenSTA's max-capacitance report on the block (pending: ``plan:char``,
        ``plan:block``)
@@ -104,6 +107,76 @@ run that does not exist yet has a row in ``signoff/pending``.
        gets a pSD island of at least 0.31 um and 0.25 um2
      - signoff drc and lvs of tap_1 and abutment of tap_1 with inv_1 and
        itself in every flip; ``bands-tap-exclusion`` in the unit tests
+
+Second review, before the current-mode cells
+--------------------------------------------
+
+The steps that draw the current-mode cells, characterise them and check
+chains were reviewed again. Each finding was shown with a schematic run at
+tt and ss or by reading the generator and the kit's technology LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 30 7 22 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - DCML data arcs cannot add up to a chain
+     - in a four-stage chain the falling outputs crossed 50 % 90 to 109 ps
+       after the clock at tt, while the arcs add up to 190 ps, so a check
+       within 10 % fails by design
+     - high
+     - a one-sided ripple check: STA's arrival no earlier than the extracted
+       chain's 0.30 VDD point, depths 1 to 7, tt and ss, negative table
+       values written as measured
+     - ``make ripple`` with unit cases just past the bound in both orders
+       (pending: ``plan:ripple``)
+   * - R11
+     - the A/A_N fault changes only the schematic
+     - the generator draws from coordinates and terminal boxes, so swapping
+       the gate nets of N1 and N2 alone changes the CDL and not the layout
+     - medium
+     - the patch exchanges the two nets in the device gates and in the
+       contact, poly and pin lines of dcml_buf_1's layout procedure
+     - on a patched copy, ``signoff run --only lvs,logic`` passed lvs (six
+       devices, eight ports) and failed logic at tt and ss (16 of 48 steps
+       on Y and on Y_N); ``--only faults`` then caught it by
+       ``logic:dcml_buf_1/tt/verilog/Y``
+   * - R12
+     - the energy hand check exercises only the clock term
+     - with the measured supply's sign left as ngspice reports it, 3.8 - 3.5
+       fJ = 0.3 fJ per stage still meets the 10 fJ row
+     - medium
+     - the hand check runs the bench's own arithmetic with unequal
+       capacitors on the measured supply and on the clock driver, and an
+       own-test fault flips the sign
+     - the hand check and its fault entry (pending: ``plan:bench:energy``)
+   * - R13
+     - Metal2 track offset differs between template and router
+     - the technology LEF puts Metal2 tracks at x = 0.48 k, every ibcel pin
+       lands on x = 0.24 + 0.48 k
+     - medium
+     - ``block/pnr.tcl`` makes Metal2 tracks at ``-x_offset 0.24 -x_pitch
+       0.48``
+     - a unit test comparing the offsets of ``block/pnr.tcl`` and
+       ``tcl/ibcel/template.tcl``, and the routed block (pending:
+       ``plan:block``)
+   * - R14
+     - the 16 fF DCML index exceeds the evaluate phase
+     - at ss dcml_buf_1 took 0.95 ns at 16 fF, and a chain with 12 fF on
+       every output kept 0.33 VDD at its fourth stage
+     - medium
+     - load index 1 to 8 fF with ``max_capacitance`` 8 fF, CLK slew to
+       0.3 ns, new locked rows with 8 fF on every output
+     - ``signoff run signoff/ibcel.toml``: swing_loaded_dcml_buf_1 and
+       swing_loaded_ldcml_buf_1 pass at tt and ss on the extracted cells;
+       the ss delays under 1 ns come with the characteriser (pending:
+       ``plan:char``)
 
 Cases from a second review
 --------------------------
