@@ -116,6 +116,57 @@ test template-site-lef {the site LEF is one site by one row} {
     list $width $height
 } {0.480 3.360}
 
+# current-mode cells, the stacked variant and diffusion sharing
+set ::current [run_magic {
+    ibcel::cell dcml_buf_1
+    ibcel::views dcml_buf_1
+    ibcel::cell ldcml_buf_1
+    ibcel::views ldcml_buf_1
+    file copy -force $ibcel::build/cdl/dcml_buf_1.cdl $ibcel::build/cdl/dcml_buf_1.default
+    ibcel::cell dcml_buf_1 -wn 0.6 -wtail 1.0 -stack 2
+    ibcel::views dcml_buf_1
+    ibcel::load_families tests/cases/families
+    foreach probe {net_probe_1 width_probe_1 gap_probe_1 shared_probe_1} {
+        if {[catch {ibcel::cell $probe} message]} {puts "refused: $message"}
+    }
+}]
+
+test current-mode-draws {both current-mode cells are drawn and their views written} {
+    list [regexp {ibcel: dcml_buf_1 views written} $::current] [regexp {ibcel: ldcml_buf_1 views written} $::current]
+} {1 1}
+
+test current-mode-sites {dcml_buf_1 is eight sites wide and ldcml_buf_1 nine} {
+    list [lindex [split [read_text $::magic_build/cdl/dcml_buf_1.default] \n] 1] [lef_size ldcml_buf_1]
+} {{.SUBCKT dcml_buf_1 A A_N CLK VBIAS Y Y_N VDD VSS} {4.320 3.360}}
+
+test current-mode-bias-pin {VBIAS is a Metal2 pin in the LEF} {
+    regexp {PIN VBIAS\n.*?LAYER Metal2 ;} [read_text $::magic_build/lef/ldcml_buf_1.lef]
+} 1
+
+test stacked-variant-cdl {the stacked variant's schematic has two bias devices in series and 1.0 um of tail} {
+    lsearch -all -inline -regexp [split [read_text $::magic_build/cdl/dcml_buf_1.cdl] \n] {^MN(B|F)}
+} {{MNB1 TAIL VBIAS STACK1 VSS sg13_lv_nmos W=1u L=0.13u} {MNB2 STACK1 VBIAS FOOT VSS sg13_lv_nmos W=1u L=0.13u} {MNF FOOT CLK VSS VSS sg13_lv_nmos W=1u L=0.13u}}
+
+test stacked-variant-width {the stacked variant is twelve sites wide} {
+    lef_size dcml_buf_1
+} {5.760 3.360}
+
+test shared-contact-nets {devices that share a contact on two nets are refused} {
+    regexp {refused: ibcel: N1.1 and N2.1 of net_probe_1 share a contact but put it on X and Z} $::current
+} 1
+
+test shared-contact-widths {devices of two widths over 0.30 um cannot share a contact} {
+    regexp {refused: ibcel: N1.1 and N2.1 of width_probe_1 share a contact but differ in height, or in width without a dogbone on the narrower \(Gat.d\)} $::current
+} 1
+
+test diffusion-gap {diffusions 5 nm apart are refused} {
+    regexp {refused: ibcel: N1.1 and N2.1 of gap_probe_1 keep less than 0.21 um between their diffusions \(Act.b\)} $::current
+} 1
+
+test shared-contact-drawn {two devices sharing a contact on one net are drawn} {
+    list [regexp {refused: ibcel: .* of shared_probe_1} $::current] [regexp {ibcel: shared_probe_1 drawn} $::current]
+} {0 1}
+
 # band step
 proc run_bands {raw bands out} {
     set python $::env(PYTHON_EXE)

@@ -1,5 +1,5 @@
-# Test families whose devices share diffusion wrongly, or whose bias pin
-# breaks the template
+# Test families that share diffusion, rightly and wrongly, and whose bias
+# pins keep or break the template
 ibcel::family net_probe {
     cells {net_probe_1}
     ports {
@@ -37,7 +37,7 @@ ibcel::family gap_probe {
         VSS ground
     }
     options {}
-    sites 4
+    sites 5
     devices {
         N1 sg13_lv_nmos {VSS A X} 0.5 0.13 0.6
         N2 sg13_lv_nmos {Z B VSS} 0.5 0.13 1.415
