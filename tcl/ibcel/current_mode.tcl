@@ -124,7 +124,8 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     set used {}
     lassign [ibcel::template::reach $sites [expr {$xl + 0.26}] [expr {$chain_left - 0.26}] $a_pad] x0 x1 track
     lappend used $track
-    lappend wiring "pin A [um [expr {min($x0, $a_pad - 0.13)}]] $low_pc [um [expr {max($x1, $a_pad + 0.13)}]] $high_pin"
+    lassign [pin_span [expr {min($x0, $a_pad - 0.13)}] [expr {max($x1, $a_pad + 0.13)}] [expr {$xl + 0.26}] [expr {$chain_left - 0.26}]] x0 x1
+    lappend wiring "pin A $x0 $low_pc $x1 $high_pin"
 
     # VBIAS and CLK contacts over the bars
     set pad_high [um [expr {$tail_bar + 0.42}]]
@@ -159,13 +160,8 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     set clk_high [expr {min($xr - 0.26, $xr - $pitch_p - 0.13 - 0.18)}]
     if {!$crossed} {
         lassign [ibcel::template::reach $sites [expr {$xl + 0.26}] [expr {$clk_x - 0.31}] $bias_first $used] x0 x1 bias_track
-        set m1_left [um [expr {min($x0, $bias_first - 0.13)}]]
-        set m1_right [um [expr {max($x1, $bias_last + 0.13)}]]
-
-        # 0.315 um by 0.29 um keeps the Metal1 area rule (M1.d, 0.09 um2)
-        if {$m1_right - $m1_left < 0.315 - 1e-9} {
-            set m1_left [um [expr {$m1_right - 0.315}]]
-        }
+        lassign [pin_span [expr {min($x0, $bias_first - 0.13)}] [expr {max($x1, $bias_last + 0.13)}] \
+            [expr {$xl + 0.26}] [expr {$clk_x - 0.31}]] m1_left m1_right
         lappend wiring "m1 VBIAS $m1_left $pin_low $m1_right $pin_high"
         set via_y [um [expr {$pin_low + 0.145}]]
         set clk_low [expr {$m1_right + 0.18}]
@@ -223,7 +219,8 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     lappend wiring "poly A_N $an_pad 1.235 [um [expr {$n2_gate + $l / 2}]] [um [expr {$pad_low + 0.15}]]"
     lassign [ibcel::template::reach $sites $an_low $an_high $an_pad $used] x0 x1 track
     lappend used $track
-    lappend wiring "pin A_N [um [expr {min($x0, $an_pad - 0.13)}]] $low_pc [um [expr {max($x1, $an_pad + 0.13)}]] $high_pin"
+    lassign [pin_span [expr {min($x0, $an_pad - 0.13)}] [expr {max($x1, $an_pad + 0.13)}] $an_low $an_high] x0 x1
+    lappend wiring "pin A_N $x0 $low_pc $x1 $high_pin"
 
     # output pins, each widened onto a track up to its PMOS contact, so
     # that no notch is left below the contact
@@ -241,6 +238,22 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     dict set g right $xr
     dict set g width $width
     return $g
+}
+
+# A pin 0.29 um high from X0 to X1, widened to the Metal1 area rule (M1.d,
+# 0.09 um2) towards whichever side has room between LOW and HIGH.
+proc ibcel::current_mode::pin_span {x0 x1 low high {height 0.29}} {
+    set need [expr {0.005 * ceil(0.09 / $height / 0.005 - 1e-6)}]
+    set short [expr {$need - ($x1 - $x0)}]
+    if {$short > 1e-9} {
+        set grow [expr {min($short, $high - $x1)}]
+        set x1 [expr {$x1 + $grow}]
+        set x0 [expr {$x0 - ($short - $grow)}]
+        if {$x0 < $low - 1e-9} {
+            error "ibcel: a pin between x = [um $low] and [um $high] um cannot reach 0.09 um2 of Metal1"
+        }
+    }
+    return [list [um $x0] [um $x1]]
 }
 
 # the first Metal2 track at or right of X
@@ -328,7 +341,7 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     lappend wiring "rail VSS $vss_terminal"
 
     # PMOS strip over the outputs, its Y_N contact on a Metal2 track
-    set strip_n [um [expr {[first_track [expr {$out_n - 0.24}]]}]]
+    set strip_n [um [expr {[first_track [expr {$out_n - 0.48 + 1e-6}]]}]]
     set strip_p [um [expr {$strip_n + 2 * $pitch_l}]]
     if {$strip_n - $pitch_p - 0.15 < $clk_x + $l / 2 + 0.07 - 1e-9} {
         error "ibcel: the PMOS strip of the latched layout reaches the NF gate"
@@ -369,10 +382,10 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     # jog right at the contact band
     set jog_low [um [expr {$pad_low - 0.08}]]
     lappend wiring "m1 Y_N [um [expr {$out_n - 0.08}]] 0.935 [um [expr {$out_n + 0.08}]] [um [expr {$band_mid + 0.08}]]"
-    lappend wiring "m1 Y_N [um [expr {$yn_line - 0.08}]] [um [expr {$band_mid - 0.08}]] [um [expr {$p4_gate + 0.13}]] [um [expr {$band_mid + 0.08}]]"
+    lappend wiring "m1 Y_N [um [expr {min($yn_line, $out_n) - 0.08}]] [um [expr {$band_mid - 0.08}]] [um [expr {$p4_gate + 0.13}]] [um [expr {$band_mid + 0.08}]]"
     lappend wiring "m1 Y_N [um [expr {$yn_line - 0.08}]] [um [expr {$band_mid - 0.08}]] [um [expr {$yn_line + 0.08}]] $top"
     lappend wiring "m1 Y [um [expr {$out_p - 0.08}]] 0.935 [um [expr {$out_p + 0.08}]] [um [expr {$pad_low + 0.08}]]"
-    lappend wiring "m1 Y [um [expr {$out_p - 0.08}]] $jog_low [um [expr {$y_line + 0.08}]] [um [expr {$pad_low + 0.08}]]"
+    lappend wiring "m1 Y [um [expr {min($out_p, $y_line) - 0.08}]] $jog_low [um [expr {max($out_p, $y_line) + 0.08}]] [um [expr {$pad_low + 0.08}]]"
     lappend wiring "m1 Y [um [expr {$y_line - 0.08}]] $jog_low [um [expr {$y_line + 0.08}]] $top"
 
     # contacts of the NMOS row and their pins
@@ -383,8 +396,8 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     lappend used $track
     set low_pin [um [expr {$pad_low - 0.08}]]
     set high_pin [um [expr {$pad_low + 0.21}]]
-    lappend wiring "pin CLK [um [expr {min($x0, $clk_x - 0.13)}]] $low_pin [um [expr {max($x1, $clk_x + 0.13)}]] $high_pin"
-    set clk_right [expr {max($x1, $clk_x + 0.13)}]
+    lassign [pin_span [expr {min($x0, $clk_x - 0.13)}] [expr {max($x1, $clk_x + 0.13)}] 0.09 [expr {$bias_x - 0.31}]] x0 clk_right
+    lappend wiring "pin CLK $x0 $low_pin $clk_right $high_pin"
 
     foreach x $bias_gates {
         lappend wiring "poly VBIAS [um [expr {$x - $l / 2}]] 1.165 [um [expr {$x + $l / 2}]] $pad_low"
@@ -396,8 +409,8 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     set a_pad [um [expr {min($n1_gate, $out_n - 0.39)}]]
     lassign [ibcel::template::reach $sites [expr {$clk_right + 0.18}] [expr {$a_pad - 0.31}] $bias_x $used] x0 x1 bias_track
     lappend used $bias_track
-    set bias_right [expr {max($x1, $bias_x + 0.13)}]
-    lappend wiring "m1 VBIAS [um [expr {min($x0, $bias_x - 0.13)}]] $low_pin [um $bias_right] $high_pin"
+    lassign [pin_span [expr {min($x0, $bias_x - 0.13)}] [expr {max($x1, $bias_x + 0.13)}] [expr {$clk_right + 0.18}] [expr {$a_pad - 0.31}]] x0 bias_right
+    lappend wiring "m1 VBIAS $x0 $low_pin $bias_right $high_pin"
     lappend wiring "via1 VBIAS [um $bias_track] [um [expr {$low_pin + 0.145}]]"
     lappend wiring "pin VBIAS m2 [um [expr {$bias_track - 0.105}]] [um [expr {$low_pin - 0.3}]] [um [expr {$bias_track + 0.105}]] [um [expr {$low_pin + 0.6}]]"
 
@@ -405,7 +418,8 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     lappend wiring "poly A $a_pad 1.235 [um [expr {$n1_gate + $l / 2}]] [um [expr {$pad_low + 0.15}]]"
     lassign [ibcel::template::reach $sites [expr {$bias_right + 0.18}] [expr {$out_n - 0.26}] $a_pad $used] x0 x1 track
     lappend used $track
-    lappend wiring "pin A [um [expr {min($x0, $a_pad - 0.13)}]] $low_pin [um [expr {max($x1, $a_pad + 0.13)}]] $high_pin"
+    lassign [pin_span [expr {min($x0, $a_pad - 0.13)}] [expr {max($x1, $a_pad + 0.13)}] [expr {$bias_right + 0.18}] [expr {$out_n - 0.26}]] x0 x1
+    lappend wiring "pin A $x0 $low_pin $x1 $high_pin"
 
     # A_N's contact beyond the Y jog; its poly runs low under the jog
     set an_pad [um [expr {$y_line + 0.39}]]
@@ -414,8 +428,8 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     set width [ibcel::template::width $sites]
     lassign [ibcel::template::reach $sites [expr {$y_line + 0.26}] [expr {$width - 0.09}] $an_pad $used] x0 x1 track
     lappend used $track
-    set an_right [expr {max($x1, $an_pad + 0.13)}]
-    lappend wiring "pin A_N [um [expr {min($x0, $an_pad - 0.13)}]] $low_pin [um $an_right] $high_pin"
+    lassign [pin_span [expr {min($x0, $an_pad - 0.13)}] [expr {max($x1, $an_pad + 0.13)}] [expr {$y_line + 0.26}] [expr {$width - 0.09}]] x0 an_right
+    lappend wiring "pin A_N $x0 $low_pin $an_right $high_pin"
     set sites [ibcel::template::sites_for [expr {max($right, $an_right, $an_pad + 0.15)}]]
 
     # output pins on their tracks: Y_N over the band of P3's contact, Y

@@ -19,8 +19,12 @@ The project needs `signoff`, the sign-off command of this machine. Its last line
 |---|---|---|---|---|---|
 | inv_1 | CMOS inverter | 3 | 4.8384 | 0.978 | A, Y, VDD, VSS |
 | tap_1 | well tap | 2 | 3.2256 | 0.109 | VDD, VSS |
+| dcml_buf_1 | DCML buffer | 8 | 12.9024 | 3.07 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
+| ldcml_buf_1 | LDCML buffer | 9 | 14.5152 | 3.82 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
 
-The area and the wiring capacitance are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`.
+The area and the wiring capacitance (all nets together) are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts; `make wiring` gives each net's share in `reports/wiring.md`. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`, the current-mode cells in `doc/current_mode.rst`.
+
+The current-mode cells precharge both outputs high while CLK is low, and in evaluate the output of the input that falls is pulled down (`Y = !CLK | A`, `Y_N = !CLK | A_N`). Their bias input VBIAS takes 0.7 V at every corner. A DCML output must only be read differentially. `benches/swing.sp` runs four-stage chains of both cells at 500 MHz for the swing rows of the specification.
 
 ## Generator
 
@@ -36,8 +40,9 @@ Magic runs the generator in batch or at its console:
 |---|---|---|
 | inv_1 | -wn, -wp (widths), -l (length), in um | 0.74, 1.12, 0.13 |
 | tap_1 | none | |
+| dcml_buf_1, ldcml_buf_1 | -wn (pair), -wp (precharge), -wtail (bias and clock devices), -l, in um; -stack (series bias devices) | 0.30, 0.50, 0.50, 0.13; 1 |
 
-A width must be at least the kit's 0.15 um and fit its row, and a length at least 0.13 um. Both must be whole multiples of 10 nm: a size off the 5 nm grid is refused, and so is an odd multiple of 5 nm, because the kit's Magic generator centres each device on the grid and draws such a size 5 nm larger (0.795 um becomes 0.800 um). The 10 nm rule also keeps a finger under 0.3 um contacted in the kit's PCells. A device narrower than 0.30 um takes 0.30 um of its row, because the generator widens the diffusion around its contacts. An unknown cell or option, a count option below 1 and a signal pin that no Via1 on a Metal2 track can reach are errors too. A cell that fails while it is drawn leaves nothing in `build/`. `ibcel::views` takes no options, because the views follow the options that the cell was drawn with, which the `.mag` keeps.
+A width must be at least the kit's 0.15 um and fit its row, and a length at least 0.13 um. Both must be whole multiples of 10 nm: a size off the 5 nm grid is refused, and so is an odd multiple of 5 nm, because the kit's Magic generator centres each device on the grid and draws such a size 5 nm larger (0.795 um becomes 0.800 um). The 10 nm rule also keeps a finger under 0.3 um contacted in the kit's PCells. A device narrower than 0.30 um takes 0.30 um of its row, because the generator widens the diffusion around its contacts. A device wider than its row holds (0.79 um of NMOS, 1.20 um of PMOS) is drawn as fingers, each on the 10 nm grid, so `ibcel::cell dcml_buf_1 -wn 0.6 -wtail 1.0 -stack 2` draws two 0.50 um fingers of each of NB1, NB2 and NF. An unknown cell or option, a count option below 1, a signal pin that no Via1 on a Metal2 track can reach, devices that share a contact on two nets, and sizes that a layout procedure cannot place (each names its limit) are errors too. A cell that fails while it is drawn leaves nothing in `build/`. `ibcel::views` takes no options, because the views follow the options that the cell was drawn with, which the `.mag` keeps.
 
 The committed views in `lef/`, `cdl/` and `verilog/` are rebuilt by `make` under `build/` and compared by signoff's `rebuilt` check. After a change to the generator or a description, `make commit-views` copies the rebuilt views over the committed ones.
 
@@ -47,6 +52,7 @@ The committed views in `lef/`, `cdl/` and `verilog/` are rebuilt by `make` under
 |---|---|
 | `make`, `make cells`, `make views` | layouts and views |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only` on that check, every cell |
+| `make wiring` | each net's wiring capacitance of the current-mode cells, `reports/wiring.md` |
 | `make test-unit` | tcltest unit tests, closing with `N passed, N failed` |
 | `make test` | unit tests, `signoff run signoff/ibcel.toml`, then `signoff/pending` |
 | `make commit-views` | copies the rebuilt views over the committed ones |

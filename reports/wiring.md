@@ -4,16 +4,16 @@ Written by `make wiring` from the netlists of `signoff extract signoff/ibcel.tom
 
 | cell | net | wiring (fF) |
 |---|---|---|
-| dcml_buf_1 | A | 0.266 |
-| dcml_buf_1 | A_N | 0.695 |
-| dcml_buf_1 | CLK | 0.842 |
-| dcml_buf_1 | VBIAS | 0.508 |
-| dcml_buf_1 | VDD | 1.200 |
+| dcml_buf_1 | A | 0.280 |
+| dcml_buf_1 | A_N | 0.483 |
+| dcml_buf_1 | CLK | 0.859 |
+| dcml_buf_1 | VBIAS | 0.465 |
+| dcml_buf_1 | VDD | 1.193 |
 | dcml_buf_1 | VSS | 1.071 |
-| dcml_buf_1 | Y | 0.371 |
-| dcml_buf_1 | Y_N | 0.327 |
-| dcml_buf_1 | foot | 0.182 |
-| dcml_buf_1 | tail | 1.081 |
+| dcml_buf_1 | Y | 0.364 |
+| dcml_buf_1 | Y_N | 0.340 |
+| dcml_buf_1 | foot | 0.149 |
+| dcml_buf_1 | tail | 0.932 |
 | ldcml_buf_1 | A | 0.337 |
 | ldcml_buf_1 | A_N | 0.304 |
 | ldcml_buf_1 | CLK | 0.897 |
