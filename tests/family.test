@@ -135,3 +135,11 @@ test ldcml-pair-limit {a 0.45 um pair is drawn} {
 test ldcml-two-fingers {a tail of two fingers is refused in the latched layout} {
     plan_message ldcml_buf_1 {-wtail 0.8}
 } {ibcel: geometry of ldcml_buf_1 failed: ibcel: -wtail 0.8 needs 2 fingers of NMOS; the latched layout draws one}
+
+test dcml-wide-precharge {a PMOS 10 nm past the limit is refused, the limit drawn} {
+    list [plan_message dcml_buf_1 {-wp 1.03}] [dict get [ibcel::plan dcml_buf_1 {-wp 1.02}] options wp]
+} {{ibcel: geometry of dcml_buf_1 failed: ibcel: -wp 1.03 brings the P1 and P2 gates within 0.18 um of the A contact; the current-mode layout holds at most 1.02 um} 1.02}
+
+test ldcml-wide-precharge {a latched PMOS 10 nm past the limit is refused, the limit drawn} {
+    list [plan_message ldcml_buf_1 {-wp 0.58}] [dict get [ibcel::plan ldcml_buf_1 {-wp 0.57}] options wp]
+} {{ibcel: geometry of ldcml_buf_1 failed: ibcel: -wp 0.58 brings the PMOS strip within 0.14 um of the latch gate contacts; the latched layout holds at most 0.57 um} 0.57}

@@ -87,7 +87,7 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     set p1_gate [um [expr {$xl + $pitch_p / 2}]]
     set p2_gate [um [expr {$xr - $pitch_p / 2}]]
     if {$p_bottom - 0.18 < $pad_low + 0.15 + 0.18 - 1e-9} {
-        error "ibcel: -wp $wp brings the P1 and P2 gates within 0.18 um of the A contact; the current-mode layout holds at most [um [expr {$p_top - $pad_low - 0.51}]] um"
+        error "ibcel: -wp $wp brings the P1 and P2 gates within 0.18 um of the A contact; the current-mode layout holds at most [format %.2f [expr {floor(($p_top - $pad_low - 0.51) / 0.01 + 1e-6) * 0.01}]] um"
     }
     lappend devices "P1 sg13_lv_pmos {Y_N CLK VDD} $wp $l $p1_gate y $p_bottom"
     lappend devices "P2 sg13_lv_pmos {VDD CLK Y} $wp $l $p2_gate y $p_bottom"
@@ -306,7 +306,7 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     set p_bottom [um [expr {$ibcel::template::pmos_top - [ibcel::diffusion_height $wp]}]]
     set band_high 2.195
     if {$p_bottom < $band_high + 0.08 + 0.14 - 1e-9} {
-        error "ibcel: -wp $wp brings the PMOS strip within 0.14 um of the latch gate contacts; the latched layout holds at most [um [expr {$ibcel::template::pmos_top - $band_high - 0.22}]] um"
+        error "ibcel: -wp $wp brings the PMOS strip within 0.14 um of the latch gate contacts; the latched layout holds at most [format %.2f [expr {floor(($ibcel::template::pmos_top - $band_high - 0.22) / 0.01 + 1e-6) * 0.01}]] um"
     }
     set band_mid 1.855
     set latch_w 0.15
