@@ -46,6 +46,7 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     }
     set pitch_n [ibcel::template::pitch $wn $l]
     set pitch_p [ibcel::template::pitch $wp $l]
+
     # N+ active that reaches below 0.695 um keeps 0.18 um from the right
     # side too, where a tap's pSD island may abut (pSD.d)
     set n_low [ibcel::template::nmos_low $wn]
@@ -91,12 +92,9 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     }
     lappend devices "P1 sg13_lv_pmos {Y_N CLK VDD} $wp $l $p1_gate y $p_bottom"
     lappend devices "P2 sg13_lv_pmos {VDD CLK Y} $wp $l $p2_gate y $p_bottom"
-    dict set g p_bottom $p_bottom
-
-    # outputs up the two ends
+    lappend wiring "rail VDD P1.right" "rail VDD P2.left"
     set top [um [expr {$p_top - 0.07}]]
     set bridge [um [expr {$p_top + 0.07}]]
-    lappend wiring "rail VDD P1.right" "rail VDD P2.left"
 
     # nested bars of the chain copies, then TAIL over them
     lassign [ibcel::chain_bars $chain 1.275 {TAIL VSS}] bars next
@@ -234,9 +232,6 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
 
     dict set g devices [join $devices \n]
     dict set g wiring [join $wiring \n]
-    dict set g left $xl
-    dict set g right $xr
-    dict set g width $width
     return $g
 }
 
