@@ -1,31 +1,4 @@
 # LDCML buffer: the DCML buffer with a minimum PMOS latch across its outputs
-ibcel::family ldcml_buf {
-    cells {ldcml_buf_1}
-    ports {
-        A input
-        A_N input
-        CLK clock
-        VBIAS bias
-        Y output
-        Y_N output
-        VDD power
-        VSS ground
-    }
-    options {
-        wn {width 0.30}
-        wp {width 0.50}
-        wtail {width 0.50}
-        stack {count 1}
-        l {length 0.13}
-    }
-    geometry {
-        set layout [ibcel::current_mode::latched $wn $wp $wtail $stack $l]
-    }
-    sites {[dict get $layout sites]}
-    devices {[dict get $layout devices]}
-    wiring {[dict get $layout wiring]}
-    verilog {
-        assign Y = !CLK | A;
-        assign Y_N = !CLK | A_N;
-    }
-}
+ibcel::family ldcml_buf [dict replace [ibcel::family_body dcml_buf] cells {ldcml_buf_1} geometry {
+    set layout [ibcel::current_mode::latched $wn $wp $wtail $stack $l]
+}]

@@ -111,8 +111,8 @@ run that does not exist yet has a row in ``signoff/pending``.
 Second review, before the current-mode cells
 --------------------------------------------
 
-The steps that draw the current-mode cells, characterise them and check
-chains were reviewed again. Each finding was shown with a schematic run at
+A second round of the design review took the steps that draw the
+current-mode cells, characterise them and check chains. Each finding was shown with a schematic run at
 tt and ss or by reading the generator and the kit's technology LEF.
 
 .. list-table::

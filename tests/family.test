@@ -143,3 +143,8 @@ test dcml-wide-precharge {a PMOS 10 nm past the limit is refused, the limit draw
 test ldcml-wide-precharge {a latched PMOS 10 nm past the limit is refused, the limit drawn} {
     list [plan_message ldcml_buf_1 {-wp 0.58}] [dict get [ibcel::plan ldcml_buf_1 {-wp 0.57}] options wp]
 } {{ibcel: geometry of ldcml_buf_1 failed: ibcel: -wp 0.58 brings the PMOS strip within 0.14 um of the latch gate contacts; the latched layout holds at most 0.57 um} 0.57}
+
+test family-body-unknown {a family that is not loaded is named in the error} {
+    catch {ibcel::family_body absent_buf} message
+    set message
+} {ibcel: unknown family 'absent_buf'}

@@ -7,7 +7,7 @@ proc femto {cells cell net} {
     format %.3f [expr {[dict get $cells $cell $net] * 1e15}]
 }
 
-test wiring-hand {each net sums the capacitors that touch it, as by hand} {
+test wiring-hand {each net sums the capacitors that touch it, as the case file works out} {
     set cells [wiring::load [file join $::wiring_cases hand.spice]]
     lmap net {Y CLK VDD VSS A} {femto $cells hand $net}
 } {0.300 0.500 0.300 0.100 0.000}

@@ -31,6 +31,15 @@ proc ibcel::family {name body} {
     }
 }
 
+# the description of a family, for one that differs from it in a few keys
+proc ibcel::family_body {name} {
+    variable families
+    if {![dict exists $families $name]} {
+        error "ibcel: unknown family '$name'"
+    }
+    return [dict get $families $name]
+}
+
 proc ibcel::load_families {{folder ""}} {
     variable root
     if {$folder eq ""} {
