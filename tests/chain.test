@@ -123,3 +123,35 @@ test fingers-count {fingers needed in each row, just past each limit} {
     list [ibcel::fingers 0.79 nmos] [ibcel::fingers 0.80 nmos] [ibcel::fingers 1.58 nmos] \
         [ibcel::fingers 1.59 nmos] [ibcel::fingers 1.20 pmos] [ibcel::fingers 1.21 pmos]
 } {1 2 2 3 1 2}
+
+test chain-bars-order {the node of shorter span takes the lower bar whatever its name} {
+    set chain [dict create nodes {A B C B A} terminals {0 T.0 1 T.1 2 T.2 3 T.3 4 T.4}]
+    lindex [ibcel::chain_bars $chain 1.0 {}] 0
+} "bar B 1.000 T.1 T.3\nbar A 1.340 T.0 T.4"
+
+test chain-bars-order-reversed {the same with the names exchanged} {
+    set chain [dict create nodes {B A C A B} terminals {0 T.0 1 T.1 2 T.2 3 T.3 4 T.4}]
+    lindex [ibcel::chain_bars $chain 1.0 {}] 0
+} "bar A 1.000 T.1 T.3\nbar B 1.340 T.0 T.4"
+
+# pins widened to the Metal1 area rule
+test pin-span-enough {a pin of 0.315 um by 0.29 um is kept} {
+    ibcel::current_mode::pin_span 1.0 1.315 0.5 2.0
+} {1.000 1.315}
+
+test pin-span-right {a short pin grows to the right first} {
+    ibcel::current_mode::pin_span 1.0 1.26 0.5 2.0
+} {1.000 1.315}
+
+test pin-span-left {a pin with no room on the right grows to the left} {
+    ibcel::current_mode::pin_span 1.0 1.26 0.5 1.28
+} {0.965 1.280}
+
+test pin-span-no-room {a pin 5 nm short of room on both sides is refused} {
+    catch {ibcel::current_mode::pin_span 1.0 1.26 0.975 1.285} message
+    set message
+} {ibcel: a pin between x = 0.975 and 1.285 um cannot reach 0.09 um2 of Metal1}
+
+test pin-span-room {the same pin with exactly the room it needs} {
+    ibcel::current_mode::pin_span 1.0 1.26 0.97 1.285
+} {0.970 1.285}
