@@ -11,25 +11,50 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) build.tcl
 SIGNOFF := signoff run signoff/ibcel.toml
 
 CELLS := inv_1 tap_1 dcml_buf_1 ldcml_buf_1
+TIMED := inv_1 dcml_buf_1 ldcml_buf_1
 CURRENT_MODE := dcml_buf_1 ldcml_buf_1
 GENERATOR := build.tcl $(wildcard tcl/ibcel/*.tcl) $(wildcard cells/*.tcl)
+CHARACTERISER := $(wildcard char/*.tcl) signoff/ibcel.limits.toml
 
-.PHONY: all cells views commit-views drc lvs pex wiring test test-unit signoff pending review clean
+# one Liberty for each corner of the specification
+LIBRARY_tt := ibcel_tt_1p20V_25C
+LIBRARY_ss := ibcel_ss_1p08V_125C
+LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
+
+.PHONY: all cells views lib libs models commit-views drc lvs pex wiring test test-unit signoff pending review clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells views
+all: cells views libs models
 
 cells: $(CELLS:%=build/gds/%.gds)
 views: $(CELLS:%=build/lef/%.lef) build/lef/ibcel_site.lef
+libs: $(LIBRARIES)
+models: $(CELLS:%=build/verilog/%.v)
 
-# layout and views of one cell, in one Magic run
-build/mag/%.gds build/mag/%.bands build/lef/%.lef build/cdl/%.cdl build/verilog/%.v &: $(GENERATOR)
+# layout, LEF and CDL of one cell, in one Magic run
+build/mag/%.gds build/mag/%.bands build/lef/%.lef build/cdl/%.cdl &: $(GENERATOR)
 	@mkdir -p build/log
 	printf 'ibcel::cell %s\nibcel::views %s\nquit -noprompt\n' $* $* | $(MAGIC) > build/log/magic_$*.txt 2>&1 \
 	    || { tail -20 build/log/magic_$*.txt; exit 1; }
 	@grep -q "ibcel: $* views written" build/log/magic_$*.txt \
 	    || { grep -i "error\|ibcel" build/log/magic_$*.txt; exit 1; }
+
+# the netlist that signoff simulates, and so the one characterised
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+	signoff extract signoff/ibcel.toml $*
+
+# Liberty of one corner: make lib CORNER=tt
+lib:
+	@[ -n "$(LIBRARY_$(CORNER))" ] || { echo "make lib: CORNER must be one of tt, ss, got '$(CORNER)'"; exit 1; }
+	$(MAKE) --no-print-directory build/lib/$(LIBRARY_$(CORNER)).lib
+
+build/lib/ibcel_%.lib: $(TIMED:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHARACTERISER) $(GENERATOR)
+	tclsh char/char.tcl $(firstword $(subst _, ,$*)) $@ $(CELLS)
+
+# Verilog models, with delays from the typical Liberty
+build/verilog/%.v: build/lib/$(LIBRARY_tt).lib $(GENERATOR)
+	echo 'lappend auto_path tcl; package require ibcel; ibcel::load_families; ibcel::verilog_view $*' | tclsh
 
 build/lef/ibcel_site.lef: tcl/ibcel/template.tcl tcl/ibcel/views.tcl
 	@mkdir -p build/lef
@@ -40,10 +65,11 @@ build/gds/%.gds: build/mag/%.gds build/mag/%.bands klayout/template.py
 	$(PYTHON_EXE) klayout/template.py build/mag/$*.gds build/mag/$*.bands $@
 
 # copy rebuilt views over the committed ones, before a commit
-commit-views: views
+commit-views: views libs models
 	cp $(CELLS:%=build/lef/%.lef) build/lef/ibcel_site.lef lef/
 	cp $(CELLS:%=build/cdl/%.cdl) cdl/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp $(LIBRARIES) lib/
 
 drc lvs pex: cells
 	$(SIGNOFF) --only $@ --out build/signoff/$@ -v

@@ -28,4 +28,7 @@ ibcel::family dcml_buf {
         assign Y = !CLK | A;
         assign Y_N = !CLK | A_N;
     }
+    timing {
+        clocked CLK VBIAS {A Y} {A_N Y_N}
+    }
 }

@@ -31,4 +31,7 @@ ibcel::family inv {
     verilog {
         not (Y, A);
     }
+    timing {
+        combinational A Y negative_unate
+    }
 }

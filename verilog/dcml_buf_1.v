@@ -1,4 +1,4 @@
-// dcml_buf_1, written by ibcel::views from cells/dcml_buf.tcl
+// dcml_buf_1, written by ibcel::verilog_view from cells/dcml_buf.tcl and the typical Liberty
 `timescale 1ns/1ps
 `celldefine
 module dcml_buf_1 (A, A_N, CLK, VBIAS, Y, Y_N);
@@ -10,5 +10,11 @@ module dcml_buf_1 (A, A_N, CLK, VBIAS, Y, Y_N);
   output Y_N;
   assign Y = !CLK | A;
   assign Y_N = !CLK | A_N;
+  specify
+    (CLK => Y) = (0.0459, 0.2621);
+    (A => Y) = 0.1977;
+    (CLK => Y_N) = (0.0461, 0.2655);
+    (A_N => Y_N) = 0.1903;
+  endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// ldcml_buf_1, written by ibcel::views from cells/ldcml_buf.tcl
+// ldcml_buf_1, written by ibcel::verilog_view from cells/ldcml_buf.tcl and the typical Liberty
 `timescale 1ns/1ps
 `celldefine
 module ldcml_buf_1 (A, A_N, CLK, VBIAS, Y, Y_N);
@@ -10,5 +10,11 @@ module ldcml_buf_1 (A, A_N, CLK, VBIAS, Y, Y_N);
   output Y_N;
   assign Y = !CLK | A;
   assign Y_N = !CLK | A_N;
+  specify
+    (CLK => Y) = (0.0504, 0.2844);
+    (A => Y) = 0.2134;
+    (CLK => Y_N) = (0.0500, 0.2823);
+    (A_N => Y_N) = 0.2168;
+  endspecify
 endmodule
 `endcelldefine

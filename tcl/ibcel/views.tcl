@@ -6,8 +6,13 @@ proc ibcel::view_paths {cell} {
     variable build
     return [dict create \
         lef [file join $build lef $cell.lef] \
-        cdl [file join $build cdl $cell.cdl] \
-        verilog [file join $build verilog $cell.v]]
+        cdl [file join $build cdl $cell.cdl]]
+}
+
+# the typical Liberty, whose delays the Verilog models carry
+proc ibcel::typical_liberty {} {
+    variable build
+    return [file join $build lib ibcel_tt_1p20V_25C.lib]
 }
 
 proc ibcel::views {cell args} {
@@ -39,9 +44,74 @@ proc ibcel::views {cell args} {
         file mkdir [file dirname $path]
     }
     write_file [dict get $paths cdl] [cdl $plan]
-    write_file [dict get $paths verilog] [verilog $plan]
     write_lef $cell [dict get $paths lef]
     puts "ibcel: $cell views written"
+    if {[file exists [typical_liberty]]} {
+        verilog_view $cell
+    } else {
+        puts "ibcel: the Verilog model of $cell waits for [typical_liberty]"
+    }
+}
+
+# The Verilog model of a cell, with a specify block whose delays come from
+# the typical Liberty. It needs only the description, so it also runs in
+# tclsh after the characteriser.
+proc ibcel::verilog_view {cell {liberty ""}} {
+    variable families
+    variable build
+    variable root
+    if {$liberty eq ""} {
+        set liberty [typical_liberty]
+    }
+    set family [family_of $cell]
+    set body [dict get $families $family]
+    set plan [dict create cell $cell family $family ports [dict get $body ports]]
+    if {[dict exists $body verilog]} {
+        dict set plan verilog [dict get $body verilog]
+    }
+    if {[dict exists $body timing]} {
+        if {![namespace exists ::libread]} {
+            source [file join $root char libread.tcl]
+        }
+        dict set plan specify [specify $cell [libread::load $liberty]]
+    }
+    set path [file join $build verilog $cell.v]
+    file mkdir [file dirname $path]
+    write_file $path [verilog $plan]
+    puts "ibcel: $cell Verilog written"
+    return $path
+}
+
+# One path delay for each arc of the Liberty: the table value at the
+# fastest input edge and the middle load, rise and fall where both exist.
+proc ibcel::specify {cell library} {
+    set group [libread::cell $library $cell]
+    set lines {}
+    foreach output [libread::pins $group output] {
+        set pin [libread::pin $group $output]
+        set arcs {}
+        foreach timing [libread::groups $pin timing] {
+            set related [libread::attribute $timing related_pin]
+            foreach edge {rise fall} {
+                if {![catch {libread::table $timing cell_$edge} table]} {
+                    set values [dict get $table values]
+                    set middle [expr {[llength [lindex $values 0]] / 2}]
+                    dict set arcs $related $edge [format %.4f [lindex $values 0 $middle]]
+                }
+            }
+        }
+        if {$arcs eq ""} {
+            error "ibcel: the Liberty of $cell has no arc to $output"
+        }
+        dict for {related delays} $arcs {
+            if {[dict size $delays] == 2} {
+                lappend lines "($related => $output) = ([dict get $delays rise], [dict get $delays fall]);"
+            } else {
+                lappend lines "($related => $output) = [lindex $delays 1];"
+            }
+        }
+    }
+    return $lines
 }
 
 proc ibcel::write_file {path text} {
@@ -69,7 +139,7 @@ proc ibcel::cdl {plan} {
 
 proc ibcel::verilog {plan} {
     set cell [dict get $plan cell]
-    set lines [list "// $cell, written by ibcel::views from cells/[dict get $plan family].tcl"]
+    set lines [list "// $cell, written by ibcel::verilog_view from cells/[dict get $plan family].tcl and the typical Liberty"]
     set signals {}
     set declarations {}
     foreach {port kind} [dict get $plan ports] {
@@ -84,6 +154,13 @@ proc ibcel::verilog {plan} {
         foreach line [split [string trim [dict get $plan verilog]] \n] {
             lappend lines "  [string trim $line]"
         }
+    }
+    if {[dict exists $plan specify]} {
+        lappend lines "  specify"
+        foreach line [dict get $plan specify] {
+            lappend lines "    $line"
+        }
+        lappend lines "  endspecify"
     }
     lappend lines "endmodule" "`endcelldefine"
     return [join $lines \n]\n

@@ -1,0 +1,906 @@
+/* ibcel_tt_1p20V_25C, written by char/char.tcl tt */
+library (ibcel_tt_1p20V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  capacitive_load_unit (1, pf);
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  default_max_transition : 2.5074;
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
+  operating_conditions (ibcel_tt_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : ibcel_tt_1p20V_25C;
+  lu_table_template (delay_cmos) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (delay_cmos_power) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (delay_clock) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+    index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+  }
+  power_lut_template (delay_clock_power) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+    index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+  }
+  lu_table_template (delay_data) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+    index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+  }
+  power_lut_template (delay_data_power) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+    index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+  }
+  cell (inv_1) {
+    area : 4.8384;
+    cell_leakage_power : 0.0457569;
+    leakage_power () {
+      value : 0.0374813;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 0.0540325;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00312179;
+      rise_capacitance : 0.00312162;
+      fall_capacitance : 0.00312195;
+      max_transition : 2.5074;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_fall (delay_cmos) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0178471, 0.0678149, 0.102061, 0.158626, 0.253291, 0.411034, 0.673921", \
+            "0.0392015, 0.1031, 0.13742, 0.194063, 0.288787, 0.446572, 0.709489", \
+            "0.0510882, 0.1382, 0.172783, 0.229379, 0.324105, 0.481896, 0.744809", \
+            "0.0672896, 0.19456, 0.241348, 0.300671, 0.395247, 0.552956, 0.815835", \
+            "0.0888694, 0.274651, 0.344694, 0.431011, 0.538514, 0.695857, 0.958476", \
+            "0.116545, 0.383261, 0.488186, 0.618482, 0.78011, 0.979156, 1.2445", \
+            "0.15166, 0.526704, 0.680472, 0.875228, 1.11988, 1.42121, 1.79091" \
+          );
+        }
+        fall_transition (delay_cmos) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00911762, 0.0750915, 0.121388, 0.197964, 0.326185, 0.539885, 0.896051", \
+            "0.0252583, 0.0769371, 0.121406, 0.197977, 0.326193, 0.539878, 0.896047", \
+            "0.0375767, 0.0891471, 0.126723, 0.198275, 0.326198, 0.539899, 0.896038", \
+            "0.0573159, 0.126785, 0.155354, 0.21345, 0.328658, 0.539913, 0.896076", \
+            "0.0883873, 0.193516, 0.230986, 0.279067, 0.368551, 0.551257, 0.896065", \
+            "0.13953, 0.299039, 0.356035, 0.425598, 0.513559, 0.650258, 0.936895", \
+            "0.227241, 0.46361, 0.55206, 0.659462, 0.790527, 0.952532, 1.17165" \
+          );
+        }
+        cell_rise (delay_cmos) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0192801, 0.0820789, 0.125125, 0.196205, 0.315143, 0.513322, 0.843589", \
+            "0.0400211, 0.11555, 0.158702, 0.229903, 0.348951, 0.547215, 0.877537", \
+            "0.0506349, 0.149212, 0.19235, 0.263532, 0.382599, 0.580887, 0.911248", \
+            "0.064119, 0.206141, 0.259485, 0.331387, 0.45039, 0.64865, 0.979025", \
+            "0.0802228, 0.283959, 0.36296, 0.461071, 0.586679, 0.784876, 1.1151", \
+            "0.0970803, 0.383946, 0.500525, 0.646857, 0.830019, 1.05732, 1.38764", \
+            "0.110884, 0.506972, 0.674331, 0.889348, 1.16293, 1.5033, 1.92428" \
+          );
+        }
+        rise_transition (delay_cmos) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0119312, 0.101105, 0.163442, 0.266548, 0.439187, 0.726919, 1.20647", \
+            "0.0292777, 0.102081, 0.163456, 0.266556, 0.439176, 0.726913, 1.20647", \
+            "0.0422206, 0.112837, 0.166824, 0.266572, 0.439202, 0.726906, 1.20646", \
+            "0.0621574, 0.150056, 0.192763, 0.277825, 0.439735, 0.726949, 1.20645", \
+            "0.093386, 0.222276, 0.270698, 0.338384, 0.472555, 0.732341, 1.20646", \
+            "0.144332, 0.333337, 0.405045, 0.494104, 0.609972, 0.818835, 1.2323", \
+            "0.231488, 0.501362, 0.609234, 0.743315, 0.909957, 1.11994, 1.44484" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        fall_power (delay_cmos_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.00054646, -0.00023148, -0.000207213, -0.000191265, -0.000182311, -0.000175279, -0.000171564", \
+            "-0.000508434, -0.000387544, -0.000322163, -0.000270366, -0.000233394, -0.000207881, -0.00019161", \
+            "-0.000244133, -0.000420746, -0.000365534, -0.000310085, -0.000263393, -0.000229198, -0.00020526", \
+            "0.00030108, -0.000314582, -0.000322724, -0.000304691, -0.000273175, -0.000241227, -0.000215927", \
+            "0.001424, 0.000272321, 4.2237e-05, -7.31151e-05, -0.000136908, -0.000166037, -0.000173983", \
+            "0.00362181, 0.00190665, 0.00138685, 0.000891977, 0.000530433, 0.000280537, 0.000112221", \
+            "0.00817631, 0.00581934, 0.00482641, 0.00379203, 0.00278706, 0.00192, 0.00126958" \
+          );
+        }
+        rise_power (delay_cmos_power) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0037573, 0.00344698, 0.003033, 0.00230573, 0.0010814, -0.000996231, -0.00444411", \
+            "0.00368957, 0.00327423, 0.00289335, 0.0022435, 0.00102185, -0.00103969, -0.0044535", \
+            "0.00355409, 0.00326266, 0.00286212, 0.00214926, 0.00104404, -0.000998896, -0.00441252", \
+            "0.00377038, 0.00349524, 0.00293596, 0.00220522, 0.000977707, -0.00102266, -0.00449346", \
+            "0.00477896, 0.00392612, 0.00344996, 0.00253286, 0.00118122, -0.00089432, -0.00440309", \
+            "0.00690315, 0.00525474, 0.00454755, 0.00352202, 0.00188996, -0.000473769, -0.00416918", \
+            "0.0116947, 0.00886911, 0.00761087, 0.00609391, 0.00420774, 0.00131954, -0.00288373" \
+          );
+        }
+      }
+    }
+  }
+  cell (tap_1) {
+    area : 3.2256;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (dcml_buf_1) {
+    area : 12.9024;
+    cell_leakage_power : 0.0277883;
+    leakage_power () {
+      value : 0.0217819;
+      when : "!CLK&!A&A_N";
+    }
+    leakage_power () {
+      value : 0.0217819;
+      when : "!CLK&A&!A_N";
+    }
+    leakage_power () {
+      value : 0.0337948;
+      when : "CLK&!A&A_N";
+    }
+    leakage_power () {
+      value : 0.0337948;
+      when : "CLK&A&!A_N";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.000541923;
+      rise_capacitance : 0.000541929;
+      fall_capacitance : 0.000541917;
+      max_transition : 0.65;
+    }
+    pin (A_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.000698205;
+      rise_capacitance : 0.000698207;
+      fall_capacitance : 0.000698204;
+      max_transition : 0.65;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00272532;
+      rise_capacitance : 0.00275828;
+      fall_capacitance : 0.00269236;
+      clock : true;
+      max_transition : 0.3;
+    }
+    pin (VBIAS) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00081348;
+      rise_capacitance : 0.000805313;
+      fall_capacitance : 0.000821647;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.008;
+      function : "!CLK | A";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_fall (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.177332, 0.198798, 0.220043, 0.26214, 0.303938, 0.387094, 0.469957", \
+            "0.180243, 0.201764, 0.223082, 0.265337, 0.307275, 0.390642, 0.473652", \
+            "0.184918, 0.206384, 0.2277, 0.270024, 0.312068, 0.395641, 0.478818", \
+            "0.191315, 0.212668, 0.233909, 0.276166, 0.318213, 0.401881, 0.485184", \
+            "0.199109, 0.220353, 0.241502, 0.283636, 0.325609, 0.409241, 0.492577", \
+            "0.213012, 0.234137, 0.255172, 0.297113, 0.338951, 0.422403, 0.505665", \
+            "0.22657, 0.249202, 0.270606, 0.312506, 0.354207, 0.437472, 0.5206" \
+          );
+        }
+        fall_transition (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.124555, 0.150375, 0.176214, 0.227875, 0.279481, 0.382554, 0.485514", \
+            "0.124609, 0.150402, 0.176229, 0.227879, 0.279483, 0.382554, 0.485515", \
+            "0.124683, 0.150445, 0.176255, 0.227888, 0.279486, 0.382556, 0.485515", \
+            "0.124741, 0.150479, 0.176275, 0.227899, 0.279495, 0.382566, 0.485525", \
+            "0.124801, 0.150518, 0.176297, 0.227911, 0.279502, 0.382567, 0.485523", \
+            "0.126194, 0.151132, 0.176638, 0.228023, 0.279547, 0.382574, 0.485535", \
+            "0.133806, 0.157993, 0.182472, 0.231932, 0.281794, 0.382817, 0.48557" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.0319168, 0.035541, 0.0390558, 0.0458709, 0.0525024, 0.0654531, 0.0781691", \
+            "0.0367912, 0.0404073, 0.0439241, 0.05075, 0.0573925, 0.070361, 0.083089", \
+            "0.0456527, 0.049166, 0.0526386, 0.0594437, 0.0660929, 0.0790843, 0.091832", \
+            "0.0584973, 0.0624688, 0.0660683, 0.072712, 0.079297, 0.0922789, 0.105045", \
+            "0.0721881, 0.0771841, 0.0817437, 0.0898736, 0.0970529, 0.109999, 0.122748", \
+            "0.0931609, 0.0998446, 0.105964, 0.116972, 0.126623, 0.143509, 0.158007", \
+            "0.113031, 0.121384, 0.129101, 0.143021, 0.155396, 0.176777, 0.195272" \
+          );
+        }
+        rise_transition (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.0262909, 0.0308175, 0.0352888, 0.0441497, 0.0529606, 0.0705397, 0.0881001", \
+            "0.0258612, 0.0305178, 0.0350954, 0.0440656, 0.0529221, 0.0705285, 0.0880982", \
+            "0.0270773, 0.0312052, 0.0353892, 0.0439674, 0.0527353, 0.0704945, 0.0881032", \
+            "0.0321443, 0.0355462, 0.0391356, 0.0466907, 0.0545385, 0.0709753, 0.0880923", \
+            "0.0408292, 0.0443532, 0.04741, 0.0537589, 0.0605785, 0.0752144, 0.0907805", \
+            "0.0560469, 0.06052, 0.06482, 0.072173, 0.0787187, 0.0906133, 0.103622", \
+            "0.0726034, 0.0782435, 0.0835597, 0.0928002, 0.100763, 0.114736, 0.126793" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_fall (delay_data) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.112588, 0.134055, 0.155369, 0.197689, 0.239728, 0.323297, 0.406475", \
+            "0.0859292, 0.107303, 0.1286, 0.170923, 0.21297, 0.296547, 0.379726", \
+            "0.0491738, 0.0684825, 0.0877508, 0.129027, 0.17102, 0.254607, 0.337796", \
+            "-0.0261213, -0.00584476, 0.014297, 0.0543188, 0.094103, 0.17334, 0.256037", \
+            "-0.10195, -0.0812125, -0.0607473, -0.0201446, 0.0202469, 0.100662, 0.180784", \
+            "-0.216955, -0.195031, -0.173811, -0.132487, -0.0917553, -0.0106726, 0.070232", \
+            "-0.374054, -0.350515, -0.327987, -0.284852, -0.243222, -0.161608, -0.0804113" \
+          );
+        }
+        fall_transition (delay_data) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.124596, 0.150396, 0.176225, 0.227877, 0.279482, 0.382554, 0.485514", \
+            "0.121294, 0.148483, 0.175147, 0.227538, 0.279375, 0.382544, 0.485513", \
+            "0.114044, 0.140886, 0.16765, 0.221079, 0.274413, 0.380869, 0.485335", \
+            "0.117617, 0.141766, 0.166045, 0.215042, 0.267805, 0.372874, 0.477649", \
+            "0.123615, 0.146798, 0.170794, 0.219638, 0.268908, 0.369823, 0.474245", \
+            "0.139016, 0.159336, 0.180661, 0.226385, 0.274632, 0.373363, 0.473158", \
+            "0.159866, 0.179532, 0.199583, 0.241063, 0.28494, 0.379751, 0.478576" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        fall_power (delay_clock_power) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "-0.00101514, -0.00100224, -0.000992654, -0.000979456, -0.000970801, -0.000960313, -0.000954176", \
+            "-0.00105643, -0.00104223, -0.00103132, -0.0010153, -0.00100416, -0.000989889, -0.000981028", \
+            "-0.00109704, -0.00108382, -0.00107309, -0.00105568, -0.00104252, -0.00102457, -0.0010128", \
+            "-0.00112897, -0.00111753, -0.00110831, -0.00109223, -0.00107934, -0.00106032, -0.0010446", \
+            "-0.00115013, -0.00114134, -0.0011335, -0.00111906, -0.00110753, -0.00108835, -0.00107365", \
+            "-0.00117115, -0.00116314, -0.00115759, -0.00114639, -0.00113774, -0.00112104, -0.00110796", \
+            "-0.00117852, -0.00117337, -0.00116864, -0.00116015, -0.00115262, -0.00114067, -0.00112913" \
+          );
+        }
+        rise_power (delay_clock_power) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.00450838, 0.00453017, 0.00455158, 0.0045718, 0.00458479, 0.00458609, 0.00456861", \
+            "0.00448046, 0.00449676, 0.00451943, 0.0045416, 0.00455613, 0.00455955, 0.0045434", \
+            "0.0044368, 0.00446725, 0.00449065, 0.00451033, 0.00452675, 0.00453317, 0.00451919", \
+            "0.00442321, 0.00443764, 0.00446401, 0.00448552, 0.00451201, 0.00452148, 0.00450859", \
+            "0.00441857, 0.00442728, 0.00445725, 0.00448195, 0.00449642, 0.00450413, 0.00449316", \
+            "0.0043223, 0.00442961, 0.00448438, 0.00449605, 0.00450013, 0.00449538, 0.00447874", \
+            "0.00425729, 0.00428575, 0.0044038, 0.00446797, 0.00453164, 0.00456037, 0.00453218" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        fall_power (delay_data_power) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "-0.000940292, -0.000926922, -0.000916004, -0.000898728, -0.000885734, -0.000867641, -0.000855856", \
+            "-0.000939776, -0.000927039, -0.000915879, -0.000898506, -0.000885672, -0.000867431, -0.000855636", \
+            "-0.000939061, -0.000926863, -0.000915692, -0.000897996, -0.000885253, -0.000867081, -0.000855446", \
+            "-0.000938586, -0.000913285, -0.00090232, -0.000885121, -0.000872005, -0.000854502, -0.000842961", \
+            "-0.000908416, -0.000909651, -0.000887907, -0.000849284, -0.000836604, -0.000818967, -0.000808185", \
+            "-0.000609466, -0.000690798, -0.00076486, -0.000812975, -0.000795727, -0.000753867, -0.000744445", \
+            "-0.000578054, -0.000565136, -0.00055494, -0.000554417, -0.000662184, -0.000701466, -0.000670096" \
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.008;
+      function : "!CLK | A_N";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_fall (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.180601, 0.202109, 0.22338, 0.265506, 0.30732, 0.39049, 0.473361", \
+            "0.183509, 0.205069, 0.226411, 0.268689, 0.310637, 0.394011, 0.477022", \
+            "0.18819, 0.209701, 0.231042, 0.273387, 0.315437, 0.399007, 0.482179", \
+            "0.1946, 0.216004, 0.237275, 0.27956, 0.321611, 0.405275, 0.488566", \
+            "0.20239, 0.2237, 0.244886, 0.287055, 0.329043, 0.412673, 0.495997", \
+            "0.216245, 0.237457, 0.258553, 0.300555, 0.342411, 0.425885, 0.50914", \
+            "0.229982, 0.25256, 0.273938, 0.315909, 0.357671, 0.440972, 0.524107" \
+          );
+        }
+        fall_transition (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.127369, 0.153152, 0.178962, 0.23058, 0.282156, 0.385196, 0.488138", \
+            "0.127411, 0.153174, 0.178973, 0.230582, 0.282157, 0.385196, 0.488138", \
+            "0.127473, 0.15321, 0.178996, 0.230588, 0.282159, 0.385196, 0.488137", \
+            "0.127517, 0.153236, 0.179012, 0.230599, 0.282169, 0.385207, 0.488147", \
+            "0.127568, 0.153266, 0.179034, 0.23061, 0.282172, 0.385207, 0.488148", \
+            "0.128698, 0.153829, 0.179337, 0.230701, 0.282214, 0.385217, 0.488156", \
+            "0.136238, 0.160431, 0.184928, 0.234387, 0.28427, 0.385444, 0.488186" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.0321112, 0.0357478, 0.0392738, 0.0461071, 0.0527532, 0.0657266, 0.0784596", \
+            "0.036983, 0.040613, 0.0441412, 0.0509857, 0.057643, 0.0706339, 0.0833785", \
+            "0.0458385, 0.049369, 0.0528543, 0.0596791, 0.0663436, 0.0793577, 0.0921215", \
+            "0.0587622, 0.0627121, 0.0662992, 0.0729466, 0.0795481, 0.0925536, 0.105335", \
+            "0.0725864, 0.0775599, 0.0820911, 0.0901776, 0.0973332, 0.110277, 0.123042", \
+            "0.0937889, 0.100426, 0.106504, 0.117442, 0.127064, 0.143879, 0.158337", \
+            "0.11397, 0.122226, 0.129863, 0.143733, 0.155999, 0.177301, 0.195734" \
+          );
+        }
+        rise_transition (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.0267212, 0.0312593, 0.035737, 0.0446115, 0.0534336, 0.0710207, 0.0885881", \
+            "0.0262936, 0.0309637, 0.0355494, 0.044526, 0.0533923, 0.0710118, 0.0885864", \
+            "0.0274532, 0.0315901, 0.0358089, 0.044413, 0.0532025, 0.0709747, 0.0885887", \
+            "0.032406, 0.0358384, 0.039497, 0.0470728, 0.0549455, 0.0714275, 0.0885715", \
+            "0.041085, 0.0446271, 0.0476742, 0.0540555, 0.0609065, 0.075609, 0.0912218", \
+            "0.0563637, 0.0609238, 0.0651416, 0.072449, 0.0789839, 0.0909505, 0.103967", \
+            "0.0730191, 0.0785752, 0.0839099, 0.0931412, 0.101133, 0.115063, 0.127049" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_fall (delay_data) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.105117, 0.126623, 0.147966, 0.190308, 0.232353, 0.315922, 0.399094", \
+            "0.0784548, 0.0997203, 0.12101, 0.16335, 0.205404, 0.288982, 0.372158", \
+            "0.0453371, 0.0635792, 0.0816768, 0.121438, 0.163347, 0.246938, 0.330127", \
+            "-0.0268432, -0.00714168, 0.0124048, 0.0512067, 0.0897581, 0.166444, 0.248358", \
+            "-0.101871, -0.0815032, -0.0614181, -0.0216154, 0.0179458, 0.0966648, 0.175077", \
+            "-0.216674, -0.195057, -0.174108, -0.133292, -0.0930782, -0.0130986, 0.0666608", \
+            "-0.373831, -0.350625, -0.328369, -0.285679, -0.244415, -0.163513, -0.0830723" \
+          );
+        }
+        fall_transition (delay_data) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.127149, 0.153034, 0.178896, 0.230556, 0.282147, 0.385192, 0.488135", \
+            "0.1203, 0.148391, 0.17612, 0.229635, 0.281853, 0.385163, 0.488131", \
+            "0.109879, 0.13732, 0.164584, 0.218912, 0.273117, 0.381302, 0.487616", \
+            "0.115994, 0.139356, 0.162828, 0.209972, 0.263185, 0.369359, 0.475131", \
+            "0.122915, 0.145723, 0.169205, 0.217029, 0.265168, 0.364552, 0.469851", \
+            "0.137934, 0.158396, 0.179729, 0.225085, 0.27275, 0.370054, 0.468332", \
+            "0.15768, 0.17773, 0.198067, 0.239867, 0.283776, 0.377969, 0.475833" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        fall_power (delay_clock_power) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "-0.0010133, -0.00100092, -0.00099175, -0.000979124, -0.00097101, -0.000960805, -0.00095491", \
+            "-0.00105413, -0.00104088, -0.00103045, -0.00101511, -0.00100443, -0.000990632, -0.000982255", \
+            "-0.00109394, -0.00108174, -0.00107108, -0.00105488, -0.00104227, -0.00102487, -0.00101364", \
+            "-0.00112531, -0.00111433, -0.00110552, -0.00109023, -0.00107798, -0.00105986, -0.00104507", \
+            "-0.00114716, -0.00113745, -0.00112994, -0.00111689, -0.0011051, -0.0010868, -0.00107279", \
+            "-0.00116665, -0.00115856, -0.00115307, -0.00114209, -0.00113369, -0.00111752, -0.00110495", \
+            "-0.00117229, -0.00116683, -0.00116196, -0.0011533, -0.00114731, -0.00113395, -0.00112369" \
+          );
+        }
+        rise_power (delay_clock_power) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.00457655, 0.00459692, 0.00461058, 0.00463676, 0.00464232, 0.0046433, 0.00462576", \
+            "0.00454865, 0.00456361, 0.00458534, 0.00460666, 0.00462075, 0.00462389, 0.00460782", \
+            "0.0045138, 0.00453176, 0.00455434, 0.00457319, 0.00458916, 0.00459526, 0.00458126", \
+            "0.00447703, 0.00450819, 0.0045162, 0.00455521, 0.00456307, 0.00457197, 0.00455878", \
+            "0.00447153, 0.00450488, 0.00450928, 0.00453353, 0.00454771, 0.004555, 0.00454373", \
+            "0.0044517, 0.00452151, 0.00453676, 0.00454751, 0.00455121, 0.00454625, 0.00457529", \
+            "0.00430945, 0.00442357, 0.00445659, 0.00451897, 0.00463335, 0.00461277, 0.00458425" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A_N";
+        fall_power (delay_data_power) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "-0.000960696, -0.000948201, -0.00093764, -0.000921098, -0.000908661, -0.000891366, -0.000880109", \
+            "-0.000960175, -0.000947983, -0.000937329, -0.000921118, -0.000908564, -0.000891149, -0.000879895", \
+            "-0.000960284, -0.000947656, -0.000936986, -0.000920072, -0.000907915, -0.000890573, -0.000879478", \
+            "-0.000958342, -0.000932259, -0.000922501, -0.000906131, -0.000893514, -0.000875888, -0.00086495", \
+            "-0.000916643, -0.000920494, -0.000906628, -0.000869225, -0.000855607, -0.000840166, -0.000828736", \
+            "-0.000607653, -0.000692374, -0.000769576, -0.00082277, -0.000809087, -0.000773197, -0.000763355", \
+            "-0.000578461, -0.000566105, -0.000556352, -0.000555186, -0.000665718, -0.000712551, -0.000687671" \
+          );
+        }
+      }
+    }
+  }
+  cell (ldcml_buf_1) {
+    area : 14.5152;
+    cell_leakage_power : 0.029444;
+    leakage_power () {
+      value : 0.0217819;
+      when : "!CLK&!A&A_N";
+    }
+    leakage_power () {
+      value : 0.0217819;
+      when : "!CLK&A&!A_N";
+    }
+    leakage_power () {
+      value : 0.037106;
+      when : "CLK&!A&A_N";
+    }
+    leakage_power () {
+      value : 0.037106;
+      when : "CLK&A&!A_N";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.000595429;
+      rise_capacitance : 0.000595436;
+      fall_capacitance : 0.000595423;
+      max_transition : 0.65;
+    }
+    pin (A_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.000581315;
+      rise_capacitance : 0.000581323;
+      fall_capacitance : 0.000581308;
+      max_transition : 0.65;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00273008;
+      rise_capacitance : 0.00275402;
+      fall_capacitance : 0.00270613;
+      clock : true;
+      max_transition : 0.3;
+    }
+    pin (VBIAS) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.000700591;
+      rise_capacitance : 0.000690341;
+      fall_capacitance : 0.000710842;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.008;
+      function : "!CLK | A";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_fall (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.199681, 0.221057, 0.242283, 0.284439, 0.326348, 0.409756, 0.492864", \
+            "0.202158, 0.223601, 0.244906, 0.287221, 0.329277, 0.412925, 0.496217", \
+            "0.206335, 0.227764, 0.249084, 0.291482, 0.333644, 0.417508, 0.500994", \
+            "0.212259, 0.233607, 0.254879, 0.297253, 0.339434, 0.423404, 0.507022", \
+            "0.219633, 0.240885, 0.262077, 0.304346, 0.346473, 0.430437, 0.514106", \
+            "0.233059, 0.254183, 0.275265, 0.31735, 0.359357, 0.443156, 0.526772", \
+            "0.24818, 0.269532, 0.290564, 0.332485, 0.374339, 0.457961, 0.54144" \
+          );
+        }
+        fall_transition (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.165159, 0.191106, 0.217004, 0.268694, 0.320293, 0.423338, 0.526278", \
+            "0.165729, 0.191677, 0.217577, 0.269269, 0.320866, 0.423907, 0.526843", \
+            "0.166277, 0.192229, 0.218131, 0.269827, 0.321422, 0.424461, 0.527396", \
+            "0.166672, 0.192627, 0.218535, 0.270241, 0.321843, 0.424889, 0.527825", \
+            "0.166955, 0.1929, 0.218812, 0.270516, 0.322123, 0.425179, 0.52812", \
+            "0.167834, 0.193442, 0.21921, 0.270813, 0.322402, 0.425442, 0.52839", \
+            "0.175284, 0.199872, 0.224594, 0.274274, 0.324252, 0.425666, 0.528512" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.0368984, 0.04036, 0.0437548, 0.0504047, 0.0569274, 0.0697451, 0.082382", \
+            "0.0417842, 0.045248, 0.0486481, 0.0553094, 0.0618423, 0.0746741, 0.0873214", \
+            "0.0505528, 0.0539819, 0.0573695, 0.0640316, 0.0705749, 0.0834278, 0.0960903", \
+            "0.0640347, 0.067473, 0.0707327, 0.0772851, 0.0837959, 0.096656, 0.109336", \
+            "0.0792314, 0.0835828, 0.0876326, 0.0950244, 0.101668, 0.114394, 0.127068", \
+            "0.102755, 0.108583, 0.114019, 0.124012, 0.132952, 0.148804, 0.162654", \
+            "0.125195, 0.132492, 0.139375, 0.152033, 0.163472, 0.18362, 0.201189" \
+          );
+        }
+        rise_transition (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.0334426, 0.0379029, 0.0423347, 0.051154, 0.0599481, 0.0775047, 0.0950575", \
+            "0.0331178, 0.037693, 0.0421963, 0.0510907, 0.0599164, 0.0774987, 0.0950542", \
+            "0.0336728, 0.0378759, 0.0421537, 0.0508489, 0.0597548, 0.0774678, 0.0950602", \
+            "0.0377948, 0.0414667, 0.0452336, 0.0529876, 0.0609994, 0.0777002, 0.0949632", \
+            "0.0465724, 0.0495762, 0.0526618, 0.0593439, 0.0664094, 0.081415, 0.0971906", \
+            "0.0635152, 0.0673579, 0.0710717, 0.0777583, 0.0837428, 0.0959417, 0.109293", \
+            "0.0818411, 0.086904, 0.0912623, 0.0995608, 0.107145, 0.12002, 0.131804" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_fall (delay_data) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.12807, 0.149531, 0.170886, 0.213358, 0.255597, 0.339631, 0.423301", \
+            "0.101441, 0.122892, 0.144248, 0.186728, 0.228971, 0.313012, 0.396689", \
+            "0.0636972, 0.0824382, 0.102667, 0.144908, 0.187169, 0.271225, 0.354907", \
+            "-0.0081832, 0.0117671, 0.0316307, 0.0711658, 0.110519, 0.189976, 0.273672", \
+            "-0.0838186, -0.0633958, -0.043105, -0.00273189, 0.037465, 0.117531, 0.197343", \
+            "-0.199777, -0.178524, -0.157663, -0.116562, -0.0758054, 0.00538947, 0.0863807", \
+            "-0.357934, -0.335322, -0.313233, -0.270261, -0.228286, -0.145532, -0.0631115" \
+          );
+        }
+        fall_transition (delay_data) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.172568, 0.198618, 0.224575, 0.276304, 0.327895, 0.430892, 0.533789", \
+            "0.168925, 0.196638, 0.223496, 0.276, 0.327812, 0.430888, 0.53379", \
+            "0.15977, 0.187028, 0.214124, 0.268078, 0.321846, 0.429108, 0.533692", \
+            "0.159638, 0.184313, 0.208992, 0.261719, 0.314709, 0.420112, 0.52532", \
+            "0.166897, 0.191342, 0.215947, 0.265445, 0.315102, 0.418724, 0.523326", \
+            "0.183569, 0.20502, 0.22767, 0.275497, 0.324618, 0.424061, 0.524257", \
+            "0.217182, 0.235468, 0.25486, 0.296358, 0.341372, 0.438432, 0.538414" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        fall_power (delay_clock_power) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "-0.00012351, -0.000112359, -0.000103596, -9.07388e-05, -8.1785e-05, -7.05612e-05, -6.36146e-05", \
+            "-0.000149951, -0.000137704, -0.000127696, -0.000112368, -0.000101223, -8.65531e-05, -7.71266e-05", \
+            "-0.000178244, -0.00016672, -0.000155728, -0.00013997, -0.000126931, -0.0001083, -9.61825e-05", \
+            "-0.000203529, -0.000191431, -0.000182835, -0.000166455, -0.000153433, -0.000134745, -0.00011919", \
+            "-0.000218947, -0.000210583, -0.000203019, -0.000187414, -0.000176274, -0.000156455, -0.000141249", \
+            "-0.000232402, -0.000227255, -0.00022247, -0.000209853, -0.000199086, -0.000183502, -0.000170391", \
+            "-0.000241729, -0.000235595, -0.0002301, -0.000220466, -0.000212089, -0.000201194, -0.000188327" \
+          );
+        }
+        rise_power (delay_clock_power) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.00457581, 0.00459154, 0.00459708, 0.0046098, 0.00461325, 0.00460293, 0.00457861", \
+            "0.00455146, 0.00456271, 0.00457496, 0.00458937, 0.00458789, 0.00457915, 0.00456267", \
+            "0.00452025, 0.00453771, 0.00455079, 0.00456694, 0.00456294, 0.00455646, 0.00454615", \
+            "0.00449808, 0.00451787, 0.00453413, 0.00454299, 0.00454181, 0.00455476, 0.00453402", \
+            "0.00450555, 0.00450765, 0.00452782, 0.00454063, 0.00454616, 0.00454148, 0.00452247", \
+            "0.00452364, 0.00455346, 0.00453962, 0.00453945, 0.0045356, 0.00456086, 0.00453851", \
+            "0.00440674, 0.00451928, 0.00455517, 0.00459783, 0.00459753, 0.00456428, 0.00452782" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        fall_power (delay_data_power) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.000194274, 0.000206465, 0.000216863, 0.000233624, 0.000246528, 0.000264961, 0.000277148", \
+            "0.000195399, 0.000207107, 0.000217036, 0.000234013, 0.000247111, 0.000265124, 0.000277827", \
+            "0.000199098, 0.000209254, 0.000220378, 0.000238205, 0.000250265, 0.000268982, 0.000280529", \
+            "0.000267765, 0.000281484, 0.000289176, 0.000305906, 0.000315791, 0.000335443, 0.000346756", \
+            "0.000319051, 0.000361501, 0.000407061, 0.00043485, 0.000445841, 0.000459256, 0.000471892", \
+            "0.000985357, 0.000742795, 0.000611858, 0.000584604, 0.000627019, 0.000674623, 0.000685312", \
+            "0.0029495, 0.0024554, 0.00201185, 0.00133615, 0.00101475, 0.000956948, 0.00103135" \
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.008;
+      function : "!CLK | A_N";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_fall (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.197365, 0.21879, 0.240052, 0.282257, 0.324201, 0.407656, 0.490802", \
+            "0.199831, 0.221321, 0.242659, 0.285021, 0.327107, 0.410801, 0.494128", \
+            "0.204015, 0.225484, 0.246832, 0.289269, 0.33146, 0.415365, 0.498882", \
+            "0.209964, 0.231345, 0.252641, 0.295046, 0.33725, 0.421254, 0.504899", \
+            "0.217356, 0.238641, 0.259864, 0.302153, 0.344306, 0.428301, 0.511991", \
+            "0.230787, 0.251961, 0.273076, 0.315192, 0.357209, 0.44105, 0.524681", \
+            "0.245749, 0.267286, 0.288369, 0.330344, 0.372232, 0.455869, 0.539383" \
+          );
+        }
+        fall_transition (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.162349, 0.188317, 0.214232, 0.265946, 0.317558, 0.420617, 0.523563", \
+            "0.16293, 0.188901, 0.21482, 0.266535, 0.318147, 0.421201, 0.524142", \
+            "0.163494, 0.189474, 0.215397, 0.267118, 0.318729, 0.42178, 0.52472", \
+            "0.163908, 0.189891, 0.21582, 0.267553, 0.319171, 0.42223, 0.525172", \
+            "0.164203, 0.190181, 0.216107, 0.267843, 0.319468, 0.422535, 0.525479", \
+            "0.165117, 0.190726, 0.216521, 0.268149, 0.319735, 0.422803, 0.525743", \
+            "0.172521, 0.197176, 0.22188, 0.271611, 0.321613, 0.422994, 0.525834" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.0363764, 0.0398626, 0.0432774, 0.0499566, 0.0565012, 0.0693479, 0.0820039", \
+            "0.041263, 0.0447518, 0.0481714, 0.0548623, 0.0614162, 0.0742775, 0.0869437", \
+            "0.0500475, 0.0534938, 0.0568976, 0.0635867, 0.0701507, 0.0830322, 0.0957129", \
+            "0.0635312, 0.0670241, 0.0702867, 0.0768489, 0.0833767, 0.0962628, 0.108961", \
+            "0.0786475, 0.0830433, 0.0871311, 0.0945835, 0.101267, 0.114003, 0.126694", \
+            "0.101994, 0.107895, 0.113391, 0.123476, 0.132458, 0.148376, 0.162277", \
+            "0.124295, 0.131672, 0.138641, 0.151368, 0.162867, 0.183107, 0.200745" \
+          );
+        }
+        rise_transition (delay_clock) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.0328779, 0.0373533, 0.0417957, 0.0506258, 0.0594286, 0.0769943, 0.094549", \
+            "0.0325197, 0.0371188, 0.04164, 0.0505571, 0.0593903, 0.0769851, 0.0945471", \
+            "0.0331129, 0.0373345, 0.0415963, 0.0503058, 0.0592117, 0.0769524, 0.0945445", \
+            "0.0373393, 0.0409642, 0.0447156, 0.0524906, 0.0605012, 0.0771903, 0.0944549", \
+            "0.0460814, 0.0491322, 0.0521772, 0.0588785, 0.0659652, 0.0809388, 0.0966961", \
+            "0.062905, 0.0668557, 0.07054, 0.0772779, 0.0833125, 0.095498, 0.10886", \
+            "0.0808964, 0.0860848, 0.0904656, 0.0990362, 0.106595, 0.119566, 0.131362" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_fall (delay_data) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.131435, 0.152929, 0.174309, 0.216812, 0.259071, 0.343125, 0.426805", \
+            "0.104904, 0.126398, 0.147781, 0.19029, 0.232552, 0.316613, 0.400296", \
+            "0.0658733, 0.0853307, 0.106113, 0.148503, 0.190779, 0.274852, 0.358543", \
+            "-0.00811912, 0.0122086, 0.0324365, 0.072678, 0.112722, 0.193478, 0.277189", \
+            "-0.0846248, -0.0639114, -0.0433491, -0.00246276, 0.0382231, 0.119234, 0.199973", \
+            "-0.201155, -0.179719, -0.158646, -0.117169, -0.0760676, 0.00577694, 0.0873917", \
+            "-0.359807, -0.337083, -0.314883, -0.271745, -0.229652, -0.146711, -0.0641133" \
+          );
+        }
+        fall_transition (delay_data) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.169803, 0.195877, 0.22186, 0.27363, 0.325241, 0.428255, 0.531157", \
+            "0.167918, 0.194882, 0.221334, 0.273487, 0.325205, 0.428255, 0.531158", \
+            "0.160393, 0.18743, 0.214316, 0.267832, 0.321144, 0.427428, 0.531133", \
+            "0.15978, 0.184951, 0.21011, 0.262975, 0.315657, 0.42053, 0.525207", \
+            "0.165951, 0.190774, 0.215739, 0.265925, 0.316249, 0.419959, 0.524166", \
+            "0.181968, 0.203637, 0.226531, 0.274855, 0.324447, 0.424774, 0.525827", \
+            "0.215377, 0.233584, 0.252983, 0.294595, 0.339756, 0.437208, 0.537539" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        fall_power (delay_clock_power) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "-0.000174769, -0.000163117, -0.000154016, -0.00014076, -0.000131601, -0.000120189, -0.000113176", \
+            "-0.000201068, -0.000188374, -0.000178047, -0.00016232, -0.000150954, -0.00013608, -0.000126583", \
+            "-0.000229726, -0.000216463, -0.000206432, -0.000189277, -0.00017612, -0.000158006, -0.000145755", \
+            "-0.000252223, -0.000242083, -0.000231355, -0.000216461, -0.000203186, -0.000184244, -0.000167763", \
+            "-0.000268225, -0.000259636, -0.000251921, -0.000236159, -0.000224949, -0.000205017, -0.000189876", \
+            "-0.000283564, -0.000277982, -0.000268386, -0.000259649, -0.000248535, -0.000232624, -0.000217389", \
+            "-0.000288053, -0.00028198, -0.000276549, -0.000272289, -0.000263152, -0.000247936, -0.000238141" \
+          );
+        }
+        rise_power (delay_clock_power) {
+          index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.00456195, 0.00457258, 0.00458438, 0.00459199, 0.00459606, 0.00458662, 0.00456289", \
+            "0.00453218, 0.00454379, 0.00455651, 0.00457171, 0.00457711, 0.00456291, 0.00454709", \
+            "0.0045067, 0.00451532, 0.00452881, 0.00454558, 0.00455239, 0.00454707, 0.00452627", \
+            "0.00448487, 0.00450517, 0.0045071, 0.00453185, 0.00453164, 0.00452846, 0.0045078", \
+            "0.00447202, 0.00449532, 0.00449392, 0.0045065, 0.00453599, 0.00453242, 0.00451418", \
+            "0.00451144, 0.00450768, 0.00452859, 0.00452942, 0.0045264, 0.0045116, 0.00448781", \
+            "0.00439528, 0.0044262, 0.00454425, 0.00457604, 0.0045887, 0.00455658, 0.00452093" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A_N";
+        fall_power (delay_data_power) {
+          index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
+          index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
+          values ( \
+            "0.000169387, 0.000181897, 0.000192527, 0.0002096, 0.000222666, 0.000240875, 0.000253479", \
+            "0.00017009, 0.000182066, 0.000193407, 0.000209596, 0.000222863, 0.000241104, 0.000253919", \
+            "0.000171736, 0.000185029, 0.000196272, 0.000212382, 0.000226367, 0.00024375, 0.000256514", \
+            "0.000234701, 0.000249842, 0.00025814, 0.000275696, 0.000289205, 0.000306177, 0.000317726", \
+            "0.000277778, 0.000323003, 0.000371245, 0.000401906, 0.000413747, 0.00042791, 0.000440866", \
+            "0.00094569, 0.000700879, 0.000569514, 0.000545255, 0.00060121, 0.000642045, 0.000653068", \
+            "0.00291761, 0.00242025, 0.00197333, 0.00129073, 0.000964673, 0.000905461, 0.000979617" \
+          );
+        }
+      }
+    }
+  }
+}
