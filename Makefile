@@ -21,7 +21,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models commit-views drc lvs pex wiring test test-unit signoff pending review clean
+.PHONY: all cells views lib libs models kit-compare commit-views drc lvs pex wiring test test-unit signoff pending review clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -53,12 +53,12 @@ build/lib/ibcel_%.lib: $(TIMED:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.
 	tclsh char/char.tcl $(firstword $(subst _, ,$*)) $@ $(CELLS)
 
 # Verilog models, with delays from the typical Liberty
-build/verilog/%.v: build/lib/$(LIBRARY_tt).lib $(GENERATOR)
-	echo 'lappend auto_path tcl; package require ibcel; ibcel::load_families; ibcel::verilog_view $*' | tclsh
+build/verilog/%.v: build/lib/$(LIBRARY_tt).lib $(GENERATOR) models.tcl char/libread.tcl
+	tclsh models.tcl verilog $*
 
 build/lef/ibcel_site.lef: tcl/ibcel/template.tcl tcl/ibcel/views.tcl
 	@mkdir -p build/lef
-	echo 'lappend auto_path tcl; package require ibcel; ibcel::site_lef' | tclsh
+	tclsh models.tcl site
 
 # template bands over Magic's layout
 build/gds/%.gds: build/mag/%.gds build/mag/%.bands klayout/template.py
@@ -81,6 +81,14 @@ wiring: cells
 	{ printf '# Wiring capacitance\n\nWritten by `make wiring` from the netlists of `signoff extract signoff/ibcel.toml $(CURRENT_MODE)`. Each capacitor between two nets counts for both.\n\n'; \
 	    tclsh studies/wiring/wiring.tcl $(CURRENT_MODE:%=build/extracted/%.spice); } > reports/wiring.md.part
 	mv reports/wiring.md.part reports/wiring.md
+
+# our inv_1 against the kit's sg13g2_inv_1 at the kit's own index points
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+kit-compare: libs
+	{ printf '# inv_1 against the kit\n\nWritten by `make kit-compare` with `char/compare.tcl`, from the Liberty that `make lib` writes and the kit'"'"'s own. Energy is compared as rise plus fall, because the kit splits a cycle'"'"'s internal energy between the two edges otherwise than ours, which gives the rise all of it.\n\n'; \
+	    tclsh char/compare.tcl build/lib/$(LIBRARY_tt).lib $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib inv_1 sg13g2_inv_1 tt; echo; \
+	    tclsh char/compare.tcl build/lib/$(LIBRARY_ss).lib $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib inv_1 sg13g2_inv_1 ss; } > reports/inv_1_vs_kit.md.part
+	mv reports/inv_1_vs_kit.md.part reports/inv_1_vs_kit.md
 
 # unit tests, sign-off, then the pending list; all three run, and the first failure is the result
 test: all

@@ -153,8 +153,11 @@ proc char::delay_tables {deck vdd} {
         set delay [measure::delay $wave $related [dict get $deck input_edge] $output $edge $vdd $from]
         set slew [measure::slew $wave $output $edge $vdd $start]
         set energy [expr {-[measure::charge $wave i(vvdd) $start] * $vdd}]
+
+        # the charge that the load took from VDD is the load's, not the cell's
         if {$edge eq "rise"} {
-            set energy [expr {$energy - [dict get $point load] * 1e-12 * $vdd * $vdd}]
+            set swing [expr {[lindex [measure::vector $wave $output] end] - [lindex [measure::vector $wave $output] 0]}]
+            set energy [expr {$energy - [dict get $point load] * 1e-12 * $swing * $vdd}]
         }
         lappend row_delay [expr {$delay * 1e9}]
         lappend row_slew [expr {$slew * 1e9}]
@@ -204,7 +207,7 @@ proc char::leakage {deck vdd} {
         if {[regexp {^point (\d+)$} [string trim $line] -> number]} {
             set point $number
         } elseif {$point ne "" && [regexp {^i\(vvdd\)\s*=\s*(\S+)$} [string trim $line] -> current]} {
-            if {![string is double -strict $current]} {
+            if {![measure::finite $current]} {
                 error "char: ngspice printed '$current' as the supply current of leakage state $point ($path)"
             }
             dict set currents $point $current

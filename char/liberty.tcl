@@ -4,7 +4,7 @@
 namespace eval liberty {}
 
 proc liberty::number {value} {
-    if {![string is double -strict $value]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "liberty: '$value' is not a number"
     }
     return [format %.6g $value]

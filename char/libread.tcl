@@ -12,7 +12,7 @@ namespace eval libread {}
 # one row per index_1 point, or a single row for a table of one index. Indices
 # a table does not write come from its template.
 proc libread::load {path} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "libread: $path: no such file"
     }
     set channel [open $path]
@@ -97,8 +97,10 @@ proc libread::parse {path words lines} {
     set name {}
     set start 0
     set attributes {}
-    set rows {}
     set groups {}
+
+    # lines of the values rows, none until a group has values
+    set rows none
 
     set i 0
     while {$i < $count} {
@@ -112,7 +114,7 @@ proc libread::parse {path words lines} {
             }
             set group [dict create type $type name $name file $path line $start \
                 attributes $attributes groups $groups]
-            if {[dict exists $attributes values]} {
+            if {$rows ne "none"} {
                 dict set group table [table_of $group $rows $templates]
             }
             if {[string match *template $type] && [llength $name]} {
@@ -187,7 +189,7 @@ proc libread::parse {path words lines} {
             set name $arguments
             set start $line
             set attributes {}
-            set rows {}
+            set rows none
             set groups {}
             incr i
             continue
@@ -205,8 +207,8 @@ proc libread::parse {path words lines} {
 
     # group left open
     if {[llength $stack]} {
-        error "libread: $path:[lindex $lines end]: unbalanced brace, group\
-            $type ([join $name {, }]) opened at line $start is not closed"
+        error "libread: $path:$start: unbalanced brace, $type ([join $name {, }])\
+            is not closed by the end of the file"
     }
     return $groups
 }
@@ -219,12 +221,12 @@ proc libread::numbers {path line what text} {
         if {![string is double -strict $part]} {
             error "libread: $path:$line: $what holds '$part', not a number"
         }
-        lappend numbers [expr {double($part)}]
+        lappend numbers $part
     }
     return $numbers
 }
 
-# indices and values of a table group, checked against each other
+# checked table of a group
 proc libread::table_of {group rows templates} {
     set path [dict get $group file]
     set line [dict get $group line]
@@ -239,42 +241,48 @@ proc libread::table_of {group rows templates} {
     } elseif {$template_name ni {"" scalar}} {
         error "libread: $path:$line: $type uses template $template_name, which is not defined before it"
     }
-    set table [dict create]
+    set indices {}
     foreach index {index_1 index_2 index_3} {
-        set text {}
-        if {[dict exists $attributes $index]} {
-            set text [join [dict get $attributes $index] ,]
-        } elseif {[dict exists $template $index]} {
-            set text [join [dict get $template $index] ,]
+        set text [join [lindex [values_of $attributes $index] 0] ,]
+        if {$text eq ""} {
+            set text [join [lindex [values_of $template $index] 0] ,]
         }
         if {$text eq ""} {
-            dict set table $index {}
+            dict set indices $index {}
         } else {
-            dict set table $index [numbers $path $line "$index of $type" $text]
+            dict set indices $index [numbers $path $line "$index of $type" $text]
         }
     }
-    if {[llength [dict get $table index_3]]} {
+    if {[llength [dict get $indices index_3]]} {
         error "libread: $path:$line: $type has index_3; tables of three indices are not read"
     }
-    dict unset table index_3
-    set first [llength [dict get $table index_1]]
-    set second [llength [dict get $table index_2]]
+    set first [llength [dict get $indices index_1]]
+    set second [llength [dict get $indices index_2]]
     if {$second && !$first} {
         error "libread: $path:$line: $type has index_2 but no index_1"
     }
 
     # values, one row per index_1 point
-    set texts [dict get $attributes values]
+    set texts [lindex [values_of $attributes values] 0]
     if {$second} {
         set wanted_rows $first
         set wanted_length $second
+        set rule "index_1 has $first points"
+        set length_rule "index_2 has $second points"
+    } elseif {$first} {
+        set wanted_rows 1
+        set wanted_length $first
+        set rule "a table of one index has one row"
+        set length_rule "index_1 has $first points"
     } else {
         set wanted_rows 1
-        set wanted_length [expr {max($first, 1)}]
+        set wanted_length 1
+        set rule "a table without index has one row"
+        set length_rule "a table without index has one number"
     }
     if {[llength $texts] != $wanted_rows} {
-        error "libread: $path:[lindex $rows 0]: values of $type have [llength $texts] rows,\
-            index_1 x index_2 wants $wanted_rows of $wanted_length"
+        error "libread: $path:[lindex $rows 0]: values of $type have [llength $texts] rows\
+            where $rule"
     }
     set values {}
     set number 0
@@ -283,12 +291,12 @@ proc libread::table_of {group rows templates} {
         set row [numbers $path $place "values of $type" $text]
         if {[llength $row] != $wanted_length} {
             error "libread: $path:$place: row $number of $type values has\
-                [llength $row] numbers, index_1 x index_2 wants $wanted_length"
+                [llength $row] numbers where $length_rule"
         }
         lappend values $row
     }
-    dict set table values $values
-    return $table
+    return [dict create index_1 [dict get $indices index_1] \
+        index_2 [dict get $indices index_2] values $values]
 }
 
 proc libread::where {group} {
@@ -299,7 +307,7 @@ proc libread::describe {group} {
     return "[dict get $group type] ([join [dict get $group name] {, }])"
 }
 
-# child groups of one type, and of one name if given
+# child groups by type and name
 proc libread::groups {group type {name ""}} {
     set found {}
     foreach child [dict get $group groups] {
@@ -334,7 +342,7 @@ proc libread::pin {cell name} {
     return [group $cell pin $name]
 }
 
-# pin names of a cell, of one direction if given
+# pin names by direction
 proc libread::pins {cell {direction ""}} {
     set names {}
     foreach pin [groups $cell pin] {
@@ -346,21 +354,31 @@ proc libread::pins {cell {direction ""}} {
     return $names
 }
 
+# values of one key
+proc libread::values_of {attributes key} {
+    set found {}
+    foreach {name value} $attributes {
+        if {$name eq $key} {
+            lappend found $value
+        }
+    }
+    return $found
+}
+
 proc libread::has {group key} {
-    return [dict exists [dict get $group attributes] $key]
+    return [expr {[llength [values_of [dict get $group attributes] $key]] > 0}]
 }
 
 # first value of an attribute
 proc libread::attribute {group key} {
-    foreach {name value} [dict get $group attributes] {
-        if {$name eq $key} {
-            return $value
-        }
+    set found [values_of [dict get $group attributes] $key]
+    if {![llength $found]} {
+        error "libread: [where $group]: [describe $group] has no attribute $key"
     }
-    error "libread: [where $group]: [describe $group] has no attribute $key"
+    return [lindex $found 0]
 }
 
-# groups of one kind related to a pin, all of them when they depend on a condition
+# groups related to one pin
 proc libread::related {pin kind related {type ""}} {
     set found {}
     foreach group [groups $pin $kind] {
@@ -390,7 +408,7 @@ proc libread::power {pin related} {
     return [related $pin internal_power $related]
 }
 
-# index_1, index_2 and values of a child table
+# table of a child group
 proc libread::table {group name} {
     set child [group $group $name]
     if {![dict exists $child table]} {

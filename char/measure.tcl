@@ -4,6 +4,11 @@
 
 namespace eval measure {}
 
+# a plain finite number; Tcl takes nan and inf as doubles too
+proc measure::finite {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # waveform file -> dict of vector name -> list of values, time under "time"
 proc measure::load {path} {
     if {![file readable $path]} {
@@ -27,7 +32,7 @@ proc measure::load {path} {
             error "measure: $path line $number has [llength $line] values for [llength $names] vectors"
         }
         foreach name $names value $line {
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 error "measure: $path line $number has '$value' where a number belongs"
             }
             dict lappend wave $name $value
@@ -112,25 +117,10 @@ proc measure::charge {wave name {from 0.0}} {
     return $total
 }
 
-proc measure::duration {wave {from 0.0}} {
-    return [expr {[lindex [vector $wave time] end] - $from}]
-}
-
 # the largest of several delays, as STA takes the slowest side state
 proc measure::worst {values} {
     if {$values eq ""} {
         error "measure: no delay to take the worst of"
     }
     return [tcl::mathfunc::max {*}$values]
-}
-
-# value printed by an ngspice print line 'name = number'
-proc measure::printed {log name} {
-    if {![regexp -line "^\\s*[regsub -all {[()]} $name {\\\\&}]\\s*=\\s*(\\S+)\\s*$" $log -> value]} {
-        error "measure: ngspice printed no value for $name"
-    }
-    if {![string is double -strict $value]} {
-        error "measure: ngspice printed '$value' for $name, which is no number"
-    }
-    return $value
 }

@@ -50,7 +50,10 @@ proc tables::base {cell corner netlist ports title} {
 }
 
 # points over slews (ns) and loads (pF), each stopping at the output edge
-proc tables::points {slews loads output edge corner folder {extra {}}} {
+# Points over slews (ns) and loads (pF). Each runs until its output has
+# finished its edge and its input has finished its ramp, so that the
+# supply charge holds the whole transition.
+proc tables::points {slews loads output edge input input_edge corner folder {extra {}}} {
     variable start
     set vdd [dict get $corner vdd]
     set points {}
@@ -65,9 +68,14 @@ proc tables::points {slews loads output edge corner folder {extra {}}} {
             } else {
                 set stop [list v([string tolower $output]) > [expr {0.98 * $vdd}]]
             }
+            if {$input_edge eq "fall"} {
+                set also [list v([string tolower $input]) < [expr {0.02 * $vdd}]]
+            } else {
+                set also [list v([string tolower $input]) > [expr {0.98 * $vdd}]]
+            }
             set window [expr {$start + 2.0 * $seconds + 40e-9 + 200.0 * $load * 1e-9}]
             set step [expr {max(1e-12, min(10e-12, $seconds / 30.0))}]
-            lappend points [dict create params $params stop $stop window $window step $step \
+            lappend points [dict create params $params stop $stop also $also window $window step $step \
                 file [file join $folder point_${i}_$j.txt] slew $slew load $load]
             incr j
         }
@@ -93,7 +101,8 @@ proc tables::combinational {cell timing corner netlist ports folder} {
             dict set setup sources [dict create $input [ramp $from $to]]
             dict set setup load $output
             dict set setup save [list v([string tolower $input]) v([string tolower $output]) i(vvdd)]
-            dict set setup points [points $cmos_slews $cmos_loads $output $edge $corner [file join $folder $name]]
+            dict set setup points [points $cmos_slews $cmos_loads $output $edge $input \
+                [expr {$edge eq "fall" ? "rise" : "fall"}] $corner [file join $folder $name]]
             lappend decks [dict create name $name kind delay cell $cell related $input output $output \
                 type combinational sense $sense edge $edge input_edge [expr {$edge eq "fall" ? "rise" : "fall"}] \
                 slews $cmos_slews loads $cmos_loads setup $setup folder [file join $folder $name]]
@@ -147,7 +156,7 @@ proc tables::clocked {cell timing corner netlist ports folder} {
         dict set setup sources [dict merge [levels $low] [dict create $clock [ramp 0 $vdd]]]
         dict set setup load $output
         dict set setup save [list v([string tolower $clock]) v([string tolower $output]) i(vvdd)]
-        dict set setup points [points $clock_slews $current_loads $output fall $corner [file join $folder $name]]
+        dict set setup points [points $clock_slews $current_loads $output fall $clock rise $corner [file join $folder $name]]
         lappend decks [dict create name $name kind delay cell $cell related $clock output $output \
             type rising_edge sense non_unate edge fall input_edge rise \
             slews $clock_slews loads $current_loads setup $setup folder [file join $folder $name]]
@@ -158,7 +167,7 @@ proc tables::clocked {cell timing corner netlist ports folder} {
         dict set setup sources [dict merge [levels $low] [dict create $clock [ramp $vdd 0]]]
         dict set setup load $output
         dict set setup save [list v([string tolower $clock]) v([string tolower $output]) i(vvdd)]
-        dict set setup points [points $clock_slews $current_loads $output rise $corner [file join $folder $name]]
+        dict set setup points [points $clock_slews $current_loads $output rise $clock fall $corner [file join $folder $name]]
         lappend decks [dict create name $name kind delay cell $cell related $clock output $output \
             type falling_edge sense non_unate edge rise input_edge fall \
             slews $clock_slews loads $current_loads setup $setup folder [file join $folder $name]]
@@ -171,11 +180,8 @@ proc tables::clocked {cell timing corner netlist ports folder} {
             $clock [ramp 0 $vdd start clock_slew] $input [ramp $vdd 0 {start + clock_slew / 0.6} slew]]
         dict set setup load $output
         dict set setup save [list v([string tolower $clock]) v([string tolower $input]) v([string tolower $output]) i(vvdd)]
-        set points [points $data_slews $current_loads $output fall $corner [file join $folder $name] \
-            [dict create clock_slew [expr {$data_clock * 1e-9}]]]
-        dict set setup points [lmap point $points {
-            dict set point also [list v([string tolower $input]) < [expr {0.4 * $vdd}]]
-        }]
+        dict set setup points [points $data_slews $current_loads $output fall $input fall $corner \
+            [file join $folder $name] [dict create clock_slew [expr {$data_clock * 1e-9}]]]
         lappend decks [dict create name $name kind delay cell $cell related $input output $output \
             type combinational sense positive_unate edge fall input_edge fall from $clock_end \
             slews $data_slews loads $current_loads setup $setup folder [file join $folder $name]]

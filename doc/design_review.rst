@@ -76,8 +76,8 @@ run that does not exist yet has a row in ``signoff/pending``.
        constraint tables, three activities for the clocked chains, stage
        times printed by ``.ci/run``
      - a full ``.ci/run`` with its stage times and ``nproc`` in each closing
-       note; the characterisation and study stages are pending
-       (``plan:char``, ``plan:study:energy``)
+       note, the characterisation of each corner among them; the study
+       stages are pending (``plan:study:energy``)
    * - R7
      - kit load range beyond DCML drive
      - at ss a 0.5 um tail gives 15.2 ns at 300 fF against a 1 ns evaluate
@@ -85,9 +85,9 @@ run that does not exist yet has a row in ``signoff/pending``.
      - medium
      - DCML load index 1 to 16 fF, slews to 1.5 ns, ``max_capacitance``
        16 fF, narrowed to 8 fF by R14
-     - dcml_buf_1 characterised at ss with every delay under 0.98 ns, and
-       OpenSTA's max-capacitance report on the block (pending: ``plan:char``,
-       ``plan:block``)
+     - ``make lib CORNER=ss``: the largest delay of any dcml_buf_1 table is
+       0.657 ns and of any ldcml_buf_1 table 0.677 ns; OpenSTA's
+       max-capacitance report on the block is pending (``plan:block``)
    * - R8
      - energy figure ambiguous, clock term can read as zero
      - integrating the clock source over whole cycles gave -0.016 fJ per
@@ -174,9 +174,9 @@ tt and ss or by reading the generator and the kit's technology LEF.
      - load index 1 to 8 fF with ``max_capacitance`` 8 fF, CLK slew to
        0.3 ns, new locked rows with 8 fF on every output
      - ``signoff run signoff/ibcel.toml``: swing_loaded_dcml_buf_1 and
-       swing_loaded_ldcml_buf_1 pass at tt and ss on the extracted cells;
-       the ss delays under 1 ns come with the characteriser (pending:
-       ``plan:char``)
+       swing_loaded_ldcml_buf_1 pass at tt and ss on the extracted cells,
+       and ``make lib CORNER=ss`` keeps every delay of both cells under
+       0.68 ns on the 1 to 8 fF index
 
 Cases from a second review
 --------------------------

@@ -169,24 +169,24 @@ library (ibcel_ss_1p08V_125C) {
           values ( \
             "-0.000270349, -7.54764e-05, -6.30647e-05, -5.51514e-05, -5.09517e-05, -4.71192e-05, -4.49136e-05", \
             "-0.000415885, -0.000173353, -0.000130472, -9.9608e-05, -7.81419e-05, -6.43287e-05, -5.55275e-05", \
-            "-0.000306879, -0.000225479, -0.000173512, -0.000131788, -0.000100022, -7.85324e-05, -6.42962e-05", \
-            "-8.31589e-05, -0.000248538, -0.000209354, -0.000166715, -0.000128251, -9.86953e-05, -7.72196e-05", \
-            "0.000376398, -0.000138022, -0.000157661, -0.000151734, -0.000131687, -0.000107521, -8.58451e-05", \
-            "0.00130738, 0.000421358, 0.000209622, 8.57924e-05, 1.18402e-05, -2.55847e-05, -4.03714e-05", \
-            "0.00313651, 0.0018608, 0.00143313, 0.0010119, 0.000659063, 0.000415746, 0.00024633" \
+            "-0.000366256, -0.000225479, -0.000173512, -0.000131788, -0.000100022, -7.85324e-05, -6.42962e-05", \
+            "-0.00021012, -0.000248538, -0.000209354, -0.000166715, -0.000128251, -9.86953e-05, -7.72196e-05", \
+            "0.000210594, -0.000138022, -0.000157661, -0.000151734, -0.000131687, -0.000107521, -8.58451e-05", \
+            "0.00119026, 0.000375055, 0.000209622, 8.57924e-05, 1.18402e-05, -2.55847e-05, -4.03714e-05", \
+            "0.00332849, 0.00175043, 0.0013628, 0.000995812, 0.000659063, 0.000415746, 0.00024633" \
           );
         }
         rise_power (delay_cmos_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00306621, 0.0027532, 0.00240814, 0.00181531, 0.000815322, -0.000861991, -0.00366333", \
-            "0.00294107, 0.0026614, 0.00233821, 0.00177829, 0.000801517, -0.000880476, -0.00365109", \
-            "0.00289725, 0.0025886, 0.00228312, 0.00174732, 0.000785165, -0.000904649, -0.0036412", \
-            "0.00278239, 0.00260653, 0.00228061, 0.00169493, 0.000748144, -0.000924973, -0.00368629", \
-            "0.00300028, 0.00270577, 0.00230248, 0.00175873, 0.000701872, -0.000886079, -0.00364401", \
-            "0.00375122, 0.00302315, 0.00264939, 0.00192588, 0.000847897, -0.000893603, -0.00368395", \
-            "0.00549785, 0.00407267, 0.00350875, 0.0027894, 0.00146284, -0.000453671, -0.00340006" \
+            "0.00308694, 0.00329709, 0.00331258, 0.00332234, 0.00332914, 0.00333241, 0.00333486", \
+            "0.00296388, 0.00318449, 0.00323156, 0.00326778, 0.00329353, 0.00331013, 0.00332113", \
+            "0.00299732, 0.00312805, 0.00318136, 0.00322902, 0.00326599, 0.00329189, 0.00330954", \
+            "0.00316066, 0.00310781, 0.00314205, 0.00318531, 0.00322924, 0.00326495, 0.00329077", \
+            "0.00355238, 0.00321738, 0.0031913, 0.00319332, 0.00321323, 0.00324394, 0.00327227", \
+            "0.00448357, 0.00365858, 0.0035257, 0.00341158, 0.00333826, 0.00330425, 0.00329793", \
+            "0.00658612, 0.00495053, 0.00457707, 0.00422801, 0.00393328, 0.0037013, 0.00354393" \
           );
         }
       }
@@ -382,13 +382,13 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.00361805, 0.00363338, 0.00364662, 0.0036679, 0.00368142, 0.00368417, 0.00367526", \
-            "0.00359361, 0.00361359, 0.00362759, 0.00364998, 0.00366041, 0.00366808, 0.0036558", \
-            "0.00356471, 0.00358949, 0.00360197, 0.003626, 0.00364415, 0.00364588, 0.00363743", \
-            "0.00354305, 0.00356179, 0.00358473, 0.00360788, 0.00361862, 0.00362811, 0.00362953", \
-            "0.00352023, 0.00354682, 0.00356851, 0.00358621, 0.0036073, 0.003613, 0.00361682", \
-            "0.00351168, 0.00352203, 0.00355336, 0.00358411, 0.00358356, 0.00358773, 0.00360257", \
-            "0.00352327, 0.00354397, 0.00356308, 0.00357308, 0.00357718, 0.00361086, 0.00359834" \
+            "0.0036408, 0.00366798, 0.00369327, 0.00373745, 0.00377274, 0.00382257, 0.00385891", \
+            "0.00361662, 0.00364766, 0.00367355, 0.00371863, 0.00375299, 0.00380529, 0.00384128", \
+            "0.00358795, 0.00362305, 0.00364825, 0.00369526, 0.00373375, 0.00378517, 0.00382322", \
+            "0.00356533, 0.00359579, 0.00362829, 0.00367484, 0.00371093, 0.00376721, 0.00380804", \
+            "0.00354267, 0.00357907, 0.00361028, 0.00365358, 0.00369444, 0.00374966, 0.00379288", \
+            "0.00353298, 0.0035567, 0.00359401, 0.0036426, 0.00367216, 0.00372741, 0.00377432", \
+            "0.00354244, 0.00357538, 0.00360167, 0.00363605, 0.0036664, 0.00372762, 0.00376491" \
           );
         }
       }
@@ -402,9 +402,9 @@ library (ibcel_ss_1p08V_125C) {
             "-0.000654904, -0.000644966, -0.00063681, -0.000624655, -0.000616313, -0.000605531, -0.000598754", \
             "-0.000654805, -0.000644291, -0.000636443, -0.000624413, -0.000616331, -0.000605532, -0.00059857", \
             "-0.000650297, -0.000640835, -0.00063309, -0.000620694, -0.000612664, -0.000601688, -0.000595301", \
-            "-0.000655405, -0.000631498, -0.000614065, -0.000602904, -0.000594141, -0.000584093, -0.000577214", \
-            "-0.000568047, -0.000595962, -0.000592721, -0.000571832, -0.00054799, -0.000538925, -0.000533296", \
-            "-0.000338108, -0.000380686, -0.000431386, -0.000497588, -0.000505763, -0.000477053, -0.000466632" \
+            "-0.000621397, -0.00061628, -0.000614065, -0.000602904, -0.000594141, -0.000584093, -0.000577214", \
+            "-0.000510162, -0.00053916, -0.00054887, -0.000547805, -0.00054799, -0.000538925, -0.000533296", \
+            "-0.000292499, -0.000329947, -0.000377715, -0.000443433, -0.000464231, -0.000469733, -0.000466632" \
           );
         }
       }
@@ -525,13 +525,13 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.00367305, 0.00368722, 0.00369979, 0.00372033, 0.00372967, 0.0037322, 0.00372325", \
-            "0.00364868, 0.00366745, 0.00368074, 0.00369856, 0.00370861, 0.00371602, 0.00370371", \
-            "0.00362107, 0.00363844, 0.00365644, 0.0036797, 0.0036911, 0.00369906, 0.00369061", \
-            "0.00359668, 0.0036144, 0.00363665, 0.00365907, 0.00366952, 0.00367876, 0.00366955", \
-            "0.00357793, 0.00360365, 0.00361067, 0.00364233, 0.00364814, 0.00366882, 0.00365708", \
-            "0.00357626, 0.00358728, 0.0035948, 0.00362579, 0.00364861, 0.00365396, 0.00364327", \
-            "0.00356597, 0.00358506, 0.00360431, 0.00361361, 0.00365295, 0.00365238, 0.00363949" \
+            "0.003696, 0.00372178, 0.00374604, 0.00378889, 0.00382174, 0.00387112, 0.00390728", \
+            "0.00367187, 0.0037015, 0.00372635, 0.00376808, 0.00380191, 0.00385377, 0.00388955", \
+            "0.00364429, 0.00367329, 0.00370193, 0.00374738, 0.00378224, 0.00383519, 0.00387268", \
+            "0.00361941, 0.00364874, 0.00368046, 0.0037258, 0.00376109, 0.00381652, 0.00385456", \
+            "0.00360006, 0.00363521, 0.00365598, 0.00370714, 0.00374051, 0.00380072, 0.00383959", \
+            "0.00359578, 0.0036183, 0.00363901, 0.00368863, 0.00372867, 0.00378178, 0.00382141", \
+            "0.00358682, 0.00361919, 0.00364622, 0.0036811, 0.00372722, 0.00377479, 0.00381235" \
           );
         }
       }
@@ -545,9 +545,9 @@ library (ibcel_ss_1p08V_125C) {
             "-0.000672963, -0.000663147, -0.000655362, -0.000643964, -0.000636003, -0.000625631, -0.000619283", \
             "-0.000672459, -0.00066298, -0.000654946, -0.000643889, -0.000635799, -0.000625519, -0.000619103", \
             "-0.000667359, -0.000658671, -0.000650339, -0.000639438, -0.000631757, -0.000621219, -0.000614699", \
-            "-0.000670699, -0.000648782, -0.000630289, -0.000619526, -0.000612272, -0.000601815, -0.000595895", \
-            "-0.000574176, -0.000603397, -0.000605242, -0.000587138, -0.000564852, -0.000556099, -0.000550034", \
-            "-0.000338553, -0.000382301, -0.000434952, -0.000506757, -0.000514893, -0.000492484, -0.000481879" \
+            "-0.000635849, -0.000631054, -0.000630289, -0.000619526, -0.000612272, -0.000601815, -0.000595895", \
+            "-0.000523086, -0.000553048, -0.000563379, -0.000562879, -0.000564852, -0.000556099, -0.000550034", \
+            "-0.00029869, -0.000337795, -0.000387679, -0.000456073, -0.000478126, -0.000484097, -0.000481879" \
           );
         }
       }
@@ -732,13 +732,13 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.00367484, 0.00368436, 0.00369334, 0.00370314, 0.00370863, 0.00370186, 0.00368711", \
-            "0.0036533, 0.00366662, 0.00367622, 0.00368697, 0.00368967, 0.00368732, 0.00366955", \
-            "0.00363053, 0.00364472, 0.00365507, 0.00366713, 0.00367661, 0.00366876, 0.00365424", \
-            "0.0036107, 0.00362835, 0.00363421, 0.00365413, 0.00365716, 0.00365614, 0.00364072", \
-            "0.00359821, 0.00361499, 0.00361638, 0.00363605, 0.00364816, 0.00364367, 0.00364015", \
-            "0.0035949, 0.00360012, 0.00360243, 0.00362264, 0.0036373, 0.00363252, 0.0036152", \
-            "0.00360402, 0.00362195, 0.0036106, 0.00364258, 0.0036427, 0.00363315, 0.00361397" \
+            "0.00369757, 0.0037191, 0.00373952, 0.00377285, 0.00380055, 0.00384116, 0.00387186", \
+            "0.00367639, 0.00370087, 0.00372179, 0.0037559, 0.00378286, 0.00382558, 0.00385613", \
+            "0.00365356, 0.00367893, 0.00370065, 0.00373615, 0.0037664, 0.0038082, 0.00384021", \
+            "0.00363322, 0.00366098, 0.00367997, 0.00372005, 0.00374821, 0.00379376, 0.00382573", \
+            "0.00361972, 0.00364641, 0.00366245, 0.00370263, 0.00373468, 0.00377921, 0.0038153", \
+            "0.00361479, 0.0036324, 0.00364866, 0.00368804, 0.00372043, 0.00376433, 0.00379779", \
+            "0.00362491, 0.00364965, 0.00365576, 0.00369766, 0.00372087, 0.00376012, 0.00379168" \
           );
         }
       }
@@ -752,9 +752,9 @@ library (ibcel_ss_1p08V_125C) {
             "0.000245239, 0.00025442, 0.000262543, 0.000274206, 0.000282624, 0.000293947, 0.000301201", \
             "0.000245306, 0.000254494, 0.00026336, 0.000274397, 0.000283451, 0.000294831, 0.000302011", \
             "0.000267588, 0.000276324, 0.000283426, 0.000294283, 0.000304113, 0.000314348, 0.000322171", \
-            "0.000324803, 0.000345945, 0.000352328, 0.000365606, 0.000372548, 0.000382201, 0.000390324", \
-            "0.000439765, 0.000440659, 0.000459915, 0.000503324, 0.000520498, 0.00052743, 0.000534606", \
-            "0.00117542, 0.000948753, 0.000802012, 0.000691744, 0.000697345, 0.000749244, 0.000754417" \
+            "0.000336394, 0.000345945, 0.000352328, 0.000365606, 0.000372548, 0.000382201, 0.000390324", \
+            "0.000576268, 0.000543754, 0.000533227, 0.000511012, 0.000520498, 0.00052743, 0.000534606", \
+            "0.00133774, 0.00111541, 0.000957614, 0.000808346, 0.000772394, 0.000749244, 0.000754417" \
           );
         }
       }
@@ -875,13 +875,13 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.0036603, 0.00367021, 0.0036796, 0.00369011, 0.00369617, 0.00369025, 0.00367229", \
-            "0.00363874, 0.00365249, 0.00366249, 0.00367396, 0.00367724, 0.00367209, 0.0036585", \
-            "0.00361913, 0.00362853, 0.00363927, 0.00365195, 0.00366198, 0.00366082, 0.00364074", \
-            "0.00359942, 0.00360935, 0.0036239, 0.00363591, 0.00364833, 0.0036483, 0.00363355", \
-            "0.00358708, 0.00359227, 0.00360631, 0.00362672, 0.00362607, 0.00363597, 0.00361859", \
-            "0.00358388, 0.0035897, 0.00359268, 0.00361361, 0.00362877, 0.00362508, 0.00360852", \
-            "0.00359349, 0.00361169, 0.0036012, 0.0036034, 0.00363427, 0.00362589, 0.00360751" \
+            "0.00368327, 0.00370504, 0.00372571, 0.00375942, 0.00378743, 0.00382846, 0.0038586", \
+            "0.00366204, 0.00368684, 0.00370802, 0.0037425, 0.00376973, 0.00381189, 0.00384369", \
+            "0.00364169, 0.00366351, 0.00368565, 0.00372176, 0.00375253, 0.00379658, 0.0038273", \
+            "0.00362151, 0.00364372, 0.00366833, 0.00370434, 0.00373669, 0.00378231, 0.00381431", \
+            "0.00360819, 0.00362669, 0.00365101, 0.0036913, 0.00371815, 0.00376796, 0.00380096", \
+            "0.00360333, 0.00362102, 0.00363736, 0.003677, 0.00370955, 0.00375348, 0.00378692", \
+            "0.00361352, 0.00363845, 0.0036445, 0.00367245, 0.0037102, 0.00374959, 0.00378119" \
           );
         }
       }
@@ -895,9 +895,9 @@ library (ibcel_ss_1p08V_125C) {
             "0.000223374, 0.000232977, 0.000241383, 0.000253451, 0.00026208, 0.000273599, 0.000280926", \
             "0.000224143, 0.000233727, 0.000241413, 0.000254174, 0.000262304, 0.000273883, 0.000281249", \
             "0.000242248, 0.00025171, 0.000259297, 0.000273038, 0.000280928, 0.000291507, 0.000299405", \
-            "0.000293987, 0.000317241, 0.00032907, 0.000339181, 0.000346586, 0.000356703, 0.000365027", \
-            "0.0004141, 0.000405353, 0.000426469, 0.000473296, 0.000492307, 0.000502307, 0.000507571", \
-            "0.00114417, 0.000914852, 0.000766601, 0.000663329, 0.000664111, 0.000722293, 0.000725389" \
+            "0.00030602, 0.000317241, 0.00032907, 0.000339181, 0.000346586, 0.000356703, 0.000365027", \
+            "0.000545295, 0.000512655, 0.000502557, 0.00048121, 0.000492307, 0.000502307, 0.000507571", \
+            "0.00131377, 0.00108855, 0.0009286, 0.00077761, 0.000741826, 0.000722293, 0.000725389" \
           );
         }
       }

@@ -168,25 +168,25 @@ library (ibcel_tt_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "-0.00054646, -0.00023148, -0.000207213, -0.000191265, -0.000182311, -0.000175279, -0.000171564", \
-            "-0.000508434, -0.000387544, -0.000322163, -0.000270366, -0.000233394, -0.000207881, -0.00019161", \
-            "-0.000244133, -0.000420746, -0.000365534, -0.000310085, -0.000263393, -0.000229198, -0.00020526", \
-            "0.00030108, -0.000314582, -0.000322724, -0.000304691, -0.000273175, -0.000241227, -0.000215927", \
-            "0.001424, 0.000272321, 4.2237e-05, -7.31151e-05, -0.000136908, -0.000166037, -0.000173983", \
-            "0.00362181, 0.00190665, 0.00138685, 0.000891977, 0.000530433, 0.000280537, 0.000112221", \
-            "0.00817631, 0.00581934, 0.00482641, 0.00379203, 0.00278706, 0.00192, 0.00126958" \
+            "-0.000583503, -0.000387544, -0.000322163, -0.000270366, -0.000233394, -0.000207881, -0.00019161", \
+            "-0.000403314, -0.000420746, -0.000365534, -0.000310085, -0.000263393, -0.000229198, -0.00020526", \
+            "7.9578e-05, -0.000314582, -0.000322724, -0.000304691, -0.000273175, -0.000241227, -0.000215927", \
+            "0.00123358, 0.00022676, 4.2237e-05, -7.31151e-05, -0.000136908, -0.000166037, -0.000173983", \
+            "0.00378289, 0.00176846, 0.00131229, 0.000889755, 0.000530433, 0.000280537, 0.000112221", \
+            "0.00916598, 0.00565779, 0.00466978, 0.00368791, 0.0027569, 0.00192, 0.00126958" \
           );
         }
         rise_power (delay_cmos_power) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0037573, 0.00344698, 0.003033, 0.00230573, 0.0010814, -0.000996231, -0.00444411", \
-            "0.00368957, 0.00327423, 0.00289335, 0.0022435, 0.00102185, -0.00103969, -0.0044535", \
-            "0.00355409, 0.00326266, 0.00286212, 0.00214926, 0.00104404, -0.000998896, -0.00441252", \
-            "0.00377038, 0.00349524, 0.00293596, 0.00220522, 0.000977707, -0.00102266, -0.00449346", \
-            "0.00477896, 0.00392612, 0.00344996, 0.00253286, 0.00118122, -0.00089432, -0.00440309", \
-            "0.00690315, 0.00525474, 0.00454755, 0.00352202, 0.00188996, -0.000473769, -0.00416918", \
-            "0.0116947, 0.00886911, 0.00761087, 0.00609391, 0.00420774, 0.00131954, -0.00288373" \
+            "0.00378395, 0.00411294, 0.00414448, 0.00416531, 0.00417955, 0.00418709, 0.00419229", \
+            "0.00376732, 0.00393543, 0.00400332, 0.00406396, 0.0041095, 0.00414209, 0.00416399", \
+            "0.00397828, 0.00391292, 0.00395888, 0.00401484, 0.00407036, 0.00411308, 0.00414412", \
+            "0.00449111, 0.00405705, 0.00402197, 0.00402593, 0.00405401, 0.00409156, 0.00412409", \
+            "0.00564762, 0.00459837, 0.00443965, 0.00429565, 0.00420625, 0.00416718, 0.00415845", \
+            "0.00818981, 0.00621377, 0.00573714, 0.00531602, 0.00493845, 0.00465127, 0.00445854", \
+            "0.0135885, 0.0101865, 0.00921559, 0.0082273, 0.00727056, 0.00641067, 0.00570084" \
           );
         }
       }
@@ -382,13 +382,13 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.00450838, 0.00453017, 0.00455158, 0.0045718, 0.00458479, 0.00458609, 0.00456861", \
-            "0.00448046, 0.00449676, 0.00451943, 0.0045416, 0.00455613, 0.00455955, 0.0045434", \
-            "0.0044368, 0.00446725, 0.00449065, 0.00451033, 0.00452675, 0.00453317, 0.00451919", \
-            "0.00442321, 0.00443764, 0.00446401, 0.00448552, 0.00451201, 0.00452148, 0.00450859", \
-            "0.00441857, 0.00442728, 0.00445725, 0.00448195, 0.00449642, 0.00450413, 0.00449316", \
-            "0.0043223, 0.00442961, 0.00448438, 0.00449605, 0.00450013, 0.00449538, 0.00447874", \
-            "0.00425729, 0.00428575, 0.0044038, 0.00446797, 0.00453164, 0.00456037, 0.00453218" \
+            "0.0045369, 0.00457272, 0.00460676, 0.00465633, 0.00469678, 0.00475468, 0.00479512", \
+            "0.00450802, 0.00453989, 0.00457543, 0.00462745, 0.00466978, 0.00473026, 0.00477235", \
+            "0.00446552, 0.00450862, 0.00454465, 0.00459606, 0.00464043, 0.00470414, 0.00474857", \
+            "0.00444894, 0.00447902, 0.00451703, 0.00456951, 0.0046185, 0.00468401, 0.00472869", \
+            "0.00444288, 0.00446775, 0.00450706, 0.00455865, 0.00460073, 0.00466496, 0.00471165", \
+            "0.00448584, 0.00447042, 0.00453042, 0.00456892, 0.0046026, 0.00465806, 0.0047013", \
+            "0.00466089, 0.00464915, 0.00463836, 0.00461528, 0.00464103, 0.00469714, 0.00472923" \
           );
         }
       }
@@ -401,10 +401,10 @@ library (ibcel_tt_1p20V_25C) {
             "-0.000940292, -0.000926922, -0.000916004, -0.000898728, -0.000885734, -0.000867641, -0.000855856", \
             "-0.000939776, -0.000927039, -0.000915879, -0.000898506, -0.000885672, -0.000867431, -0.000855636", \
             "-0.000939061, -0.000926863, -0.000915692, -0.000897996, -0.000885253, -0.000867081, -0.000855446", \
-            "-0.000938586, -0.000913285, -0.00090232, -0.000885121, -0.000872005, -0.000854502, -0.000842961", \
-            "-0.000908416, -0.000909651, -0.000887907, -0.000849284, -0.000836604, -0.000818967, -0.000808185", \
-            "-0.000609466, -0.000690798, -0.00076486, -0.000812975, -0.000795727, -0.000753867, -0.000744445", \
-            "-0.000578054, -0.000565136, -0.00055494, -0.000554417, -0.000662184, -0.000701466, -0.000670096" \
+            "-0.000919587, -0.000913285, -0.00090232, -0.000885121, -0.000872005, -0.000854502, -0.000842961", \
+            "-0.000844661, -0.000859618, -0.000855165, -0.000849284, -0.000836604, -0.000818967, -0.000808185", \
+            "-0.000546216, -0.000622085, -0.000690599, -0.000758006, -0.000759888, -0.000753867, -0.000744445", \
+            "-0.00052758, -0.000514509, -0.000503719, -0.000493801, -0.000587716, -0.000657964, -0.000658958" \
           );
         }
       }
@@ -525,13 +525,13 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.00457655, 0.00459692, 0.00461058, 0.00463676, 0.00464232, 0.0046433, 0.00462576", \
-            "0.00454865, 0.00456361, 0.00458534, 0.00460666, 0.00462075, 0.00462389, 0.00460782", \
-            "0.0045138, 0.00453176, 0.00455434, 0.00457319, 0.00458916, 0.00459526, 0.00458126", \
-            "0.00447703, 0.00450819, 0.0045162, 0.00455521, 0.00456307, 0.00457197, 0.00455878", \
-            "0.00447153, 0.00450488, 0.00450928, 0.00453353, 0.00454771, 0.004555, 0.00454373", \
-            "0.0044517, 0.00452151, 0.00453676, 0.00454751, 0.00455121, 0.00454625, 0.00457529", \
-            "0.00430945, 0.00442357, 0.00445659, 0.00451897, 0.00463335, 0.00461277, 0.00458425" \
+            "0.00460522, 0.00463934, 0.00466776, 0.00472004, 0.00475663, 0.00481423, 0.0048546", \
+            "0.00457643, 0.00460657, 0.00464088, 0.00469117, 0.00473248, 0.00479179, 0.00483336", \
+            "0.00454117, 0.00457371, 0.00460881, 0.00465875, 0.00470231, 0.00476511, 0.0048091", \
+            "0.00450542, 0.00454841, 0.00457377, 0.0046358, 0.00467604, 0.00474194, 0.00478691", \
+            "0.00449844, 0.00454199, 0.00456352, 0.00461584, 0.00465844, 0.00472324, 0.00477024", \
+            "0.00454402, 0.00456038, 0.00458669, 0.00462573, 0.00466003, 0.00471643, 0.00477071", \
+            "0.00472578, 0.00471274, 0.00470044, 0.0046737, 0.00471861, 0.00475627, 0.0047889" \
           );
         }
       }
@@ -544,10 +544,10 @@ library (ibcel_tt_1p20V_25C) {
             "-0.000960696, -0.000948201, -0.00093764, -0.000921098, -0.000908661, -0.000891366, -0.000880109", \
             "-0.000960175, -0.000947983, -0.000937329, -0.000921118, -0.000908564, -0.000891149, -0.000879895", \
             "-0.000960284, -0.000947656, -0.000936986, -0.000920072, -0.000907915, -0.000890573, -0.000879478", \
-            "-0.000958342, -0.000932259, -0.000922501, -0.000906131, -0.000893514, -0.000875888, -0.00086495", \
-            "-0.000916643, -0.000920494, -0.000906628, -0.000869225, -0.000855607, -0.000840166, -0.000828736", \
-            "-0.000607653, -0.000692374, -0.000769576, -0.00082277, -0.000809087, -0.000773197, -0.000763355", \
-            "-0.000578461, -0.000566105, -0.000556352, -0.000555186, -0.000665718, -0.000712551, -0.000687671" \
+            "-0.000936093, -0.000932259, -0.000922501, -0.000906131, -0.000893514, -0.000875888, -0.00086495", \
+            "-0.000860037, -0.000876182, -0.000872325, -0.000869225, -0.000855607, -0.000840166, -0.000828736", \
+            "-0.000551907, -0.000631295, -0.000703085, -0.000774156, -0.000777213, -0.000773197, -0.000763355", \
+            "-0.000534035, -0.000521539, -0.000511247, -0.00050179, -0.000598756, -0.000673901, -0.000675352" \
           );
         }
       }
@@ -732,13 +732,13 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.00457581, 0.00459154, 0.00459708, 0.0046098, 0.00461325, 0.00460293, 0.00457861", \
-            "0.00455146, 0.00456271, 0.00457496, 0.00458937, 0.00458789, 0.00457915, 0.00456267", \
-            "0.00452025, 0.00453771, 0.00455079, 0.00456694, 0.00456294, 0.00455646, 0.00454615", \
-            "0.00449808, 0.00451787, 0.00453413, 0.00454299, 0.00454181, 0.00455476, 0.00453402", \
-            "0.00450555, 0.00450765, 0.00452782, 0.00454063, 0.00454616, 0.00454148, 0.00452247", \
-            "0.00452364, 0.00455346, 0.00453962, 0.00453945, 0.0045356, 0.00456086, 0.00453851", \
-            "0.00440674, 0.00451928, 0.00455517, 0.00459783, 0.00459753, 0.00456428, 0.00452782" \
+            "0.00460422, 0.00463323, 0.0046545, 0.00469485, 0.00472632, 0.00477309, 0.00480687", \
+            "0.00457897, 0.00460509, 0.00463081, 0.00467241, 0.00470262, 0.00475142, 0.00478788", \
+            "0.00454804, 0.00457871, 0.004605, 0.00464792, 0.00467789, 0.00472914, 0.00476832", \
+            "0.00452572, 0.00455775, 0.00458569, 0.00462497, 0.00465689, 0.00471503, 0.00475135", \
+            "0.00452961, 0.00454785, 0.00457739, 0.0046167, 0.0046494, 0.00470045, 0.00473853", \
+            "0.00455135, 0.00458576, 0.00459182, 0.00462185, 0.00464879, 0.004705, 0.00473879", \
+            "0.00468578, 0.00467471, 0.00466299, 0.0046772, 0.0046989, 0.00472901, 0.00475581" \
           );
         }
       }
@@ -752,9 +752,9 @@ library (ibcel_tt_1p20V_25C) {
             "0.000195399, 0.000207107, 0.000217036, 0.000234013, 0.000247111, 0.000265124, 0.000277827", \
             "0.000199098, 0.000209254, 0.000220378, 0.000238205, 0.000250265, 0.000268982, 0.000280529", \
             "0.000267765, 0.000281484, 0.000289176, 0.000305906, 0.000315791, 0.000335443, 0.000346756", \
-            "0.000319051, 0.000361501, 0.000407061, 0.00043485, 0.000445841, 0.000459256, 0.000471892", \
-            "0.000985357, 0.000742795, 0.000611858, 0.000584604, 0.000627019, 0.000674623, 0.000685312", \
-            "0.0029495, 0.0024554, 0.00201185, 0.00133615, 0.00101475, 0.000956948, 0.00103135" \
+            "0.000439596, 0.000433749, 0.00042079, 0.00043485, 0.000445841, 0.000459256, 0.000471892", \
+            "0.00120682, 0.000933671, 0.000774741, 0.000692067, 0.000678723, 0.000674623, 0.000685312", \
+            "0.00317724, 0.00268389, 0.0022414, 0.00155382, 0.00117532, 0.0010408, 0.00103135" \
           );
         }
       }
@@ -875,13 +875,13 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.03, 0.05, 0.08, 0.12, 0.2, 0.3");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.00456195, 0.00457258, 0.00458438, 0.00459199, 0.00459606, 0.00458662, 0.00456289", \
-            "0.00453218, 0.00454379, 0.00455651, 0.00457171, 0.00457711, 0.00456291, 0.00454709", \
-            "0.0045067, 0.00451532, 0.00452881, 0.00454558, 0.00455239, 0.00454707, 0.00452627", \
-            "0.00448487, 0.00450517, 0.0045071, 0.00453185, 0.00453164, 0.00452846, 0.0045078", \
-            "0.00447202, 0.00449532, 0.00449392, 0.0045065, 0.00453599, 0.00453242, 0.00451418", \
-            "0.00451144, 0.00450768, 0.00452859, 0.00452942, 0.0045264, 0.0045116, 0.00448781", \
-            "0.00439528, 0.0044262, 0.00454425, 0.00457604, 0.0045887, 0.00455658, 0.00452093" \
+            "0.0045898, 0.00461509, 0.00464015, 0.00467779, 0.00470978, 0.00475725, 0.00479148", \
+            "0.00456044, 0.00458699, 0.00461319, 0.00465551, 0.0046885, 0.00473565, 0.00477264", \
+            "0.00453395, 0.00455841, 0.00458545, 0.00462948, 0.004664, 0.00471533, 0.00475236", \
+            "0.00451192, 0.0045441, 0.00456336, 0.00461145, 0.00464336, 0.00469705, 0.00473434", \
+            "0.00450037, 0.00453439, 0.0045512, 0.00459281, 0.00463639, 0.00468747, 0.00472553", \
+            "0.0045381, 0.00455087, 0.00457875, 0.00460893, 0.00463604, 0.00468148, 0.00471747", \
+            "0.00467619, 0.00466393, 0.00465123, 0.00465921, 0.00468649, 0.00471674, 0.0047437" \
           );
         }
       }
@@ -895,9 +895,9 @@ library (ibcel_tt_1p20V_25C) {
             "0.00017009, 0.000182066, 0.000193407, 0.000209596, 0.000222863, 0.000241104, 0.000253919", \
             "0.000171736, 0.000185029, 0.000196272, 0.000212382, 0.000226367, 0.00024375, 0.000256514", \
             "0.000234701, 0.000249842, 0.00025814, 0.000275696, 0.000289205, 0.000306177, 0.000317726", \
-            "0.000277778, 0.000323003, 0.000371245, 0.000401906, 0.000413747, 0.00042791, 0.000440866", \
-            "0.00094569, 0.000700879, 0.000569514, 0.000545255, 0.00060121, 0.000642045, 0.000653068", \
-            "0.00291761, 0.00242025, 0.00197333, 0.00129073, 0.000964673, 0.000905461, 0.000979617" \
+            "0.00040315, 0.000397995, 0.000385452, 0.000401906, 0.000413747, 0.00042791, 0.000440866", \
+            "0.00117567, 0.000899523, 0.000739145, 0.000656933, 0.000644321, 0.000642045, 0.000653068", \
+            "0.00315391, 0.00265724, 0.00221129, 0.00151627, 0.00113163, 0.000992024, 0.000979617" \
           );
         }
       }

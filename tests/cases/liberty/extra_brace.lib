@@ -1,0 +1,8 @@
+library (extra_brace) {
+  cell (inv) {
+    pin (A) {
+      direction : input;
+    }
+  }
+  }
+}

@@ -1,0 +1,8 @@
+library (unbalanced) {
+  cell (inv) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    
+  }
+}

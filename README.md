@@ -6,7 +6,7 @@ ibcel is a dual-rail, clocked current-mode cell library for IHP SG13G2. Its gate
 
 On a fresh machine with the chip tools and the IHP SG13G2 PDK under `PDK_ROOT`:
 
-    make          # every cell and its views under build/
+    make          # every cell, its views and the Liberty of each corner under build/
     make test     # unit tests, then signoff run signoff/ibcel.toml, then the pending list
 
 `.ci/run` installs what is missing, runs both and prints the time of each stage.
@@ -44,17 +44,30 @@ Magic runs the generator in batch or at its console:
 
 A width must be at least the kit's 0.15 um and fit its row, and a length at least 0.13 um. Both must be whole multiples of 10 nm: a size off the 5 nm grid is refused, and so is an odd multiple of 5 nm, because the kit's Magic generator centres each device on the grid and draws such a size 5 nm larger (0.795 um becomes 0.800 um). The 10 nm rule also keeps a finger under 0.3 um contacted in the kit's PCells. A device narrower than 0.30 um takes 0.30 um of its row, because the generator widens the diffusion around its contacts. A device wider than its row holds (0.79 um of NMOS, 1.20 um of PMOS) is drawn as fingers, each on the 10 nm grid, so `ibcel::cell dcml_buf_1 -wn 0.6 -wtail 1.0 -stack 2` draws two 0.50 um fingers of each of NB1, NB2 and NF. An unknown cell or option, a count option below 1, a signal pin that no Via1 on a Metal2 track can reach, devices that share a contact on two nets, and sizes that a layout procedure cannot place (each names its limit) are errors too. A cell that fails while it is drawn leaves nothing in `build/`. `ibcel::views` takes no options, because the views follow the options that the cell was drawn with, which the `.mag` keeps.
 
-The committed views in `lef/`, `cdl/` and `verilog/` are rebuilt by `make` under `build/` and compared by signoff's `rebuilt` check. After a change to the generator or a description, `make commit-views` copies the rebuilt views over the committed ones.
+The committed views in `lef/`, `cdl/`, `verilog/` and `lib/` are rebuilt by `make` under `build/` and compared by signoff's `rebuilt` check. After a change to the generator or a description, `make commit-views` copies the rebuilt views over the committed ones.
+
+## Characterisation
+
+`char/char.tcl` writes the Liberty of every drawn cell at one corner of the specification (tt: mos_tt, 1.20 V, 25 C; ss: mos_ss, 1.08 V, 125 C, both with VBIAS at 0.7 V). It simulates, in ngspice, the very netlists that signoff re-simulates (`signoff extract`), with one deck for each table and one worker for each core (`nproc`), each in its own folder under `build/char/`. Every point of a table stops once its output has finished the measured edge. Delay is taken at 50 % and slew from 20 % to 80 %, from a straight input ramp.
+
+| cell | arcs | index |
+|---|---|---|
+| inv_1 | A to Y, rise and fall | the kit's 7 by 7: input slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF |
+| dcml_buf_1, ldcml_buf_1 | CLK rising to the output that falls (evaluate), CLK falling to it rising (precharge) | CLK slew 0.0186 to 0.3 ns, load 1 to 8 fF |
+| dcml_buf_1, ldcml_buf_1 | A to Y and A_N to Y_N, falling, from a both-high start with the input falling after CLK has risen | data slew 0.0186 to 0.65 ns, load 1 to 8 fF |
+
+A current-mode output's `max_capacitance` is 8 fF and CLK's `max_transition` 0.3 ns, because larger values reach past the evaluate phase at ss. A data arc's delay is negative at slow input slews, where the output crosses 50 % before the input does, and it is written as measured. signoff does not simulate these arcs; they are checked against extracted chains by the ripple check. Pin capacitance comes from the charge over the swing, leakage from each input state, and internal energy from the supply charge less the load's C V squared and leakage. The Verilog models carry a `specify` block whose delays come from the typical Liberty.
 
 ## Make targets
 
 | command | what it does |
 |---|---|
-| `make`, `make cells`, `make views` | layouts and views |
+| `make`, `make cells`, `make views` | layouts and views, and with `make` the Liberty and the Verilog models |
+| `make lib CORNER=tt` | the Liberty of one corner, `build/lib/ibcel_tt_1p20V_25C.lib` (`ss`: `ibcel_ss_1p08V_125C.lib`) |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only` on that check, every cell |
 | `make wiring` | each net's wiring capacitance of the current-mode cells, `reports/wiring.md` |
 | `make test-unit` | tcltest unit tests, closing with `N passed, N failed` |
 | `make test` | unit tests, `signoff run signoff/ibcel.toml`, then `signoff/pending` |
-| `make commit-views` | copies the rebuilt views over the committed ones |
+| `make commit-views` | copies the rebuilt views and Liberty files over the committed ones |
 | `make review` | schematic runs of the second review's cases (`reports/review_cases.md`) |
 | `make clean` | removes `build/` |
