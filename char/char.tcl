@@ -190,7 +190,8 @@ proc char::capacitance {deck} {
     if {$rise <= 0 || $fall <= 0} {
         error "char: [dict get $deck cell] pin [dict get $deck pin] took no charge (rise [format %.3g $rise] pF, fall [format %.3g $fall] pF)"
     }
-    return [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}]]
+    # STA takes one figure, so the larger edge stands for both
+    return [dict create rise $rise fall $fall capacitance [measure::worst [list $rise $fall]]]
 }
 
 proc char::leakage {deck vdd} {

@@ -93,7 +93,7 @@ library (ibcel_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00300345;
+      capacitance : 0.00300357;
       rise_capacitance : 0.00300333;
       fall_capacitance : 0.00300357;
       max_transition : 2.5074;
@@ -234,7 +234,7 @@ library (ibcel_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000538901;
+      capacitance : 0.000538907;
       rise_capacitance : 0.000538907;
       fall_capacitance : 0.000538896;
       max_transition : 0.65;
@@ -243,7 +243,7 @@ library (ibcel_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000696691;
+      capacitance : 0.000696693;
       rise_capacitance : 0.000696693;
       fall_capacitance : 0.000696689;
       max_transition : 0.65;
@@ -252,7 +252,7 @@ library (ibcel_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0026415;
+      capacitance : 0.00267434;
       rise_capacitance : 0.00267434;
       fall_capacitance : 0.00260866;
       clock : true;
@@ -262,7 +262,7 @@ library (ibcel_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00081134;
+      capacitance : 0.000820404;
       rise_capacitance : 0.000802276;
       fall_capacitance : 0.000820404;
     }
@@ -584,7 +584,7 @@ library (ibcel_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00059265;
+      capacitance : 0.000592656;
       rise_capacitance : 0.000592656;
       fall_capacitance : 0.000592643;
       max_transition : 0.65;
@@ -593,7 +593,7 @@ library (ibcel_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000577767;
+      capacitance : 0.000577772;
       rise_capacitance : 0.000577772;
       fall_capacitance : 0.000577762;
       max_transition : 0.65;
@@ -602,7 +602,7 @@ library (ibcel_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00265053;
+      capacitance : 0.002674;
       rise_capacitance : 0.002674;
       fall_capacitance : 0.00262705;
       clock : true;
@@ -612,7 +612,7 @@ library (ibcel_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000697458;
+      capacitance : 0.000709012;
       rise_capacitance : 0.000685904;
       fall_capacitance : 0.000709012;
     }

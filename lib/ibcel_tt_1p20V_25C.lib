@@ -93,7 +93,7 @@ library (ibcel_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00312179;
+      capacitance : 0.00312195;
       rise_capacitance : 0.00312162;
       fall_capacitance : 0.00312195;
       max_transition : 2.5074;
@@ -234,7 +234,7 @@ library (ibcel_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000541923;
+      capacitance : 0.000541929;
       rise_capacitance : 0.000541929;
       fall_capacitance : 0.000541917;
       max_transition : 0.65;
@@ -243,7 +243,7 @@ library (ibcel_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000698205;
+      capacitance : 0.000698207;
       rise_capacitance : 0.000698207;
       fall_capacitance : 0.000698204;
       max_transition : 0.65;
@@ -252,7 +252,7 @@ library (ibcel_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00272532;
+      capacitance : 0.00275828;
       rise_capacitance : 0.00275828;
       fall_capacitance : 0.00269236;
       clock : true;
@@ -262,7 +262,7 @@ library (ibcel_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00081348;
+      capacitance : 0.000821647;
       rise_capacitance : 0.000805313;
       fall_capacitance : 0.000821647;
     }
@@ -584,7 +584,7 @@ library (ibcel_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000595429;
+      capacitance : 0.000595436;
       rise_capacitance : 0.000595436;
       fall_capacitance : 0.000595423;
       max_transition : 0.65;
@@ -593,7 +593,7 @@ library (ibcel_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000581315;
+      capacitance : 0.000581323;
       rise_capacitance : 0.000581323;
       fall_capacitance : 0.000581308;
       max_transition : 0.65;
@@ -602,7 +602,7 @@ library (ibcel_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00273008;
+      capacitance : 0.00275402;
       rise_capacitance : 0.00275402;
       fall_capacitance : 0.00270613;
       clock : true;
@@ -612,7 +612,7 @@ library (ibcel_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.000700591;
+      capacitance : 0.000710842;
       rise_capacitance : 0.000690341;
       fall_capacitance : 0.000710842;
     }

@@ -92,11 +92,11 @@ proc leakage_of {log} {
 }
 
 test leakage-states {each state's supply current times VDD, in nW} {
-    lmap item [leakage_of leakage.log] {list [lindex $item 0] [format %.4f [lindex $item 1]]}
+    lmap item [leakage_of leakage_print.txt] {list [lindex $item 0] [format %.4f [lindex $item 1]]}
 } {{!A 0.0360} {A 0.0600}}
 
 test leakage-garbled {a supply current that is no number fails} {
-    catch {leakage_of leakage_garbled.log} message
+    catch {leakage_of leakage_garbled_print.txt} message
     string match "char: ngspice printed '-nan' as the supply current of leakage state 1 *" $message
 } 1
 
