@@ -99,8 +99,8 @@ test libread-attribute-missing {a missing attribute fails} {
 } "libread: [liberty_case kit]:19: cell (inv) has no attribute area_of_nothing"
 
 test libread-cell-missing {a missing cell fails} {
-    error_of libread::cell $::kit nokit_inv
-} "libread: [liberty_case kit]:2: library (kit) has no cell nokit_inv"
+    error_of libread::cell $::kit absent_inv
+} "libread: [liberty_case kit]:2: library (kit) has no cell absent_inv"
 
 test libread-table-missing {a missing table fails} {
     error_of libread::table $::kit_timing fall_transition
@@ -185,7 +185,7 @@ test compare-ratio-kit-zero {a single kit value of 0 fails} {
     error_of compare::ratio 2 0 capacitance
 } "compare: capacitance of the kit is 0, so ours/kit has no value"
 
-# the tiny case worked out by hand
+# the tiny case, its ratios worked out from the fixtures
 test compare-section {ratios of the tiny inverter against the kit one} {
     join [lrange [split [compare::section $::ours $::kit ours_inv inv typ] \n] 4 end] \n
 } [join {
