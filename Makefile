@@ -21,7 +21,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models kit-compare commit-views drc lvs pex wiring test test-unit signoff pending review clean
+.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -89,6 +89,10 @@ kit-compare: libs
 	    tclsh char/compare.tcl build/lib/$(LIBRARY_tt).lib $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib inv_1 sg13g2_inv_1 tt; echo; \
 	    tclsh char/compare.tcl build/lib/$(LIBRARY_ss).lib $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib inv_1 sg13g2_inv_1 ss; } > reports/inv_1_vs_kit.md.part
 	mv reports/inv_1_vs_kit.md.part reports/inv_1_vs_kit.md
+
+# current-mode data arcs against extracted chains, reports/ripple.md
+ripple: libs $(CURRENT_MODE:%=build/extracted/%.spice)
+	tclsh char/ripple.tcl reports/ripple.md
 
 # unit tests, sign-off, then the pending list; all three run, and the first failure is the result
 test: all
