@@ -21,7 +21,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review clean
+.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -93,6 +93,15 @@ kit-compare: libs
 # current-mode data arcs against extracted chains, reports/ripple.md
 ripple: libs $(CURRENT_MODE:%=build/extracted/%.spice)
 	tclsh char/ripple.tcl reports/ripple.md
+
+# mixed DCML and LDCML chains of extracted cells, reports/depth.md
+depth: $(CURRENT_MODE:%=build/extracted/%.spice)
+	studies/depth/run.sh build/depth > reports/depth.md.part
+	mv reports/depth.md.part reports/depth.md
+
+# energy bench against C V squared on stand-in cells
+energy-check:
+	tclsh benches/energy/check.tcl
 
 # unit tests, sign-off, then the pending list; all three run, and the first failure is the result
 test: all

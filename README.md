@@ -58,6 +58,10 @@ The committed views in `lef/`, `cdl/`, `verilog/` and `lib/` are rebuilt by `mak
 
 A current-mode output's `max_capacitance` is 8 fF and CLK's `max_transition` 0.3 ns, because larger values reach past the evaluate phase at ss. A data arc's delay is negative at slow input slews, where the output crosses 50 % before the input does, and it is written as measured. signoff does not simulate these arcs; they are checked against extracted chains by the ripple check. Pin capacitance comes from the charge over the swing, leakage from each input state, and internal energy from the supply charge less the load's C V squared and leakage. The Verilog models carry a `specify` block whose delays come from the typical Liberty.
 
+## Chain checks
+
+signoff simulates neither the current-mode data arcs nor our way of measuring energy, so both have checks of our own on extracted chains. `make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the mixes that the depth rule allows (at most three DCML stages before an LDCML) and compares, at each depth from 1 to 7 and at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early. `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with C V squared worked out by hand.
+
 ## Make targets
 
 | command | what it does |
@@ -66,6 +70,10 @@ A current-mode output's `max_capacitance` is 8 fF and CLK's `max_transition` 0.3
 | `make lib CORNER=tt` | the Liberty of one corner, `build/lib/ibcel_tt_1p20V_25C.lib` (`ss`: `ibcel_ss_1p08V_125C.lib`) |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only` on that check, every cell |
 | `make wiring` | each net's wiring capacitance of the current-mode cells, `reports/wiring.md` |
+| `make ripple` | the current-mode data arcs against extracted chains at depths 1 to 7, `reports/ripple.md`; fails on a miss that `signoff/pending` does not list |
+| `make energy-check` | the energy bench on stand-in cells of capacitors, against C V squared by hand within 2 % |
+| `make depth` | mixed DCML and LDCML chains of extracted cells, `reports/depth.md` |
+| `make kit-compare` | our inv_1 against the kit's at the kit's index points, `reports/inv_1_vs_kit.md` |
 | `make test-unit` | tcltest unit tests, closing with `N passed, N failed` |
 | `make test` | unit tests, `signoff run signoff/ibcel.toml`, then `signoff/pending` |
 | `make commit-views` | copies the rebuilt views and Liberty files over the committed ones |
