@@ -184,9 +184,9 @@ Cases from a second review
 A second reading of the plan raised two cases about depth in one evaluate
 phase. Both were simulated on schematic netlists at tt and ss, 500 MHz and
 VBIAS = 0.7 V, with ``studies/review/run.sh``; the circuits and every figure
-are in ``reports/review_cases.md``. Neither part is built yet, so each case
-stands in ``signoff/pending`` with the rule below, which the part must keep
-when it is built.
+are in ``reports/review_cases.md``. S1 stands in ``signoff/pending`` with the
+rule below, which the tree gates must keep when they are built. S2 has been
+run again on extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -213,12 +213,15 @@ when it is built.
      - an LDCML stage does not reset the droop of the DCML stages after it
      - holds: after an LDCML that resolves at 146 ps (tt) and 194 ps (ss),
        the next three DCML stages keep a high side of only 0.44 to 0.51 V.
-       DCML x3, LDCML, DCML x3, LDCML still gives 0.85 VDD (tt) and 0.73 VDD
-       (ss) at stage 8, but a ninth stage gets 0.22 VDD and later stages
-       lose the sign. With two DCML before each LDCML the limit is 7 stages.
-     - at most 7 stages, DCML and LDCML together, in one evaluate phase, with
+       On schematic cells with a static input the limits were 8, 7 and 8
+       stages for three, two and one DCML before each LDCML. On the
+       extracted cells, fed like a precharged stage, they are 6, 6 and 6 at
+       tt and 5, 6 and 5 at ss (``make depth``, ``reports/depth.md``).
+     - at most 5 stages, DCML and LDCML together, in one evaluate phase, with
        at most three DCML before each LDCML, and the LDCML that feeds
-       dr2cmos_1 at depth 6 or less, where every mix kept its high side at
-       the rail and its low side within 0.08 V of VSS. The limit
-       is set again on extracted chains at both corners before the release
-       block is built (pending: ``plan:review:S2``)
+       dr2cmos_1 at depth 4 or less, where every mix kept its high side at
+       least 0.95 VDD and its low side at most 0.08 V at both corners. Deep
+       chains lose their sign for a 1 (A_N falling) first; chains whose
+       cells have their wiring capacitors removed are symmetric again, so
+       the layouts' unequal Y and Y_N wiring sets the limit (pending:
+       ``plan:depth:balance``)

@@ -60,7 +60,7 @@ A current-mode output's `max_capacitance` is 8 fF and CLK's `max_transition` 0.3
 
 ## Chain checks
 
-signoff simulates neither the current-mode data arcs nor our way of measuring energy, so both have checks of our own on extracted chains. `make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the mixes that the depth rule allows (at most three DCML stages before an LDCML) and compares, at each depth from 1 to 7 and at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early. `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with C V squared worked out by hand.
+signoff simulates neither the current-mode data arcs nor our way of measuring energy, so both have checks of our own on extracted chains. `make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the mixes that the depth rule allows (at most three DCML stages before an LDCML) and compares, at each depth from 1 to 7 and at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells and finds how deep a chain may go: at most 5 stages, and the LDCML that feeds the exit at depth 4 or less (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with C V squared worked out by hand.
 
 ## Make targets
 
