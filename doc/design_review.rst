@@ -46,7 +46,7 @@ run that does not exist yet has a row in ``signoff/pending``.
      - the function is written on the input that falls, with falling arcs
        from a both-high start
      - ``make ripple`` against extracted chains at tt and ss, made one-sided
-       by R10 (pending: ``plan:ripple``)
+       by R10; its misses are the ``plan:ripple`` rows
    * - R4
      - sense flip-flop fed below threshold
      - a third DCML stage's high side at ss (0.41 V) is below the NMOS
@@ -96,8 +96,9 @@ run that does not exist yet has a row in ``signoff/pending``.
      - measured stages, load stage and clock driver each on their own
        supply, the clock term taken from the driver's supply, a wiring
        budget per net
-     - a C V squared hand check of the bench on a plain capacitor, then the
-       extracted energy bench at tt and ss (pending: ``plan:bench:energy``)
+     - ``make energy-check`` (the bench on stand-in cells, each term within
+       2 % of C V squared), then ``signoff run``: 8.32 fJ (dcml_buf_1) and
+       9.84 fJ (ldcml_buf_1) per stage at tt
    * - R9
      - pSD band over tap_1 removes its NWell tie
      - a band from edge to edge turns the N+ NWell tie into P+, and a notch
@@ -134,8 +135,10 @@ tt and ss or by reading the generator and the kit's technology LEF.
      - a one-sided ripple check: STA's arrival no earlier than the extracted
        chain's 0.30 VDD point, depths 1 to 7, tt and ss, negative table
        values written as measured
-     - ``make ripple`` with unit cases just past the bound in both orders
-       (pending: ``plan:ripple``)
+     - ``make ripple`` over depths 1 to 7 at both corners, with unit cases
+       just past the bound and the worst depth in both orders; OpenSTA is
+       early at some depths and deep chains lose their sign for a 1, listed
+       as the ``plan:ripple`` rows
    * - R11
      - the A/A_N fault changes only the schematic
      - the generator draws from coordinates and terminal boxes, so swapping
@@ -155,7 +158,8 @@ tt and ss or by reading the generator and the kit's technology LEF.
      - the hand check runs the bench's own arithmetic with unequal
        capacitors on the measured supply and on the clock driver, and an
        own-test fault flips the sign
-     - the hand check and its fault entry (pending: ``plan:bench:energy``)
+     - ``make energy-check`` and its own-test fault ``energy_supply_sign``,
+       which ``signoff run --only faults`` catches by the check's failure
    * - R13
      - Metal2 track offset differs between template and router
      - the technology LEF puts Metal2 tracks at x = 0.48 k, every ibcel pin
