@@ -34,11 +34,33 @@ proc ripple::node {mix depth {suffix ""}} {
     return "m${mix}_$depth$suffix"
 }
 
+# every stage of every mix, the SPICE deck's and the Verilog's alike:
+# {mix depth cell input input_n output}, where the stage after the
+# mix's last is its load, of the same cell
+proc ripple::stages {} {
+    variable mixes
+    variable cells
+    set result {}
+    foreach mix $mixes {
+        set input A
+        set input_n A_N
+        set kinds [split $mix ""]
+        lappend kinds [lindex $kinds end]
+        set depth 0
+        foreach kind $kinds {
+            incr depth
+            set output [node $mix $depth]
+            lappend result [list $mix $depth [dict get $cells $kind] $input $input_n $output]
+            set input $output
+            set input_n ${output}_n
+        }
+    }
+    return $result
+}
+
 # The deck of one corner: every mix, eight stages (the eighth is the load),
 # and two evaluate phases: A_N falls in the first, A in the second.
 proc ripple::deck {corner root folder} {
-    variable mixes
-    variable cells
     variable period
     variable clock_slew
     variable input_slew
@@ -69,21 +91,13 @@ proc ripple::deck {corner root folder} {
 
     # chains
     set save [list v(clk)]
-    foreach mix $mixes {
-        set input a
-        set input_n a_n
-        set stages [split $mix ""]
-        lappend stages [lindex $stages end]
-        set depth 0
-        foreach stage $stages {
-            incr depth
-            set output [node $mix $depth]
-            lappend lines "x$output $input $input_n clk vbias $output ${output}_n vdd 0 [dict get $cells $stage]"
-            if {$depth <= [string length $mix]} {
-                lappend save v($output) v(${output}_n)
-            }
-            set input $output
-            set input_n ${output}_n
+    foreach stage [stages] {
+        lassign $stage mix depth cell input input_n output
+        # the first stage takes the sources a and a_n
+        set inputs [expr {$depth == 1 ? "a a_n" : "$input $input_n"}]
+        lappend lines "x$output $inputs clk vbias $output ${output}_n vdd 0 $cell"
+        if {$depth <= [string length $mix]} {
+            lappend save v($output) v(${output}_n)
         }
     }
     set end [expr {[lindex $edges end] + $period / 2}]
@@ -129,23 +143,11 @@ proc ripple::measured {wave corner} {
 }
 
 proc ripple::verilog {} {
-    variable mixes
-    variable cells
     set lines [list "module chains (CLK, A, A_N, VBIAS);" "  input CLK, A, A_N, VBIAS;"]
-    foreach mix $mixes {
-        set input A
-        set input_n A_N
-        set stages [split $mix ""]
-        lappend stages [lindex $stages end]
-        set depth 0
-        foreach stage $stages {
-            incr depth
-            set output [node $mix $depth]
-            lappend lines "  wire $output, ${output}_n;" \
-                "  [dict get $cells $stage] x$output (.A($input), .A_N($input_n), .CLK(CLK), .VBIAS(VBIAS), .Y($output), .Y_N(${output}_n));"
-            set input $output
-            set input_n ${output}_n
-        }
+    foreach stage [stages] {
+        lassign $stage mix depth cell input input_n output
+        lappend lines "  wire $output, ${output}_n;" \
+            "  $cell x$output (.A($input), .A_N($input_n), .CLK(CLK), .VBIAS(VBIAS), .Y($output), .Y_N(${output}_n));"
     }
     lappend lines "endmodule"
     return [join $lines \n]\n

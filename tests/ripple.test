@@ -10,6 +10,12 @@ proc read_case {name} {
     return $text
 }
 
+# the chains
+test ripple-stages {each mix gets its load stage, of its last cell} {
+    set stages [ripple::stages]
+    list [llength $stages] [lindex $stages 0] [lindex $stages 7]
+} {32 {DDDLDDD 1 dcml_buf_1 A A_N mDDDLDDD_1} {DDDLDDD 8 dcml_buf_1 mDDDLDDD_7 mDDDLDDD_7_n mDDDLDDD_8}}
+
 # the bound
 test ripple-met {OpenSTA at exactly the simulated time meets the bound} {
     lindex [ripple::compare {{LL 1 1} 0.2} {{LL 1 1} 0.2}] 0 6
