@@ -83,43 +83,23 @@ proc energy_check::read_file {path what} {
     return $text
 }
 
-# run folder, deck and ngspice
+# run folder, deck and ngspice, as the characteriser runs them
 proc energy_check::simulate {run deck} {
     variable here
+    variable root
     variable vdd
-    global env
-    if {![info exists env(PDK_ROOT)]} {
+    if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set env(PDK) ihp-sg13g2
-    file delete -force $run
-    file mkdir $run
-
-    set init [read_file [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] "kit .spiceinit"]
-    set channel [open [file join $run .spiceinit] w]
-    puts $channel $init
-    puts $channel "set num_threads=1"
-    close $channel
+    uplevel #0 [list source [file join $root char sim.tcl]]
 
     # signoff's header, with the stand-ins in place of the extracted cells
     set lines [split [string trimright $deck \n] \n]
-    set channel [open [file join $run run.sp] w]
-    puts $channel "* energy hand check on stand-in cells"
-    puts $channel ".param vdd = $vdd"
-    puts $channel ".param vbias = 0.7"
-    puts $channel ".include [file join $here standins.sp]"
-    puts $channel [join [lrange $lines 1 end] \n]
-    close $channel
-
-    set output [file join $run output.txt]
-    set back [pwd]
-    cd $run
-    set stopped [catch {exec ngspice -b run.sp >& output.txt} message]
-    cd $back
-    if {$stopped} {
-        error "ngspice stopped ($message), see $output"
-    }
-    return [read_file $output "ngspice output"]
+    sim::prepare $run [join [list "* energy hand check on stand-in cells" \
+        ".param vdd = $vdd" ".param vbias = 0.7" ".include [file join $here standins.sp]" \
+        {*}[lrange $lines 1 end]] \n]\n
+    sim::run [list [list $run "energy hand check"]] 1
+    return [read_file [file join $run ngspice.log] "ngspice output"]
 }
 
 proc energy_check::main {} {
