@@ -139,7 +139,8 @@ proc char::delay_tables {deck vdd} {
     set related v([string tolower [dict get $deck related]])
     set output v([string tolower [dict get $deck output]])
     set edge [dict get $deck edge]
-    set from [expr {[dict exists $deck from] ? [dict get $deck from] : 0.0}]
+    set differential [expr {[dict exists $deck differential] ? [dict get $deck differential] : ""}]
+    set unresolved {}
     set delays {}
     set slews {}
     set energies {}
@@ -150,7 +151,17 @@ proc char::delay_tables {deck vdd} {
     foreach point $points {
         set wave [measure::load [dict get $point file]]
         set start [dict get $point params start]
-        set delay [measure::delay $wave $related [dict get $deck input_edge] $output $edge $vdd $from]
+        if {$differential eq ""} {
+            set delay [measure::delay $wave $related [dict get $deck input_edge] $output $edge $vdd]
+        } elseif {[catch {measure::differential $wave $related v([string tolower [dict get $differential other]]) \
+                $output v([string tolower [dict get $differential other_output]]) $vdd $tables::threshold \
+                $start [dict get $differential until]} delay options]} {
+            if {[dict get $options -errorcode] ne {MEASURE UNRESOLVED}} {
+                return -options $options $delay
+            }
+            lappend unresolved "[dict get $point slew] ns and [expr {[dict get $point load] * 1e3}] fF"
+            set delay 0.0
+        }
         set slew [measure::slew $wave $output $edge $vdd $start]
         set energy [expr {-[measure::charge $wave i(vvdd) $start] * $vdd}]
 
@@ -170,6 +181,11 @@ proc char::delay_tables {deck vdd} {
             set row_slew {}
             set row_energy {}
         }
+    }
+    if {$unresolved ne ""} {
+        error "char: [dict get $deck cell] [dict get $deck name] at [dict get $deck setup corner name]:\
+            the output pair never reaches [format %.2f $tables::threshold] VDD within the evaluate phase at\
+            [join $unresolved {, }], inside max_transition and max_capacitance"
     }
     set index [dict create index_1 [dict get $deck slews] index_2 [dict get $deck loads]]
     return [dict create \
@@ -345,6 +361,11 @@ proc char::main {arguments} {
     set library_name ibcel_${name}_[string map {. p} [format %.2fV [dict get $corner vdd]]]_[dict get $corner temp]C
     set text [liberty::write [dict create name $library_name corner $corner \
         generator "char/char.tcl $name" max_transition [lindex $tables::cmos_slews end] \
+        notes [list "Delay is taken at 50 % and slew from 20 % to 80 % of VDD on every arc but the current-mode" \
+            "data arcs (A to Y, A_N to Y_N). Each of those runs from the time at which the input pair's" \
+            "difference (A_N - A for A to Y) reaches [format %.2f $tables::threshold] VDD to the time at which the output pair's" \
+            "difference reaches [format %.2f $tables::threshold] VDD with the same sign, from a both-high start, with the table" \
+            "load on both outputs. It is negative where the output pair leads, and it is written as measured."] \
         templates [dict create \
             delay_cmos [list $tables::cmos_slews $tables::cmos_loads] \
             delay_clock [list $tables::clock_slews $tables::current_loads] \

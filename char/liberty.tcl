@@ -67,15 +67,19 @@ proc liberty::templates {templates} {
     return [join $lines \n]
 }
 
-# library: dict with name, corner (vdd temp), cells (list of cell dicts).
+# library: dict with name, corner (vdd temp), cells (list of cell dicts),
+# and notes (lines of the header comment) where there are any.
 # A cell dict: name, area, leakage (list of {when value}), pins (list of
 # pin dicts: name, direction, capacitance, rise, fall, function,
 # max_capacitance, max_transition, clock, timing (list of arcs), power).
 proc liberty::write {library} {
     set corner [dict get $library corner]
     set vdd [dict get $corner vdd]
-    set lines [list "/* [dict get $library name], written by [dict get $library generator] */" \
-        "library ([dict get $library name]) \{" \
+    set lines [list "/* [dict get $library name], written by [dict get $library generator] */"]
+    if {[dict exists $library notes]} {
+        lappend lines "/*" {*}[lmap line [dict get $library notes] {string cat " * " $line}] " */"
+    }
+    lappend lines "library ([dict get $library name]) \{" \
         "  delay_model : table_lookup;" \
         "  time_unit : \"1ns\";" \
         "  voltage_unit : \"1V\";" \
@@ -109,7 +113,7 @@ proc liberty::write {library} {
         "    temperature : [number [dict get $corner temp]];" \
         "    voltage : [number $vdd];" \
         "  \}" \
-        "  default_operating_conditions : [dict get $library name];"]
+        "  default_operating_conditions : [dict get $library name];"
     lappend lines [templates [dict get $library templates]]
     foreach cell [dict get $library cells] {
         lappend lines [cell $cell]

@@ -124,3 +124,26 @@ proc measure::worst {values} {
     }
     return [tcl::mathfunc::max {*}$values]
 }
+
+# PLUS minus MINUS as a waveform of its own, under the name difference
+proc measure::difference {wave plus minus} {
+    set result [dict create time [vector $wave time] difference \
+        [lmap a [vector $wave $plus] b [vector $wave $minus] {expr {$a - $b}}]]
+    return $result
+}
+
+# Data arc between differential events: from the time the input pair's
+# difference (OTHER minus INPUT) rises through FRACTION of VDD to the time
+# the output pair's (OTHER_OUTPUT minus OUTPUT) does, both after FROM. An
+# output pair that gets there after UNTIL, or never, has not resolved in
+# its evaluate phase, which raises the error code MEASURE UNRESOLVED.
+proc measure::differential {wave input other output other_output vdd fraction from until} {
+    set level [expr {$fraction * $vdd}]
+    set start [cross [difference $wave $other $input] difference $level rise $from]
+    set outputs [difference $wave $other_output $output]
+    if {[catch {cross $outputs difference $level rise $from} end] || $end > $until} {
+        return -code error -errorcode {MEASURE UNRESOLVED} \
+            "measure: $other_output - $output does not reach [format %.4g $level] V by [format %.4g $until] s"
+    }
+    return [expr {$end - $start}]
+}

@@ -26,7 +26,7 @@ proc sim::ports {netlist cell} {
 }
 
 # Deck text. setup: dict with corner (vdd temp section vbias), netlist,
-# cell, ports, outputs, sources (pin -> a SPICE source value), load (pin or ""),
+# cell, ports, outputs, sources (pin -> a SPICE source value), load (pins),
 # save (vectors), and points: list of dicts with params (name -> value),
 # stop {vector op level}, window (s), step (s), file, and with also
 # {vector op level} an input that must reach its level too. With analysis op,
@@ -61,8 +61,8 @@ proc sim::deck {setup} {
         }
     }
     lappend lines "xdut [join $nodes] $cell"
-    if {$load ne ""} {
-        lappend lines "cload [string tolower $load] 0 {load}"
+    foreach pin $load {
+        lappend lines "cload_[string tolower $pin] [string tolower $pin] 0 {load}"
     }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
     set operating [expr {[dict exists $setup analysis] && [dict get $setup analysis] eq "op"}]

@@ -18,6 +18,12 @@ namespace eval tables {
     # clock edge of the data arcs, ns from 20 % to 80 %
     variable data_clock 0.05
 
+    # Evaluate phase at 500 MHz, ns from the clock's 50 % point. A data
+    # point whose output pair has not reached the threshold by then has
+    # not resolved, and a point inside the limits must.
+    variable evaluate 1.0
+    variable threshold 0.30
+
     # ramps start here, after the operating point has settled
     variable start 0.2e-9
 }
@@ -139,6 +145,7 @@ proc tables::clocked {cell timing corner netlist ports folder} {
     variable data_slews
     variable current_loads
     variable data_clock
+    variable evaluate
     variable start
     lassign $timing kind clock bias
     set pairs [lrange $timing 3 end]
@@ -172,18 +179,25 @@ proc tables::clocked {cell timing corner netlist ports folder} {
             type falling_edge sense non_unate edge rise input_edge fall \
             slews $clock_slews loads $current_loads setup $setup folder [file join $folder $name]]
 
-        # data: both inputs high as CLK rises, then the input falls
+        # Data: both inputs high as CLK rises, then the input falls. The
+        # arc runs between differential events, the input pair's and the
+        # output pair's difference reaching the threshold, with the load on
+        # both outputs, because both have drooped by the time an input falls.
         set name ${input}_${output}_data
+        set other_output [lindex [lsearch -inline -not -index 0 $pairs $input] 1]
         set setup [base $cell $corner $netlist $ports "$input falling to $output falling"]
-        set clock_end [expr {$start + $data_clock * 1e-9 / 0.6}]
+        set clock_middle [expr {$start + $data_clock * 1e-9 / 1.2}]
         dict set setup sources [dict create $bias $vbias $other $vdd \
             $clock [ramp 0 $vdd start clock_slew] $input [ramp $vdd 0 {start + clock_slew / 0.6} slew]]
-        dict set setup load $output
-        dict set setup save [list v([string tolower $clock]) v([string tolower $input]) v([string tolower $output]) i(vvdd)]
+        dict set setup load [list $output $other_output]
+        dict set setup save [list v([string tolower $clock]) v([string tolower $input]) v([string tolower $other]) \
+            v([string tolower $output]) v([string tolower $other_output]) i(vvdd)]
         dict set setup points [points $data_slews $current_loads $output fall $input fall $corner \
             [file join $folder $name] [dict create clock_slew [expr {$data_clock * 1e-9}]]]
         lappend decks [dict create name $name kind delay cell $cell related $input output $output \
-            type combinational sense positive_unate edge fall input_edge fall from $clock_end \
+            type combinational sense positive_unate edge fall input_edge fall \
+            differential [dict create other $other other_output $other_output \
+                until [expr {$clock_middle + $evaluate * 1e-9}]] \
             slews $data_slews loads $current_loads setup $setup folder [file join $folder $name]]
     }
     set inputs [concat [lmap pair $pairs {lindex $pair 0}] [list $clock $bias]]

@@ -1,4 +1,11 @@
 /* ibcel_ss_1p08V_125C, written by char/char.tcl ss */
+/*
+ * Delay is taken at 50 % and slew from 20 % to 80 % of VDD on every arc but the current-mode
+ * data arcs (A to Y, A_N to Y_N). Each of those runs from the time at which the input pair's
+ * difference (A_N - A for A to Y) reaches 0.30 VDD to the time at which the output pair's
+ * difference reaches 0.30 VDD with the same sign, from a both-high start, with the table
+ * load on both outputs. It is negative where the output pair leads, and it is written as measured.
+ */
 library (ibcel_ss_1p08V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -340,26 +347,26 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.160442, 0.186514, 0.212351, 0.26361, 0.314525, 0.415801, 0.516685", \
-            "0.133341, 0.159389, 0.185226, 0.236491, 0.287411, 0.388688, 0.489572", \
-            "0.0925365, 0.117532, 0.143074, 0.19424, 0.245158, 0.346445, 0.447338", \
-            "0.0189442, 0.0433889, 0.0676361, 0.115732, 0.163527, 0.263388, 0.364283", \
-            "-0.05742, -0.0324219, -0.00770621, 0.0413123, 0.0900278, 0.186997, 0.284431", \
-            "-0.171526, -0.145469, -0.120093, -0.0702984, -0.0210244, 0.0770701, 0.174923", \
-            "-0.326483, -0.298643, -0.271869, -0.220323, -0.17021, -0.0714043, 0.0270219" \
+            "0.133133, 0.148282, 0.163343, 0.193359, 0.22332, 0.283191, 0.343034", \
+            "0.116653, 0.131717, 0.146743, 0.176739, 0.206702, 0.266575, 0.326418", \
+            "0.0935061, 0.10855, 0.122895, 0.151576, 0.181229, 0.241024, 0.300873", \
+            "0.0440848, 0.0592882, 0.0743252, 0.104203, 0.133996, 0.193516, 0.252375", \
+            "0.000983937, 0.016639, 0.0319029, 0.0619436, 0.0917584, 0.151291, 0.210832", \
+            "-0.0575651, -0.040158, -0.0236588, 0.00781295, 0.0381718, 0.0978122, 0.157222", \
+            "-0.134223, -0.114179, -0.0954659, -0.0607048, -0.0282475, 0.0332277, 0.0929226" \
           );
         }
         fall_transition (delay_data) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.145163, 0.17656, 0.208004, 0.270904, 0.333752, 0.459278, 0.584644", \
-            "0.144485, 0.176174, 0.207783, 0.27083, 0.333726, 0.459274, 0.584639", \
-            "0.136853, 0.169523, 0.202195, 0.2675, 0.332376, 0.459098, 0.584628", \
-            "0.135348, 0.16469, 0.194394, 0.258716, 0.322907, 0.450987, 0.578855", \
-            "0.140247, 0.169661, 0.199338, 0.259065, 0.319322, 0.446736, 0.573825", \
-            "0.150496, 0.178449, 0.207082, 0.265778, 0.325453, 0.446073, 0.570383", \
-            "0.167168, 0.194262, 0.22148, 0.277013, 0.334506, 0.453191, 0.57402" \
+            "0.145182, 0.176582, 0.208029, 0.270931, 0.333781, 0.45931, 0.584677", \
+            "0.144526, 0.17621, 0.207817, 0.27086, 0.333756, 0.459305, 0.584672", \
+            "0.137045, 0.169726, 0.202393, 0.267656, 0.332469, 0.459139, 0.584663", \
+            "0.135547, 0.164971, 0.194764, 0.259105, 0.323284, 0.451305, 0.5791", \
+            "0.140455, 0.169915, 0.199636, 0.259453, 0.319815, 0.4472, 0.574248", \
+            "0.151318, 0.179244, 0.207812, 0.266406, 0.326029, 0.446649, 0.570987", \
+            "0.170346, 0.197689, 0.224821, 0.279745, 0.33664, 0.454563, 0.575022" \
           );
         }
       }
@@ -398,13 +405,13 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "-0.000655176, -0.00064495, -0.000636927, -0.000624923, -0.00061661, -0.0006058, -0.000599091", \
-            "-0.000654904, -0.000644966, -0.00063681, -0.000624655, -0.000616313, -0.000605531, -0.000598754", \
-            "-0.000654805, -0.000644291, -0.000636443, -0.000624413, -0.000616331, -0.000605532, -0.00059857", \
-            "-0.000650297, -0.000640835, -0.00063309, -0.000620694, -0.000612664, -0.000601688, -0.000595301", \
-            "-0.000621397, -0.00061628, -0.000614065, -0.000602904, -0.000594141, -0.000584093, -0.000577214", \
-            "-0.000510162, -0.00053916, -0.00054887, -0.000547805, -0.00054799, -0.000538925, -0.000533296", \
-            "-0.000292499, -0.000329947, -0.000377715, -0.000443433, -0.000464231, -0.000469733, -0.000466632" \
+            "-0.000655318, -0.000640565, -0.000627918, -0.000608374, -0.000594086, -0.000574951, -0.000562833", \
+            "-0.000655038, -0.000640294, -0.000627947, -0.000608106, -0.000593833, -0.000574691, -0.000562655", \
+            "-0.00065492, -0.0006399, -0.000627571, -0.000607853, -0.000593797, -0.000574432, -0.000562326", \
+            "-0.000652027, -0.000638303, -0.000626246, -0.000606387, -0.000592519, -0.000573401, -0.000561709", \
+            "-0.000632943, -0.00062455, -0.000619344, -0.000601813, -0.000587921, -0.000570518, -0.000558835", \
+            "-0.000572794, -0.000589287, -0.000589966, -0.000581631, -0.000578299, -0.000563594, -0.000553536", \
+            "-0.000424548, -0.000483915, -0.000519465, -0.000548913, -0.000551952, -0.000550157, -0.000544818" \
           );
         }
       }
@@ -483,26 +490,26 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.15212, 0.178245, 0.204119, 0.255416, 0.306349, 0.407638, 0.508526", \
-            "0.124678, 0.150748, 0.176612, 0.227913, 0.278852, 0.380146, 0.481036", \
-            "0.0855531, 0.109231, 0.134381, 0.18544, 0.236372, 0.33768, 0.438581", \
-            "0.0168477, 0.0404784, 0.0638651, 0.110248, 0.156318, 0.254532, 0.35543", \
-            "-0.0578335, -0.0333892, -0.00923135, 0.0386164, 0.0861347, 0.180701, 0.275691", \
-            "-0.171273, -0.145608, -0.120607, -0.0715573, -0.0230567, 0.0734271, 0.169634", \
-            "-0.326114, -0.29867, -0.272232, -0.221261, -0.171672, -0.0739248, 0.0233886" \
+            "0.12174, 0.136939, 0.152026, 0.182058, 0.212018, 0.271873, 0.331699", \
+            "0.105227, 0.12016, 0.135127, 0.165083, 0.195032, 0.254891, 0.314721", \
+            "0.0865528, 0.100169, 0.113651, 0.140469, 0.169525, 0.22914, 0.288969", \
+            "0.0436049, 0.0580303, 0.0722969, 0.100635, 0.128882, 0.185311, 0.241526", \
+            "0.00276905, 0.0178838, 0.0326468, 0.061686, 0.0904861, 0.147952, 0.205409", \
+            "-0.0544563, -0.0375176, -0.0213835, 0.00939844, 0.0391141, 0.097461, 0.155528", \
+            "-0.130287, -0.110703, -0.0923708, -0.0582094, -0.0262334, 0.0343904, 0.0932367" \
           );
         }
         fall_transition (delay_data) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.14813, 0.179535, 0.210974, 0.27385, 0.336677, 0.462169, 0.587515", \
-            "0.146331, 0.178492, 0.210367, 0.273638, 0.336602, 0.462157, 0.587509", \
-            "0.133817, 0.167151, 0.200445, 0.266959, 0.333312, 0.461693, 0.587459", \
-            "0.13253, 0.160743, 0.189095, 0.253828, 0.318784, 0.448255, 0.577492", \
-            "0.138995, 0.167699, 0.196626, 0.254796, 0.31328, 0.441663, 0.569775", \
-            "0.149694, 0.177389, 0.205671, 0.263485, 0.322171, 0.440699, 0.564248", \
-            "0.165836, 0.192982, 0.220182, 0.275514, 0.332573, 0.450035, 0.569458" \
+            "0.148219, 0.179638, 0.211087, 0.273975, 0.336811, 0.462314, 0.587667", \
+            "0.146486, 0.17864, 0.210507, 0.273773, 0.336739, 0.462302, 0.587661", \
+            "0.134211, 0.167582, 0.200883, 0.267356, 0.333623, 0.461865, 0.587616", \
+            "0.13289, 0.161239, 0.189737, 0.254552, 0.319492, 0.448886, 0.578023", \
+            "0.139385, 0.16817, 0.197171, 0.255488, 0.31415, 0.442522, 0.57058", \
+            "0.150856, 0.178544, 0.206764, 0.264478, 0.323121, 0.441681, 0.565362", \
+            "0.169579, 0.197031, 0.224127, 0.278797, 0.335226, 0.451879, 0.570902" \
           );
         }
       }
@@ -541,13 +548,13 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "-0.000673133, -0.000663332, -0.000655492, -0.000644162, -0.000636238, -0.000625925, -0.000619528", \
-            "-0.000672963, -0.000663147, -0.000655362, -0.000643964, -0.000636003, -0.000625631, -0.000619283", \
-            "-0.000672459, -0.00066298, -0.000654946, -0.000643889, -0.000635799, -0.000625519, -0.000619103", \
-            "-0.000667359, -0.000658671, -0.000650339, -0.000639438, -0.000631757, -0.000621219, -0.000614699", \
-            "-0.000635849, -0.000631054, -0.000630289, -0.000619526, -0.000612272, -0.000601815, -0.000595895", \
-            "-0.000523086, -0.000553048, -0.000563379, -0.000562879, -0.000564852, -0.000556099, -0.000550034", \
-            "-0.00029869, -0.000337795, -0.000387679, -0.000456073, -0.000478126, -0.000484097, -0.000481879" \
+            "-0.000670623, -0.000655673, -0.00064285, -0.000623097, -0.000608685, -0.000589374, -0.000577148", \
+            "-0.000670333, -0.000655379, -0.000642878, -0.000622837, -0.000608432, -0.000589114, -0.00057697", \
+            "-0.000670148, -0.000654948, -0.000642471, -0.000622567, -0.000608367, -0.000588834, -0.000576626", \
+            "-0.000667008, -0.000653431, -0.000640349, -0.000621269, -0.000606615, -0.000587937, -0.000575721", \
+            "-0.000645989, -0.0006375, -0.000633116, -0.000615413, -0.000602618, -0.000584322, -0.000573245", \
+            "-0.000585015, -0.000601949, -0.000602839, -0.000594608, -0.000592183, -0.000577038, -0.000567676", \
+            "-0.000431951, -0.000493653, -0.000530561, -0.000561241, -0.000564708, -0.000562921, -0.00055855" \
           );
         }
       }
@@ -690,26 +697,26 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.179303, 0.205234, 0.231018, 0.282276, 0.333258, 0.434739, 0.535859", \
-            "0.152274, 0.178207, 0.203993, 0.255257, 0.306241, 0.407728, 0.50885", \
-            "0.110565, 0.136153, 0.161865, 0.213125, 0.264121, 0.365618, 0.466747", \
-            "0.0393867, 0.0632523, 0.0870091, 0.134238, 0.181853, 0.282925, 0.384082", \
-            "-0.035553, -0.0110226, 0.0133215, 0.0617554, 0.109949, 0.205939, 0.3039", \
-            "-0.150148, -0.124845, -0.0999303, -0.0505976, -0.00159555, 0.0960116, 0.193363", \
-            "-0.306522, -0.279944, -0.253981, -0.203237, -0.153384, -0.0546353, 0.0437893" \
+            "0.164127, 0.178849, 0.193649, 0.22337, 0.25317, 0.312867, 0.372616", \
+            "0.147606, 0.162325, 0.177126, 0.206852, 0.236655, 0.296358, 0.356111", \
+            "0.123713, 0.137607, 0.152024, 0.181503, 0.211273, 0.270977, 0.330736", \
+            "0.0756751, 0.0905268, 0.105416, 0.135252, 0.16513, 0.224938, 0.283619", \
+            "0.0364794, 0.0513, 0.0661304, 0.0958324, 0.125595, 0.185246, 0.244982", \
+            "-0.0150841, 0.000262094, 0.0153766, 0.0452718, 0.0749567, 0.134279, 0.193744", \
+            "-0.0827804, -0.0660514, -0.0497829, -0.0183542, 0.0121624, 0.0718934, 0.131129" \
           );
         }
         fall_transition (delay_data) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.199614, 0.231963, 0.264139, 0.328036, 0.391467, 0.5175, 0.642999", \
-            "0.198936, 0.231585, 0.263929, 0.327973, 0.39145, 0.517499, 0.642999", \
-            "0.189672, 0.223623, 0.257353, 0.324279, 0.390137, 0.517366, 0.643001", \
-            "0.181698, 0.213503, 0.247253, 0.313309, 0.378506, 0.507837, 0.636536", \
-            "0.188423, 0.218968, 0.249572, 0.310736, 0.375384, 0.504176, 0.631951", \
-            "0.199309, 0.229248, 0.259526, 0.320523, 0.38172, 0.504143, 0.631707", \
-            "0.217866, 0.246767, 0.275851, 0.335, 0.395276, 0.517066, 0.639422" \
+            "0.196777, 0.228189, 0.25962, 0.32247, 0.385267, 0.51072, 0.636052", \
+            "0.196223, 0.227899, 0.25947, 0.322432, 0.385252, 0.510712, 0.636046", \
+            "0.187932, 0.221029, 0.253983, 0.319597, 0.38428, 0.510621, 0.636049", \
+            "0.181048, 0.212139, 0.244993, 0.309891, 0.374324, 0.502655, 0.630645", \
+            "0.187205, 0.217164, 0.247188, 0.307337, 0.370682, 0.498379, 0.625601", \
+            "0.197475, 0.226399, 0.255725, 0.315117, 0.375112, 0.496019, 0.622465", \
+            "0.216091, 0.24361, 0.271209, 0.32762, 0.385679, 0.504554, 0.625295" \
           );
         }
       }
@@ -748,13 +755,13 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.000244577, 0.000254244, 0.00026161, 0.000273492, 0.000282059, 0.000293575, 0.000300779", \
-            "0.000245239, 0.00025442, 0.000262543, 0.000274206, 0.000282624, 0.000293947, 0.000301201", \
-            "0.000245306, 0.000254494, 0.00026336, 0.000274397, 0.000283451, 0.000294831, 0.000302011", \
-            "0.000267588, 0.000276324, 0.000283426, 0.000294283, 0.000304113, 0.000314348, 0.000322171", \
-            "0.000336394, 0.000345945, 0.000352328, 0.000365606, 0.000372548, 0.000382201, 0.000390324", \
-            "0.000576268, 0.000543754, 0.000533227, 0.000511012, 0.000520498, 0.00052743, 0.000534606", \
-            "0.00133774, 0.00111541, 0.000957614, 0.000808346, 0.000772394, 0.000749244, 0.000754417" \
+            "0.00023678, 0.000243532, 0.000248858, 0.00025616, 0.000261762, 0.000269143, 0.000273794", \
+            "0.000237539, 0.000243584, 0.000249364, 0.000257004, 0.000262338, 0.000269351, 0.000273716", \
+            "0.000237508, 0.000245819, 0.00025044, 0.000257125, 0.000263586, 0.000270547, 0.000274858", \
+            "0.000259716, 0.000265555, 0.000270067, 0.000276549, 0.000284308, 0.000289428, 0.0002948", \
+            "0.000322328, 0.000328678, 0.000334878, 0.000347643, 0.000351269, 0.000355581, 0.000361571", \
+            "0.000576655, 0.000542629, 0.000527871, 0.000480671, 0.000495022, 0.000499907, 0.000505164", \
+            "0.00134297, 0.00112326, 0.000967328, 0.000817903, 0.000774542, 0.000712552, 0.000725433" \
           );
         }
       }
@@ -833,26 +840,26 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.183079, 0.209062, 0.234882, 0.286187, 0.337196, 0.438707, 0.53984", \
-            "0.156271, 0.182255, 0.208079, 0.259386, 0.310398, 0.411912, 0.513047", \
-            "0.114469, 0.140267, 0.166052, 0.217364, 0.268385, 0.36991, 0.47105", \
-            "0.0403733, 0.0647708, 0.0890227, 0.137236, 0.185891, 0.287193, 0.388354", \
-            "-0.0358462, -0.0109298, 0.0137812, 0.0629218, 0.1118, 0.209128, 0.308068", \
-            "-0.151363, -0.125773, -0.100581, -0.0507387, -0.00125324, 0.0972854, 0.195546", \
-            "-0.308346, -0.281518, -0.25534, -0.204201, -0.153999, -0.0546018, 0.0444378" \
+            "0.169388, 0.184689, 0.199883, 0.230099, 0.260194, 0.32022, 0.380146", \
+            "0.153081, 0.168384, 0.183582, 0.213806, 0.243905, 0.303936, 0.363865", \
+            "0.128572, 0.143421, 0.158421, 0.18853, 0.218617, 0.278655, 0.338591", \
+            "0.0782182, 0.0937543, 0.109207, 0.139989, 0.170683, 0.23196, 0.291164", \
+            "0.0372667, 0.0527545, 0.0681068, 0.098628, 0.129052, 0.189815, 0.250537", \
+            "-0.0164487, -0.000261061, 0.0154743, 0.0462606, 0.0766021, 0.136928, 0.197204", \
+            "-0.0868222, -0.0688668, -0.0517591, -0.0191364, 0.0121642, 0.0729709, 0.132991" \
           );
         }
         fall_transition (delay_data) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.195341, 0.22777, 0.260033, 0.324102, 0.387675, 0.513893, 0.639483", \
-            "0.195012, 0.227592, 0.259939, 0.324077, 0.38767, 0.513892, 0.639481", \
-            "0.188416, 0.222106, 0.255587, 0.322021, 0.387012, 0.513835, 0.63949", \
-            "0.181715, 0.214035, 0.247562, 0.313302, 0.378234, 0.507, 0.635056", \
-            "0.186994, 0.218032, 0.24914, 0.311288, 0.376066, 0.504475, 0.631849", \
-            "0.196731, 0.227038, 0.25769, 0.319428, 0.381362, 0.5052, 0.632578", \
-            "0.21459, 0.243717, 0.273025, 0.332686, 0.393531, 0.516401, 0.639727" \
+            "0.192653, 0.224106, 0.255562, 0.318437, 0.381242, 0.506698, 0.632028", \
+            "0.192397, 0.223979, 0.255502, 0.318421, 0.381236, 0.506691, 0.632022", \
+            "0.186695, 0.219461, 0.252074, 0.316998, 0.380777, 0.506659, 0.632031", \
+            "0.181057, 0.212626, 0.24526, 0.309722, 0.373762, 0.501337, 0.628572", \
+            "0.185827, 0.216263, 0.246757, 0.307804, 0.37119, 0.498328, 0.625018", \
+            "0.195, 0.224299, 0.253976, 0.314026, 0.374667, 0.496793, 0.622964", \
+            "0.212943, 0.240671, 0.268525, 0.325457, 0.38401, 0.503812, 0.625435" \
           );
         }
       }
@@ -891,13 +898,13 @@ library (ibcel_ss_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.000222958, 0.000232598, 0.000240764, 0.000253006, 0.000261443, 0.000273189, 0.000280668", \
-            "0.000223374, 0.000232977, 0.000241383, 0.000253451, 0.00026208, 0.000273599, 0.000280926", \
-            "0.000224143, 0.000233727, 0.000241413, 0.000254174, 0.000262304, 0.000273883, 0.000281249", \
-            "0.000242248, 0.00025171, 0.000259297, 0.000273038, 0.000280928, 0.000291507, 0.000299405", \
-            "0.00030602, 0.000317241, 0.00032907, 0.000339181, 0.000346586, 0.000356703, 0.000365027", \
-            "0.000545295, 0.000512655, 0.000502557, 0.00048121, 0.000492307, 0.000502307, 0.000507571", \
-            "0.00131377, 0.00108855, 0.0009286, 0.00077761, 0.000741826, 0.000722293, 0.000725389" \
+            "0.000213739, 0.000219892, 0.000225348, 0.000233413, 0.000238565, 0.000246126, 0.000250881", \
+            "0.000214131, 0.000220211, 0.000226082, 0.000233882, 0.000239306, 0.000246445, 0.00025088", \
+            "0.000215112, 0.000221238, 0.000225978, 0.00023487, 0.000239455, 0.000246689, 0.000252397", \
+            "0.000232641, 0.000238787, 0.000243516, 0.000254182, 0.000258455, 0.000263833, 0.000269424", \
+            "0.000290552, 0.000297688, 0.000311929, 0.000318603, 0.000322612, 0.000327393, 0.000333807", \
+            "0.000544806, 0.000510451, 0.000495839, 0.000447832, 0.000463307, 0.000473868, 0.000475142", \
+            "0.00131784, 0.00109483, 0.000936469, 0.000785117, 0.000741786, 0.000685937, 0.000693375" \
           );
         }
       }

@@ -1,4 +1,11 @@
 /* ibcel_tt_1p20V_25C, written by char/char.tcl tt */
+/*
+ * Delay is taken at 50 % and slew from 20 % to 80 % of VDD on every arc but the current-mode
+ * data arcs (A to Y, A_N to Y_N). Each of those runs from the time at which the input pair's
+ * difference (A_N - A for A to Y) reaches 0.30 VDD to the time at which the output pair's
+ * difference reaches 0.30 VDD with the same sign, from a both-high start, with the table
+ * load on both outputs. It is negative where the output pair leads, and it is written as measured.
+ */
 library (ibcel_tt_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -340,26 +347,26 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.112588, 0.134055, 0.155369, 0.197689, 0.239728, 0.323297, 0.406475", \
-            "0.0859292, 0.107303, 0.1286, 0.170923, 0.21297, 0.296547, 0.379726", \
-            "0.0491738, 0.0684825, 0.0877508, 0.129027, 0.17102, 0.254607, 0.337796", \
-            "-0.0261213, -0.00584476, 0.014297, 0.0543188, 0.094103, 0.17334, 0.256037", \
-            "-0.10195, -0.0812125, -0.0607473, -0.0201446, 0.0202469, 0.100662, 0.180784", \
-            "-0.216955, -0.195031, -0.173811, -0.132487, -0.0917553, -0.0106726, 0.070232", \
-            "-0.374054, -0.350515, -0.327987, -0.284852, -0.243222, -0.161608, -0.0804113" \
+            "0.0927986, 0.105201, 0.117563, 0.142237, 0.166887, 0.216159, 0.265411", \
+            "0.0772317, 0.0892236, 0.101409, 0.125978, 0.150615, 0.19989, 0.249146", \
+            "0.0534631, 0.0657911, 0.0780314, 0.102417, 0.126165, 0.174681, 0.223918", \
+            "0.00703963, 0.0195072, 0.03183, 0.0563387, 0.0808086, 0.129734, 0.178656", \
+            "-0.0327771, -0.0195769, -0.00684223, 0.0179215, 0.0423781, 0.0912215, 0.140131", \
+            "-0.090306, -0.0753403, -0.0612305, -0.0347689, -0.00957566, 0.0394053, 0.0881115", \
+            "-0.167432, -0.15025, -0.134302, -0.104847, -0.0775528, -0.0264769, 0.0225975" \
           );
         }
         fall_transition (delay_data) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.124596, 0.150396, 0.176225, 0.227877, 0.279482, 0.382554, 0.485514", \
-            "0.121294, 0.148483, 0.175147, 0.227538, 0.279375, 0.382544, 0.485513", \
-            "0.114044, 0.140886, 0.16765, 0.221079, 0.274413, 0.380869, 0.485335", \
-            "0.117617, 0.141766, 0.166045, 0.215042, 0.267805, 0.372874, 0.477649", \
-            "0.123615, 0.146798, 0.170794, 0.219638, 0.268908, 0.369823, 0.474245", \
-            "0.139016, 0.159336, 0.180661, 0.226385, 0.274632, 0.373363, 0.473158", \
-            "0.159866, 0.179532, 0.199583, 0.241063, 0.28494, 0.379751, 0.478576" \
+            "0.12462, 0.150423, 0.176253, 0.227908, 0.279514, 0.382589, 0.485551", \
+            "0.121414, 0.148583, 0.175222, 0.227585, 0.279414, 0.38258, 0.48555", \
+            "0.114289, 0.141154, 0.16792, 0.221332, 0.274631, 0.380994, 0.485383", \
+            "0.1178, 0.142002, 0.16634, 0.215465, 0.268227, 0.373252, 0.47798", \
+            "0.123974, 0.147129, 0.17114, 0.219995, 0.269321, 0.370325, 0.47471", \
+            "0.141146, 0.161232, 0.182215, 0.227433, 0.275419, 0.373956, 0.473719", \
+            "0.169062, 0.18814, 0.20734, 0.247002, 0.289156, 0.381945, 0.479932" \
           );
         }
       }
@@ -398,13 +405,13 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "-0.000940292, -0.000926922, -0.000916004, -0.000898728, -0.000885734, -0.000867641, -0.000855856", \
-            "-0.000939776, -0.000927039, -0.000915879, -0.000898506, -0.000885672, -0.000867431, -0.000855636", \
-            "-0.000939061, -0.000926863, -0.000915692, -0.000897996, -0.000885253, -0.000867081, -0.000855446", \
-            "-0.000919587, -0.000913285, -0.00090232, -0.000885121, -0.000872005, -0.000854502, -0.000842961", \
-            "-0.000844661, -0.000859618, -0.000855165, -0.000849284, -0.000836604, -0.000818967, -0.000808185", \
-            "-0.000546216, -0.000622085, -0.000690599, -0.000758006, -0.000759888, -0.000753867, -0.000744445", \
-            "-0.00052758, -0.000514509, -0.000503719, -0.000493801, -0.000587716, -0.000657964, -0.000658958" \
+            "-0.000943834, -0.000925125, -0.000907997, -0.000879097, -0.000856349, -0.000823701, -0.000801883", \
+            "-0.000943622, -0.000925239, -0.000907935, -0.000879013, -0.000856191, -0.000823666, -0.000801834", \
+            "-0.00094299, -0.000924229, -0.000907747, -0.000878436, -0.000855934, -0.000823216, -0.000801225", \
+            "-0.00092986, -0.000919363, -0.00090284, -0.000874815, -0.000852429, -0.000820928, -0.000799036", \
+            "-0.000889244, -0.00089067, -0.000880084, -0.000865417, -0.000844986, -0.000814769, -0.000794144", \
+            "-0.00071215, -0.000781581, -0.000817643, -0.000832609, -0.000820858, -0.000804551, -0.000786523", \
+            "-0.000512761, -0.0005756, -0.000647912, -0.000736355, -0.000775168, -0.000780063, -0.000772863" \
           );
         }
       }
@@ -483,26 +490,26 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.105117, 0.126623, 0.147966, 0.190308, 0.232353, 0.315922, 0.399094", \
-            "0.0784548, 0.0997203, 0.12101, 0.16335, 0.205404, 0.288982, 0.372158", \
-            "0.0453371, 0.0635792, 0.0816768, 0.121438, 0.163347, 0.246938, 0.330127", \
-            "-0.0268432, -0.00714168, 0.0124048, 0.0512067, 0.0897581, 0.166444, 0.248358", \
-            "-0.101871, -0.0815032, -0.0614181, -0.0216154, 0.0179458, 0.0966648, 0.175077", \
-            "-0.216674, -0.195057, -0.174108, -0.133292, -0.0930782, -0.0130986, 0.0666608", \
-            "-0.373831, -0.350625, -0.328369, -0.285679, -0.244415, -0.163513, -0.0830723" \
+            "0.0827346, 0.0951585, 0.107535, 0.13221, 0.156848, 0.206088, 0.255311", \
+            "0.0684545, 0.079676, 0.0914951, 0.115823, 0.140403, 0.189639, 0.238868", \
+            "0.0503231, 0.0616458, 0.0728774, 0.0952319, 0.117492, 0.164413, 0.213561", \
+            "0.00795467, 0.0199048, 0.03171, 0.0551659, 0.078566, 0.125341, 0.172113", \
+            "-0.0306899, -0.0178568, -0.00546691, 0.0186239, 0.0424026, 0.0898409, 0.137316", \
+            "-0.0875058, -0.0728704, -0.0590587, -0.0330926, -0.00834227, 0.0397852, 0.0875899", \
+            "-0.164174, -0.147359, -0.13167, -0.102654, -0.0757176, -0.0252274, 0.0232859" \
           );
         }
         fall_transition (delay_data) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.127149, 0.153034, 0.178896, 0.230556, 0.282147, 0.385192, 0.488135", \
-            "0.1203, 0.148391, 0.17612, 0.229635, 0.281853, 0.385163, 0.488131", \
-            "0.109879, 0.13732, 0.164584, 0.218912, 0.273117, 0.381302, 0.487616", \
-            "0.115994, 0.139356, 0.162828, 0.209972, 0.263185, 0.369359, 0.475131", \
-            "0.122915, 0.145723, 0.169205, 0.217029, 0.265168, 0.364552, 0.469851", \
-            "0.137934, 0.158396, 0.179729, 0.225085, 0.27275, 0.370054, 0.468332", \
-            "0.15768, 0.17773, 0.198067, 0.239867, 0.283776, 0.377969, 0.475833" \
+            "0.127262, 0.153159, 0.179029, 0.230701, 0.2823, 0.385356, 0.488306", \
+            "0.120621, 0.148725, 0.1764, 0.229835, 0.282024, 0.385329, 0.488302", \
+            "0.110365, 0.137848, 0.165134, 0.219449, 0.273614, 0.381678, 0.487822", \
+            "0.116331, 0.139797, 0.163366, 0.210729, 0.263989, 0.370098, 0.475807", \
+            "0.123495, 0.146292, 0.169819, 0.217677, 0.265904, 0.365527, 0.470738", \
+            "0.140496, 0.160711, 0.181689, 0.226505, 0.273871, 0.370995, 0.469307", \
+            "0.167508, 0.187115, 0.20659, 0.246427, 0.288483, 0.380569, 0.477612" \
           );
         }
       }
@@ -541,13 +548,13 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "-0.000960696, -0.000948201, -0.00093764, -0.000921098, -0.000908661, -0.000891366, -0.000880109", \
-            "-0.000960175, -0.000947983, -0.000937329, -0.000921118, -0.000908564, -0.000891149, -0.000879895", \
-            "-0.000960284, -0.000947656, -0.000936986, -0.000920072, -0.000907915, -0.000890573, -0.000879478", \
-            "-0.000936093, -0.000932259, -0.000922501, -0.000906131, -0.000893514, -0.000875888, -0.00086495", \
-            "-0.000860037, -0.000876182, -0.000872325, -0.000869225, -0.000855607, -0.000840166, -0.000828736", \
-            "-0.000551907, -0.000631295, -0.000703085, -0.000774156, -0.000777213, -0.000773197, -0.000763355", \
-            "-0.000534035, -0.000521539, -0.000511247, -0.00050179, -0.000598756, -0.000673901, -0.000675352" \
+            "-0.000962001, -0.000943207, -0.000925915, -0.000896907, -0.000874075, -0.000841316, -0.000819318", \
+            "-0.0009618, -0.000942852, -0.000925909, -0.000896852, -0.000873956, -0.000841302, -0.000819375", \
+            "-0.000961026, -0.000942211, -0.000925651, -0.000896252, -0.000873661, -0.00084083, -0.000818752", \
+            "-0.000945227, -0.000936442, -0.000920633, -0.000891524, -0.000870287, -0.000837885, -0.000816675", \
+            "-0.000904292, -0.000906241, -0.000895846, -0.000882915, -0.000861284, -0.000831428, -0.000811846", \
+            "-0.0007213, -0.000794069, -0.000831877, -0.0008482, -0.000836776, -0.000821679, -0.000803854", \
+            "-0.000514017, -0.000578937, -0.000655286, -0.000748613, -0.000789679, -0.000795902, -0.000788675" \
           );
         }
       }
@@ -690,26 +697,26 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.12807, 0.149531, 0.170886, 0.213358, 0.255597, 0.339631, 0.423301", \
-            "0.101441, 0.122892, 0.144248, 0.186728, 0.228971, 0.313012, 0.396689", \
-            "0.0636972, 0.0824382, 0.102667, 0.144908, 0.187169, 0.271225, 0.354907", \
-            "-0.0081832, 0.0117671, 0.0316307, 0.0711658, 0.110519, 0.189976, 0.273672", \
-            "-0.0838186, -0.0633958, -0.043105, -0.00273189, 0.037465, 0.117531, 0.197343", \
-            "-0.199777, -0.178524, -0.157663, -0.116562, -0.0758054, 0.00538947, 0.0863807", \
-            "-0.357934, -0.335322, -0.313233, -0.270261, -0.228286, -0.145532, -0.0631115" \
+            "0.118381, 0.130523, 0.142704, 0.167153, 0.191667, 0.240783, 0.289949", \
+            "0.102318, 0.11441, 0.126573, 0.15102, 0.175536, 0.224659, 0.273829", \
+            "0.0786842, 0.0908573, 0.103064, 0.126772, 0.15073, 0.199755, 0.248932", \
+            "0.0352216, 0.0473494, 0.0595235, 0.0839556, 0.108451, 0.157526, 0.206649", \
+            "-0.000654791, 0.0114963, 0.0236134, 0.0478611, 0.0722004, 0.121077, 0.170093", \
+            "-0.0522791, -0.0392578, -0.0266715, -0.00202274, 0.0222788, 0.0707934, 0.119507", \
+            "-0.124235, -0.109076, -0.0949359, -0.0681922, -0.0427468, 0.00644929, 0.0549562" \
           );
         }
         fall_transition (delay_data) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.172568, 0.198618, 0.224575, 0.276304, 0.327895, 0.430892, 0.533789", \
-            "0.168925, 0.196638, 0.223496, 0.276, 0.327812, 0.430888, 0.53379", \
-            "0.15977, 0.187028, 0.214124, 0.268078, 0.321846, 0.429108, 0.533692", \
-            "0.159638, 0.184313, 0.208992, 0.261719, 0.314709, 0.420112, 0.52532", \
-            "0.166897, 0.191342, 0.215947, 0.265445, 0.315102, 0.418724, 0.523326", \
-            "0.183569, 0.20502, 0.22767, 0.275497, 0.324618, 0.424061, 0.524257", \
-            "0.217182, 0.235468, 0.25486, 0.296358, 0.341372, 0.438432, 0.538414" \
+            "0.169174, 0.194478, 0.219949, 0.27112, 0.322423, 0.425162, 0.52795", \
+            "0.166193, 0.192936, 0.219149, 0.270912, 0.322369, 0.425158, 0.527947", \
+            "0.15764, 0.184352, 0.211042, 0.264374, 0.317638, 0.423969, 0.527861", \
+            "0.157638, 0.181798, 0.206087, 0.258119, 0.310828, 0.415748, 0.520479", \
+            "0.164153, 0.187894, 0.211985, 0.260807, 0.310027, 0.413038, 0.51729", \
+            "0.179576, 0.200066, 0.221966, 0.268654, 0.317021, 0.41558, 0.515244", \
+            "0.210818, 0.227736, 0.246092, 0.285883, 0.329375, 0.424013, 0.522206" \
           );
         }
       }
@@ -748,13 +755,13 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.000194274, 0.000206465, 0.000216863, 0.000233624, 0.000246528, 0.000264961, 0.000277148", \
-            "0.000195399, 0.000207107, 0.000217036, 0.000234013, 0.000247111, 0.000265124, 0.000277827", \
-            "0.000199098, 0.000209254, 0.000220378, 0.000238205, 0.000250265, 0.000268982, 0.000280529", \
-            "0.000267765, 0.000281484, 0.000289176, 0.000305906, 0.000315791, 0.000335443, 0.000346756", \
-            "0.000439596, 0.000433749, 0.00042079, 0.00043485, 0.000445841, 0.000459256, 0.000471892", \
-            "0.00120682, 0.000933671, 0.000774741, 0.000692067, 0.000678723, 0.000674623, 0.000685312", \
-            "0.00317724, 0.00268389, 0.0022414, 0.00155382, 0.00117532, 0.0010408, 0.00103135" \
+            "0.000190164, 0.000200697, 0.000209672, 0.000224096, 0.000235134, 0.00025079, 0.000260862", \
+            "0.000191462, 0.000201473, 0.000211313, 0.000224649, 0.000235873, 0.000250766, 0.000261644", \
+            "0.000195229, 0.000206488, 0.000213288, 0.000229112, 0.000239139, 0.0002551, 0.000264314", \
+            "0.000261767, 0.000275674, 0.000281782, 0.000296515, 0.000307908, 0.000320831, 0.000329524", \
+            "0.000438074, 0.000428366, 0.000406785, 0.000425206, 0.000435952, 0.00044527, 0.000455983", \
+            "0.00121074, 0.000939485, 0.000781779, 0.000696938, 0.000672833, 0.000666485, 0.000676363", \
+            "0.00318276, 0.00269137, 0.00225037, 0.00156371, 0.00118164, 0.00102674, 0.000975301" \
           );
         }
       }
@@ -833,26 +840,26 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.131435, 0.152929, 0.174309, 0.216812, 0.259071, 0.343125, 0.426805", \
-            "0.104904, 0.126398, 0.147781, 0.19029, 0.232552, 0.316613, 0.400296", \
-            "0.0658733, 0.0853307, 0.106113, 0.148503, 0.190779, 0.274852, 0.358543", \
-            "-0.00811912, 0.0122086, 0.0324365, 0.072678, 0.112722, 0.193478, 0.277189", \
-            "-0.0846248, -0.0639114, -0.0433491, -0.00246276, 0.0382231, 0.119234, 0.199973", \
-            "-0.201155, -0.179719, -0.158646, -0.117169, -0.0760676, 0.00577694, 0.0873917", \
-            "-0.359807, -0.337083, -0.314883, -0.271745, -0.229652, -0.146711, -0.0641133" \
+            "0.12271, 0.135343, 0.147864, 0.172745, 0.197517, 0.246919, 0.296237", \
+            "0.106705, 0.119317, 0.131829, 0.156712, 0.181489, 0.230897, 0.280218", \
+            "0.0818101, 0.0947595, 0.107637, 0.132096, 0.156604, 0.205974, 0.255302", \
+            "0.0361138, 0.0488079, 0.0614395, 0.0866122, 0.111725, 0.161873, 0.211974", \
+            "-0.0012413, 0.0115338, 0.0241313, 0.0491013, 0.0739956, 0.123755, 0.173513", \
+            "-0.0547299, -0.0408902, -0.027687, -0.00219559, 0.0227058, 0.0720857, 0.121456", \
+            "-0.128589, -0.112585, -0.0976517, -0.0698189, -0.0436556, 0.00652261, 0.055703" \
           );
         }
         fall_transition (delay_data) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.169803, 0.195877, 0.22186, 0.27363, 0.325241, 0.428255, 0.531157", \
-            "0.167918, 0.194882, 0.221334, 0.273487, 0.325205, 0.428255, 0.531158", \
-            "0.160393, 0.18743, 0.214316, 0.267832, 0.321144, 0.427428, 0.531133", \
-            "0.15978, 0.184951, 0.21011, 0.262975, 0.315657, 0.42053, 0.525207", \
-            "0.165951, 0.190774, 0.215739, 0.265925, 0.316249, 0.419959, 0.524166", \
-            "0.181968, 0.203637, 0.226531, 0.274855, 0.324447, 0.424774, 0.525827", \
-            "0.215377, 0.233584, 0.252983, 0.294595, 0.339756, 0.437208, 0.537539" \
+            "0.166304, 0.191575, 0.217021, 0.268158, 0.319439, 0.422149, 0.524918", \
+            "0.164805, 0.190829, 0.21665, 0.268067, 0.319418, 0.422147, 0.524913", \
+            "0.158078, 0.184487, 0.2109, 0.263693, 0.316433, 0.421601, 0.524885", \
+            "0.157676, 0.182268, 0.206989, 0.259082, 0.311434, 0.415763, 0.519938", \
+            "0.163119, 0.187193, 0.2116, 0.26105, 0.310894, 0.413933, 0.517764", \
+            "0.17788, 0.198548, 0.220652, 0.267775, 0.316582, 0.415995, 0.516488", \
+            "0.209063, 0.225945, 0.244349, 0.284343, 0.328087, 0.423343, 0.522138" \
           );
         }
       }
@@ -891,13 +898,13 @@ library (ibcel_tt_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65");
           index_2 ("0.001, 0.0015, 0.002, 0.003, 0.004, 0.006, 0.008");
           values ( \
-            "0.000169387, 0.000181897, 0.000192527, 0.0002096, 0.000222666, 0.000240875, 0.000253479", \
-            "0.00017009, 0.000182066, 0.000193407, 0.000209596, 0.000222863, 0.000241104, 0.000253919", \
-            "0.000171736, 0.000185029, 0.000196272, 0.000212382, 0.000226367, 0.00024375, 0.000256514", \
-            "0.000234701, 0.000249842, 0.00025814, 0.000275696, 0.000289205, 0.000306177, 0.000317726", \
-            "0.00040315, 0.000397995, 0.000385452, 0.000401906, 0.000413747, 0.00042791, 0.000440866", \
-            "0.00117567, 0.000899523, 0.000739145, 0.000656933, 0.000644321, 0.000642045, 0.000653068", \
-            "0.00315391, 0.00265724, 0.00221129, 0.00151627, 0.00113163, 0.000992024, 0.000979617" \
+            "0.000164525, 0.000175165, 0.000184219, 0.000198748, 0.000209839, 0.000224981, 0.000235582", \
+            "0.000165331, 0.000175378, 0.00018533, 0.000198716, 0.000210033, 0.000225015, 0.000235933", \
+            "0.000166849, 0.000178447, 0.000188307, 0.000201625, 0.000214008, 0.000227965, 0.000238799", \
+            "0.000227471, 0.000242705, 0.00024926, 0.000264741, 0.000276592, 0.000289941, 0.000298866", \
+            "0.00040097, 0.000391676, 0.000369879, 0.000390099, 0.000401804, 0.000411879, 0.000423119", \
+            "0.00117898, 0.000904189, 0.00074435, 0.000659612, 0.000635797, 0.000630561, 0.000641419", \
+            "0.00315955, 0.00266545, 0.00222148, 0.00152897, 0.00114377, 0.000989139, 0.000943829" \
           );
         }
       }

@@ -158,3 +158,104 @@ test liberty-nan {a value that is not finite is refused} {
     catch {liberty::number nan} message
     set message
 } {liberty: 'nan' is not a number}
+
+# data arcs between differential events: A falls from 1.2 V over 1 to 2 ns
+# with A_N held, both outputs droop to 1.0 V, then Y falls at 0.8 V/ns, so
+# the input pair reaches 0.36 V at 1.3 ns and the output pair at 1.45 ns;
+# S and S_N droop together and part by 0.1 V at most
+proc differential_wave {} {
+    set wave [dict create]
+    for {set k 0} {$k <= 40} {incr k} {
+        set t [expr {$k * 0.05e-9}]
+        set a [expr {$t <= 1e-9 ? 1.2 : 1.2 - 1.2 * ($t - 1e-9) / 1e-9}]
+        if {$t <= 0.5e-9} {
+            set y 1.2
+            set y_n 1.2
+        } elseif {$t <= 1e-9} {
+            set y [expr {1.2 - 0.2 * ($t - 0.5e-9) / 0.5e-9}]
+            set y_n $y
+        } else {
+            set y [expr {1.0 - 0.8 * ($t - 1e-9) / 1e-9}]
+            set y_n 1.0
+        }
+        set s [expr {$t <= 0.5e-9 ? 1.2 : 1.2 - ($t - 0.5e-9) / 1.5e-9}]
+        set s_n [expr {$t <= 0.5e-9 ? 1.2 : $s + 0.1 * ($t - 0.5e-9) / 1.5e-9}]
+        foreach name {time v(a) v(a_n) v(y) v(y_n) v(s) v(s_n)} value [list $t $a 1.2 $y $y_n $s $s_n] {
+            dict lappend wave $name $value
+        }
+    }
+    return $wave
+}
+
+test differential-inside {the output pair reaches 0.30 VDD 10 ps inside the evaluate phase} {
+    near [measure::differential [differential_wave] v(a) v(a_n) v(y) v(y_n) 1.2 0.30 0.2e-9 1.46e-9] 0.15e-9
+} 1
+
+test differential-late {the output pair reaches 0.30 VDD 10 ps after the evaluate phase} {
+    list [catch {measure::differential [differential_wave] v(a) v(a_n) v(y) v(y_n) 1.2 0.30 0.2e-9 1.44e-9} message options] \
+        [dict get $options -errorcode] $message
+} {1 {MEASURE UNRESOLVED} {measure: v(y_n) - v(y) does not reach 0.36 V by 1.44e-09 s}}
+
+test differential-never {an output pair that droops together never resolves} {
+    list [catch {measure::differential [differential_wave] v(a) v(a_n) v(s) v(s_n) 1.2 0.30 0.2e-9 2e-9} message options] \
+        [dict get $options -errorcode]
+} {1 {MEASURE UNRESOLVED}}
+
+test differential-wrong-sign {an output pair of the wrong sign never resolves} {
+    list [catch {measure::differential [differential_wave] v(a) v(a_n) v(y_n) v(y) 1.2 0.30 0.2e-9 2e-9} message options] \
+        [dict get $options -errorcode]
+} {1 {MEASURE UNRESOLVED}}
+
+test differential-no-input {an input pair that never parts fails as a measurement, not as a miss} {
+    list [catch {measure::differential [differential_wave] v(a_n) v(a_n) v(y) v(y_n) 1.2 0.30 0.2e-9 2e-9} message options] \
+        [lindex [dict get $options -errorcode] 0]
+} {1 NONE}
+
+test data-deck-both-high {the data deck starts with both inputs high, holds the other input and loads both outputs} {
+    set corner [dict create name tt vdd 1.2 temp 25 section mos_tt vbias 0.7]
+    set decks [tables::clocked dcml_buf_1 [char::timing dcml_buf_1] $corner netlist.spice \
+        {A A_N CLK VBIAS Y Y_N VDD VSS} [file join $::ibcel_tests::here .. build tests data]]
+    set deck [lsearch -inline -index 1 $decks A_Y_data]
+    set setup [dict get $deck setup]
+    set sources [dict get $setup sources]
+    list [dict get $sources A_N] [dict get $sources A] [dict get $sources CLK] [dict get $setup load] \
+        [dict get $deck differential other] [dict get $deck differential other_output]
+} {1.2 {pwl(0 1.2 {start + clock_slew / 0.6} 1.2 {start + clock_slew / 0.6 + slew / 0.6} 0)} {pwl(0 0 {start} 0 {start + clock_slew / 0.6} 1.2)} {Y Y_N} A_N Y_N}
+
+test data-deck-text {the deck holds the other input at VDD and a load on each output} {
+    set corner [dict create name tt vdd 1.2 temp 25 section mos_tt vbias 0.7]
+    set decks [tables::clocked dcml_buf_1 [char::timing dcml_buf_1] $corner netlist.spice \
+        {A A_N CLK VBIAS Y Y_N VDD VSS} [file join $::ibcel_tests::here .. build tests data]]
+    set text [sim::deck [dict get [lsearch -inline -index 1 $decks A_N_Y_N_data] setup]]
+    list [regexp -line {^va a 0 1\.2$} $text] [regexp -all -line {^cload_y(_n)? y(_n)? 0 \{load\}$} $text]
+} {1 2}
+
+# a whole data table whose one point never resolves stops the characteriser
+proc data_table {output other_output until} {
+    set folder [file join $::ibcel_tests::here .. build tests data_table]
+    file mkdir $folder
+    set path [file join $folder point_0_0.txt]
+    set wave [differential_wave]
+    dict set wave i(vvdd) [lmap t [dict get $wave time] {expr {0.0}}]
+    set names [dict keys $wave]
+    set channel [open $path w]
+    puts $channel " [join $names]"
+    for {set k 0} {$k < [llength [dict get $wave time]]} {incr k} {
+        puts $channel [join [lmap name $names {format %.8e [lindex [dict get $wave $name] $k]}]]
+    }
+    close $channel
+    set point [dict create file $path params [dict create start 0.2e-9] load 0.001 slew 0.65]
+    set deck [dict create cell dcml_buf_1 name A_Y_data related A output $output edge fall \
+        differential [dict create other A_N other_output $other_output until $until] \
+        slews {0.65} loads {0.001} setup [dict create corner [dict create name tt] points [list $point]]]
+    char::delay_tables $deck 1.2
+}
+
+test data-table-resolves {a point that resolves inside the phase gives its delay} {
+    near [lindex [dict get [data_table Y Y_N 1.46e-9] delay values] 0 0] 0.15
+} 1
+
+test data-table-unresolved {a point inside the limits that never resolves stops the characteriser} {
+    catch {data_table S S_N 2e-9} message
+    set message
+} {char: dcml_buf_1 A_Y_data at tt: the output pair never reaches 0.30 VDD within the evaluate phase at 0.65 ns and 1.0 fF, inside max_transition and max_capacitance}

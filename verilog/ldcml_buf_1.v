@@ -12,9 +12,9 @@ module ldcml_buf_1 (A, A_N, CLK, VBIAS, Y, Y_N);
   assign Y_N = !CLK | A_N;
   specify
     (CLK => Y) = (0.0504, 0.2844);
-    (A => Y) = 0.2134;
+    (A => Y) = 0.1672;
     (CLK => Y_N) = (0.0500, 0.2823);
-    (A_N => Y_N) = 0.2168;
+    (A_N => Y_N) = 0.1727;
   endspecify
 endmodule
 `endcelldefine
