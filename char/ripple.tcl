@@ -4,16 +4,21 @@
 # chain's 50 % crossings; the check is a bound instead. At each depth, the
 # arrival that OpenSTA gives from our Liberty must be no earlier than the
 # time at which the extracted chain's differential output first reaches
-# 0.30 VDD in ngspice.
+# 0.30 VDD in ngspice. Every depth that the depth rule allows is gated, and
+# two more are reported.
 #
 #   tclsh char/ripple.tcl REPORT.md
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here char.tcl]
+source [file join $here rule.tcl]
 
 namespace eval ripple {
-    # chains that the depth rule allows: D is dcml_buf_1, L is ldcml_buf_1
-    variable mixes {DDDLDDD DDLDDLD DLDLDLD LLLLLLL}
+    # chains of the depth rule's mixes, two stages past its limit: D is
+    # dcml_buf_1, L is ldcml_buf_1
+    variable rule [rule::read]
+    variable beyond 2
+    variable mixes [rule::mixes $rule [expr {[dict get $rule stages] + $beyond}]]
     variable cells {D dcml_buf_1 L ldcml_buf_1}
     variable threshold 0.30
 
@@ -209,24 +214,30 @@ proc ripple::parse_arrivals {log} {
     return $result
 }
 
-# rows {mix depth value simulated arrival pessimism met}, in order
-proc ripple::compare {simulated arrivals} {
+# rows {mix depth value simulated arrival pessimism met gated}, in order;
+# a depth past STAGES is reported and not gated
+proc ripple::compare {simulated arrivals stages} {
     set rows {}
     dict for {key time} $simulated {
         if {![dict exists $arrivals $key]} {
             error "ripple: OpenSTA reported no arrival for [join $key /]"
         }
         set arrival [dict get $arrivals $key]
+        set gated [expr {[lindex $key 1] <= $stages}]
         if {$time eq "never"} {
-            lappend rows [list {*}$key never $arrival never 0]
+            lappend rows [list {*}$key never $arrival never 0 $gated]
             continue
         }
         if {![measure::finite $time] || $time <= 0} {
             error "ripple: the simulated time of [join $key /] is '$time', not a time after the clock"
         }
-        lappend rows [list {*}$key $time $arrival [expr {$arrival / $time}] [expr {$arrival >= $time}]]
+        lappend rows [list {*}$key $time $arrival [expr {$arrival / $time}] [expr {$arrival >= $time}] $gated]
     }
     return $rows
+}
+
+proc ripple::gated {rows {gated 1}} {
+    return [lmap row $rows {expr {[lindex $row 7] == $gated ? $row : [continue]}}]
 }
 
 # the row with the least pessimism; a stage that never got its sign is
@@ -250,27 +261,34 @@ proc ripple::worst {rows} {
 
 proc ripple::report {results} {
     variable threshold
+    variable rule
+    set stages [dict get $rule stages]
     set lines [list "# Ripple check" "" \
-        "Written by `make ripple` (`char/ripple.tcl`). Each row compares the latest arrival that OpenSTA gives from our Liberty at a stage's output with the time at which the extracted chain's differential output first reaches [format %.2f $threshold] VDD in ngspice, both after the rising clock edge. Value 1 is the phase in which A_N falls (Y_N falls down the chain), value 0 the one in which A falls. D is dcml_buf_1 and L ldcml_buf_1; each chain drives one more stage. STA must never be early." ""]
+        "Written by `make ripple` (`char/ripple.tcl`). Each row compares the latest arrival that OpenSTA gives from our Liberty at a stage's output with the time at which the extracted chain's differential output first reaches [format %.2f $threshold] VDD in ngspice, both after the rising clock edge. The data arcs of the Liberty run between differential events, from the input pair's difference reaching [format %.2f $threshold] VDD to the output pair's. Value 1 is the phase in which A_N falls (Y_N falls down the chain), value 0 the one in which A falls. D is dcml_buf_1 and L ldcml_buf_1; each chain drives one more stage. STA must never be early at a depth that the depth rule allows ($stages stages per evaluate phase, at most [dict get $rule dcml_run] DCML stages before an LDCML, `char/depth_rule.txt`). The depths past it are reported and not gated." ""]
     dict for {corner rows} $results {
         lappend lines "## $corner" "" "| chain | depth | value | ngspice (ps) | OpenSTA (ps) | OpenSTA / ngspice | |" "|---|---:|---:|---:|---:|---:|---|"
         foreach row $rows {
-            lassign $row mix depth value time arrival pessimism met
+            lassign $row mix depth value time arrival pessimism met gated
+            set past [expr {$gated ? "" : ", past the rule"}]
             if {$time eq "never"} {
-                lappend lines [format "| %s | %d | %d | never | %.1f | | wrong sign |" $mix $depth $value [expr {$arrival * 1e3}]]
+                lappend lines [format "| %s | %d | %d | never | %.1f | | wrong sign%s |" $mix $depth $value [expr {$arrival * 1e3}] $past]
                 continue
             }
             lappend lines [format "| %s | %d | %d | %.1f | %.1f | %.2f | %s |" $mix $depth $value \
-                [expr {$time * 1e3}] [expr {$arrival * 1e3}] $pessimism [expr {$met ? "" : "early"}]]
+                [expr {$time * 1e3}] [expr {$arrival * 1e3}] $pessimism [expr {$met ? "[string range $past 2 end]" : "early$past"}]]
         }
-        set worst [worst $rows]
-        if {[lindex $worst 5] eq "never"} {
-            lappend lines "" [format "At %s a stage never reaches %.2f VDD of the right sign in its evaluate phase (first: %s, depth %d, value %d)." \
-                $corner $threshold [lindex $worst 0] [lindex $worst 1] [lindex $worst 2]] ""
-        } else {
-            lappend lines "" [format "Least pessimism at %s: %.2f (%s, depth %d, value %d)." $corner \
-                [lindex $worst 5] [lindex $worst 0] [lindex $worst 1] [lindex $worst 2]] ""
+        lappend lines ""
+        foreach gated {1 0} where [list "at depths 1 to $stages" "past the rule"] {
+            set worst [worst [gated $rows $gated]]
+            if {[lindex $worst 5] eq "never"} {
+                lappend lines [format "At %s %s a stage never reaches %.2f VDD of the right sign in its evaluate phase (first: %s, depth %d, value %d)." \
+                    $corner $where $threshold [lindex $worst 0] [lindex $worst 1] [lindex $worst 2]]
+            } else {
+                lappend lines [format "Least pessimism at %s %s: %.2f (%s, depth %d, value %d)." $corner $where \
+                    [lindex $worst 5] [lindex $worst 0] [lindex $worst 1] [lindex $worst 2]]
+            }
         }
+        lappend lines ""
     }
     return [join $lines \n]
 }
@@ -289,9 +307,9 @@ proc ripple::unlisted {results pending} {
     set result {}
     dict for {corner rows} $results {
         foreach row $rows {
-            lassign $row mix depth value time arrival pessimism met
+            lassign $row mix depth value time arrival pessimism met gated
             set key plan:ripple:$corner/$mix/$depth
-            if {!$met && $key ni $listed && "plan:ripple:$corner/$mix" ni $listed && $key ni $result} {
+            if {$gated && !$met && $key ni $listed && "plan:ripple:$corner/$mix" ni $listed && $key ni $result} {
                 lappend result $key
             }
         }
@@ -301,6 +319,7 @@ proc ripple::unlisted {results pending} {
 
 proc ripple::main {arguments} {
     variable root
+    variable rule
     if {[llength $arguments] != 1} {
         error "usage: tclsh char/ripple.tcl REPORT.md"
     }
@@ -319,7 +338,7 @@ proc ripple::main {arguments} {
             error "ripple: no Liberty at $library; run make lib CORNER=$name first"
         }
         set arrivals [arrivals $library $folder]
-        dict set results $name [compare $simulated $arrivals]
+        dict set results $name [compare $simulated $arrivals [dict get $rule stages]]
         puts "ripple: $name compared at [dict size $simulated] points"
     }
     set channel [open $output.part w]

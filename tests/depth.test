@@ -40,8 +40,9 @@ proc depth_case::rows {{changes {}}} {
     return $rows
 }
 
-# the stage limit and the sense depth, or the error
-proc depth_case::limits {rows} {
+# The stage limit and the sense depth, or the error. The rule is one that
+# every case holds, unless a case gives its own.
+proc depth_case::limits {rows {rule {1 1 1}}} {
     variable script
     variable folder
     file mkdir $folder
@@ -49,8 +50,15 @@ proc depth_case::limits {rows} {
     set channel [open $path w]
     puts $channel [join $rows \n]
     close $channel
-    if {[catch {exec awk -f $script $path} report]} {
-        return [list failed [lindex [split $report \n] 0]]
+    set options {}
+    foreach name {rule_stages rule_run rule_sense} value $rule {
+        if {$value ne ""} {
+            lappend options -v $name=$value
+        }
+    }
+    if {[catch {exec awk {*}$options -f $script $path} report]} {
+        set message [regexp -inline -line {^report\.awk: .*$} $report]
+        return [list failed [expr {$message eq "" ? [lindex [split $report \n] 0] : [lindex $message 0]}]]
     }
     if {![regexp {holds at most (.+?) stages, .* at depth (.+?) or less} $report -> stages sense]} {
         return [list failed "no limits in the report"]
@@ -139,3 +147,24 @@ test depth-row-twice {a row measured twice fails} {
 test depth-wrong-supply {a row run at another supply fails} {
     depth_case::limits [depth_case::rows {{extracted ss 2 1 4 vdd 1.2}}]
 } {failed {report.awk: row 100 ran at 1.2 V, not at the ss supply: extracted ss 2 1 1 4 0 1.2 0.54 0.7 0 1e-10}}
+
+# the depth rule
+test depth-rule-held {a chain limit of 5 and a sense depth of 6 hold a rule of 5 stages and sense at 4} {
+    depth_case::limits [depth_case::rows {{extracted tt 3 2 6 diff 0.359}}] {5 3 4}
+} {5 6}
+
+test depth-rule-stages {a chain limit of 5 does not hold a rule of 6 stages} {
+    depth_case::limits [depth_case::rows {{extracted tt 3 2 6 diff 0.359}}] {6 3 4}
+} {failed {report.awk: the depth rule (6 stages, sense at depth 4) is not held by the chains}}
+
+test depth-rule-sense {a sense depth of 6 does not hold a rule with the sense LDCML at 7} {
+    depth_case::limits [depth_case::rows {{extracted tt 3 2 6 diff 0.359}}] {5 3 7}
+} {failed {report.awk: the depth rule (5 stages, sense at depth 7) is not held by the chains}}
+
+test depth-rule-missing {no rule fails} {
+    depth_case::limits [depth_case::rows] {{} {} {}}
+} {failed {report.awk: no depth rule given (-v rule_stages=N -v rule_run=N -v rule_sense=N)}}
+
+test depth-rule-run {a rule of four DCML stages in a row is past what the chains try} {
+    depth_case::limits [depth_case::rows] {5 4 4}
+} {failed {report.awk: the rule allows 4 DCML stages in a row, which no chain of this study tries}}

@@ -56,6 +56,10 @@ function series(list, count, conjunction,    i, text) {
 }
 
 BEGIN {
+    if (rule_stages !~ /^[0-9]+$/ || rule_run !~ /^[0-9]+$/ || rule_sense !~ /^[0-9]+$/)
+        fail("no depth rule given (-v rule_stages=N -v rule_run=N -v rule_sense=N)")
+    if (rule_run > 3)
+        fail("the rule allows " rule_run " DCML stages in a row, which no chain of this study tries")
     stages = 12
     corners[1] = "tt"; corners[2] = "ss"
     supply["tt"] = 1.2; supply["ss"] = 1.08
@@ -150,6 +154,11 @@ END {
     printf " The three chains put LDCML stages at depths %s only, so no LDCML is tried at depth %s.\n", series(tried, tried_count, "and"), series(untried, untried_count, "or")
     print ""
 
+    # the rule that the ripple check and the block read
+    held = worst >= rule_stages && sense >= rule_sense
+    printf "The depth rule in `char/depth_rule.txt` allows %d stages per evaluate phase, at most %d DCML stages before an LDCML and a sense LDCML at depth %d or less. %s\n", rule_stages, rule_run, rule_sense, held ? "These chains hold it." : "These chains do not hold it, so the rule must be set again."
+    print ""
+
     # comparison
     print "## Against the schematic figures"
     print ""
@@ -191,5 +200,10 @@ END {
                     latched[dcml, stage] ? (feeds_sense("extracted", corner, dcml, stage) ? "yes" : "no") : ""
             }
         }
+    }
+
+    if (!held) {
+        print "report.awk: the depth rule (" rule_stages " stages, sense at depth " rule_sense ") is not held by the chains" > "/dev/stderr"
+        exit 1
     }
 }

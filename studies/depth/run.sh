@@ -78,4 +78,6 @@ for cells in extracted schematic; do
         grep '^chain ' "$run/$cells/$corner/chains.log" | sed "s/^chain /$cells $corner /" || true
     done
 done > "$run/rows.txt"
-awk -f "$here/report.awk" "$run/rows.txt"
+rule=$(tclsh "$root/char/rule.tcl")
+read -r _ rule_stages _ rule_run _ rule_sense <<< "$rule"
+awk -v rule_stages="$rule_stages" -v rule_run="$rule_run" -v rule_sense="$rule_sense" -f "$here/report.awk" "$run/rows.txt"

@@ -48,19 +48,29 @@ The committed views in `lef/`, `cdl/`, `verilog/` and `lib/` are rebuilt by `mak
 
 ## Characterisation
 
-`char/char.tcl` writes the Liberty of every drawn cell at one corner of the specification (tt: mos_tt, 1.20 V, 25 C; ss: mos_ss, 1.08 V, 125 C, both with VBIAS at 0.7 V). It simulates, in ngspice, the very netlists that signoff re-simulates (`signoff extract`), with one deck for each table and one worker for each core (`nproc`), each in its own folder under `build/char/`. Every point of a table stops once its output has finished the measured edge. Delay is taken at 50 % and slew from 20 % to 80 %, from a straight input ramp.
+`char/char.tcl` writes the Liberty of every drawn cell at one corner of the specification (tt: mos_tt, 1.20 V, 25 C; ss: mos_ss, 1.08 V, 125 C, both with VBIAS at 0.7 V). It simulates, in ngspice, the very netlists that signoff re-simulates (`signoff extract`), with one deck for each table and one worker for each core (`nproc`), each in its own folder under `build/char/`. Every point of a table stops once its output has finished the measured edge. Delay is taken at 50 % and slew from 20 % to 80 %, from a straight input ramp, on every arc but the current-mode data arcs.
 
 | cell | arcs | index |
 |---|---|---|
 | inv_1 | A to Y, rise and fall | the kit's 7 by 7: input slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF |
 | dcml_buf_1, ldcml_buf_1 | CLK rising to the output that falls (evaluate), CLK falling to it rising (precharge) | CLK slew 0.0186 to 0.3 ns, load 1 to 8 fF |
-| dcml_buf_1, ldcml_buf_1 | A to Y and A_N to Y_N, falling, from a both-high start with the input falling after CLK has risen | data slew 0.0186 to 0.65 ns, load 1 to 8 fF |
+| dcml_buf_1, ldcml_buf_1 | A to Y and A_N to Y_N, falling, from a both-high start with the input falling after CLK has risen, between differential events | data slew 0.0186 to 0.65 ns, load 1 to 8 fF on both outputs |
 
-A current-mode output's `max_capacitance` is 8 fF and CLK's `max_transition` 0.3 ns, because larger values reach past the evaluate phase at ss. A data arc's delay is negative at slow input slews, where the output crosses 50 % before the input does, and it is written as measured. signoff does not simulate these arcs; they are checked against extracted chains by the ripple check. Pin capacitance comes from the charge over the swing, leakage from each input state, and internal energy from the supply charge less the load's C V squared and leakage. The Verilog models carry a `specify` block whose delays come from the typical Liberty.
+A current-mode output's `max_capacitance` is 8 fF and CLK's `max_transition` 0.3 ns, because larger values reach past the evaluate phase at ss.
+
+In a chain both outputs of a stage droop from the clock edge on, because the tail current runs through both branches while both inputs are still high. The 50 % crossing of one output is therefore the wrong event for a data arc, and the data arcs run between differential events instead. For A to Y, the delay runs from the time at which A_N - A reaches 0.30 VDD to the time at which Y_N - Y reaches 0.30 VDD, with A_N held at VDD and the table's load on both outputs. It is negative where the output pair leads the input pair, which happens at slow input slews because the pair has gain, and it is written as measured. The slew of a data arc is that of the falling output, from 20 % to 80 %. A point whose output pair has not reached 0.30 VDD 1 ns after the clock's 50 % point (the evaluate phase at 500 MHz) stops the characteriser, so every point inside `max_transition` (0.65 ns on A and A_N) and `max_capacitance` resolves. The Liberty's header comment says the same. signoff does not simulate these arcs; they are checked against extracted chains by the ripple check. Pin capacitance comes from the charge over the swing, leakage from each input state, and internal energy from the supply charge less the load's C V squared and leakage. The Verilog models carry a `specify` block whose delays come from the typical Liberty.
 
 ## Chain checks
 
-signoff simulates neither the current-mode data arcs nor our way of measuring energy, so both have checks of our own on extracted chains. `make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the mixes that the depth rule allows (at most three DCML stages before an LDCML) and compares, at each depth from 1 to 7 and at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells and finds how deep a chain may go: at most 5 stages, and the LDCML that feeds the exit at depth 4 or less (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with C V squared worked out by hand.
+signoff simulates neither the current-mode data arcs nor our way of measuring energy, so both have checks of our own on extracted chains. The depth rule is kept in one file, `char/depth_rule.txt`, which the ripple check and the depth study read (and the block will):
+
+| part | value |
+|---|---|
+| stages in one evaluate phase, DCML and LDCML together | 5 |
+| DCML stages in a row before an LDCML | 3 |
+| deepest LDCML that may feed dr2cmos_1 | 4 |
+
+`make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the four mixes of the rule (three, two, one and no DCML stages before each LDCML) and compares, at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early at a depth that the rule allows, and two depths past it are reported without being gated. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells, finds how deep a chain may go and fails when the rule is not held (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with a hand calculation of C V squared.
 
 ## Make targets
 
@@ -70,9 +80,10 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 | `make lib CORNER=tt` | the Liberty of one corner, `build/lib/ibcel_tt_1p20V_25C.lib` (`ss`: `ibcel_ss_1p08V_125C.lib`) |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only` on that check, every cell |
 | `make wiring` | each net's wiring capacitance of the current-mode cells, `reports/wiring.md` |
-| `make ripple` | the current-mode data arcs against extracted chains at depths 1 to 7, `reports/ripple.md`; fails on a miss that `signoff/pending` does not list |
-| `make energy-check` | the energy bench on stand-in cells of capacitors, against C V squared by hand within 2 % |
-| `make depth` | mixed DCML and LDCML chains of extracted cells, `reports/depth.md` |
+| `make ripple` | the current-mode data arcs against extracted chains at every depth that the depth rule allows and two past it, `reports/ripple.md`; fails on a miss at an allowed depth that `signoff/pending` does not list |
+| `make energy-check` | the energy bench on stand-in cells of capacitors, against a hand calculation of C V squared, within 2 % |
+| `make depth` | mixed DCML and LDCML chains of extracted cells, `reports/depth.md`; fails when the depth rule is not held |
+| `make fault-patches` | writes the planted faults of `tests/faults/` from the sources as they are (`tests/faults/write.tcl`) |
 | `make kit-compare` | our inv_1 against the kit's at the kit's index points, `reports/inv_1_vs_kit.md` |
 | `make test-unit` | tcltest unit tests, closing with `N passed, N failed` |
 | `make test` | unit tests, `signoff run signoff/ibcel.toml`, then `signoff/pending` |

@@ -23,6 +23,8 @@ The 0.08 V bound is the one the schematic study's rule was drawn with. Its table
 
 On extracted cells one evaluate phase holds at most 5 stages, DCML and LDCML together, and the LDCML stage that feeds dr2cmos_1 sits at depth 4 or less. The three chains put LDCML stages at depths 2, 3, 4, 6, 8, 9, 10 and 12 only, so no LDCML is tried at depth 5, 7 or 11.
 
+The depth rule in `char/depth_rule.txt` allows 5 stages per evaluate phase, at most 3 DCML stages before an LDCML and a sense LDCML at depth 4 or less. These chains hold it.
+
 ## Against the schematic figures
 
 | DCML before each LDCML | corner | schematic study, static input | schematic cells, precharged input | extracted cells, precharged input |
