@@ -21,7 +21,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check clean
+.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check fault-patches clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -102,6 +102,10 @@ depth: $(CURRENT_MODE:%=build/extracted/%.spice)
 # energy bench against C V squared on stand-in cells
 energy-check:
 	tclsh benches/energy/check.tcl
+
+# planted faults of tests/faults, written from the sources
+fault-patches:
+	tclsh tests/faults/write.tcl
 
 # unit tests, sign-off, then the pending list; all three run, and the first failure is the result
 test: all
