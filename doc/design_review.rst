@@ -46,7 +46,8 @@ run that does not exist yet has a row in ``signoff/pending``.
      - the function is written on the input that falls, with falling arcs
        from a both-high start
      - ``make ripple`` against extracted chains at tt and ss, made one-sided
-       by R10; its misses are the ``plan:ripple`` rows
+       by R10 and measured between differential events since R15; its
+       misses are the ``plan:ripple`` rows
    * - R4
      - sense flip-flop fed below threshold
      - a third DCML stage's high side at ss (0.41 V) is below the NMOS
@@ -135,10 +136,9 @@ tt and ss or by reading the generator and the kit's technology LEF.
      - a one-sided ripple check: STA's arrival no earlier than the extracted
        chain's 0.30 VDD point, depths 1 to 7, tt and ss, negative table
        values written as measured
-     - ``make ripple`` over depths 1 to 7 at both corners, with unit cases
-       just past the bound and the worst depth in both orders; OpenSTA is
-       early at some depths and deep chains lose their sign for a 1, listed
-       as the ``plan:ripple`` rows
+     - ``make ripple`` at both corners, with unit cases just past the bound
+       and the worst depth in both orders; since R15 it gates the depths that
+       the depth rule allows and reports two past it (see R15)
    * - R11
      - the A/A_N fault changes only the schematic
      - the generator draws from coordinates and terminal boxes, so swapping
@@ -229,3 +229,97 @@ run again on extracted cells.
        cells have their wiring capacitors removed are symmetric again, so
        the layouts' unequal Y and Y_N wiring sets the limit (pending:
        ``plan:depth:balance``)
+
+Third review, before sizing, the entry and exit cells and the block
+-------------------------------------------------------------------
+
+A second simulation of the landed Liberty, with decks of its own on the
+extracted netlists, agreed within 1 % at every evaluate, precharge, inv_1
+and pin-capacitance point it tried, and showed R15. One reviewer then read
+the next steps (sizing, cmos2dr_1 and dr2cmos_1, the block and the block in
+ngspice) and showed R16 to R20 with short OpenSTA, OpenROAD and ngspice
+probes on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 30 7 22 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - data arcs describe the bench, not the cell
+     - the A ramp began where the CLK ramp ended and the table moved one for
+       one with that choice; Y falls with A held high; STA was early on
+       chains from depth 2 (down to 0.57) and the arrival stopped growing
+       with depth
+     - high
+     - data arcs run from the input pair's difference reaching 0.30 VDD to
+       the output pair's, with the table load on both outputs; a point that
+       does not resolve within the evaluate phase stops the characteriser
+     - ``make ripple`` on the Liberty of ``make lib``: at the depths that
+       the depth rule allows (1 to 5) the least pessimism went from 0.72 to
+       0.92 at tt and from 0.64 to 0.76 at ss. STA is still early at depth 5
+       for a 1 in DDLDDLD at tt and ss and in LLLLLLL at ss, listed as
+       ``plan:ripple:tt/DDLDDLD/5``, ``plan:ripple:ss/DDLDDLD/5`` and
+       ``plan:ripple:ss/LLLLLLL/5``. Every point of the data tables resolved
+       within 1 ns at both corners, so ``max_transition`` of A and A_N stays
+       0.65 ns and ``max_capacitance`` 8 fF; the unit tests
+       ``differential-inside``, ``differential-late``, ``differential-never``,
+       ``data-table-unresolved`` and ``data-deck-both-high`` cover the
+       measurement
+   * - R16
+     - entry check pairs the wrong edges and ignores the DCML clock delay
+     - a plain ``set_data_check`` gave setup -0.91 ns on a correct input and
+       a hold that could never fail; paired right, an input launched at the
+       port's falling edge failed hold by 0.12 to 0.29 ns
+     - high
+     - edges paired explicitly (multicycle 1 and -1), every entry time taken
+       from the DCML clock's arrival at its pins, an input window stated by
+       the block
+     - pending: ``plan:block`` (the STA unit tests of each pairing and of an
+       input 90 ps into evaluate) and ``plan:block-spice`` (the late-input
+       run)
+   * - R17
+     - unequal routing of Y and Y_N is never bounded
+     - 2 fF more on the falling-side output of every stage of a DDDL lane
+       made the depth-4 LDCML latch the wrong sign at tt and ss
+     - high
+     - the cells of a lane are placed together, ``block/sta.tcl`` reports
+       each Y/Y_N pair's difference against a bound proven by a DDDL run,
+       and the block in ngspice carries each routed net's capacitance
+     - pending: ``plan:block`` (the pair report and the bound's run) and
+       ``plan:block-spice``
+   * - R18
+     - NWell islands without a tap in the first block
+     - without fill_1, placement left gaps of 2 to 21 sites and 10 to 15
+       NWell islands per block, most without a tap
+     - high
+     - ``klayout/merge_gds.py`` paints the NWell and pSD bands across every
+       gap until fill_1 exists, and tap_1 columns start at every row's
+       beginning, at most 38.4 um apart
+     - pending: ``ibcel:routed`` and ``plan:block`` (signoff's routed check
+       with LU.a, LU.b and each transistor's body in LVS)
+   * - R19
+     - sizing margin ignores the clock's max_transition
+     - a 0.3 ns clock edge lowered the loaded swing at ss by 0.08 to 0.12
+       VDD (ldcml_buf_1 0.421 to 0.331)
+     - medium
+     - each sizing candidate also keeps 0.30 VDD on the loaded rows at ss
+       with the clock at ``max_transition``, or ``max_transition`` is
+       lowered to what it holds
+     - pending: ``plan:sizing`` (``make sizing``, which reports both clock
+       edges)
+   * - R20
+     - the early-sense run cannot fail
+     - the depth-4 LDCML of a DDDL lane reaches 0.30 VDD 303 to 333 ps after
+       CLK at ss and sits at the rails 20 ps before CLK falls, so a sample
+       100 ps before the end of evaluate counts no error
+     - medium
+     - the early sample is placed before the driving stage's measured 0.30
+       VDD time at each corner
+     - pending: ``plan:review:R20`` (the exit bench's early-sense run, with
+       its error count)

@@ -60,7 +60,7 @@ test above-inside {1.9 % above passes} {
 
 test above-past {2.1 % above fails} {
     scaled dcml_buf_1_clock_fj 1.021
-} {{dcml_buf_1_clock_fj = 4.41072 against 4.32 by hand, +2.1 %}}
+} {{dcml_buf_1_clock_fj = 4.41072 against 4.32 expected, +2.1 %}}
 
 test below-inside {1.9 % below passes} {
     scaled ldcml_buf_1_supply_fj 0.981
@@ -68,7 +68,7 @@ test below-inside {1.9 % below passes} {
 
 test below-past {2.1 % below fails} {
     scaled ldcml_buf_1_supply_fj 0.979
-} {{ldcml_buf_1_supply_fj = 1.7622 against 1.8 by hand, -2.1 %}}
+} {{ldcml_buf_1_supply_fj = 1.7622 against 1.8 expected, -2.1 %}}
 
 test negative-fails {a supply term printed negative fails} {
     llength [scaled inv_1_fj -1]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Hand check of the energy bench. We run benches/energy.sp itself on stand-in
 # cells of capacitors and ideal switches, so its own meters and arithmetic are
-# judged against C V squared worked out by hand.
+# judged against a hand calculation of C V squared per cycle.
 
 namespace eval energy_check {
     variable here [file dirname [file normalize [info script]]]
@@ -10,7 +10,7 @@ namespace eval energy_check {
     variable tolerance 0.02
     variable vdd 1.2
 
-    # hand figures, fJ per stage per cycle at 1.2 V, where C V squared is 1.44 fJ per fF
+    # expected figures from C V squared, fJ per stage per cycle at 1.2 V (1.44 fJ per fF)
     # dcml_buf_1: 2 fF charged in 8 of 32 cycles, 3 fF of clock in every cycle
     # ldcml_buf_1: 5 fF charged in 8 of 32 cycles, 1 fF of clock in every cycle
     # inv_1: 3 fF charged in 16 of 32 cycles
@@ -61,7 +61,7 @@ proc energy_check::judge {figures} {
         }
         set off [expr {($value - $expected) / $expected}]
         if {abs($off) > $tolerance} {
-            lappend problems [format "%s = %g against %g by hand, %+.1f %%" $name $value $expected [expr {100 * $off}]]
+            lappend problems [format "%s = %g against %g expected, %+.1f %%" $name $value $expected [expr {100 * $off}]]
         }
     }
     return $problems
@@ -124,7 +124,7 @@ proc energy_check::main {} {
     lappend problems {*}[judge $figures]
 
     # table
-    puts [format "%-24s %12s %12s" figure printed "by hand"]
+    puts [format "%-24s %12s %12s" figure printed expected]
     dict for {name expected} $hand {
         set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "-"}]
         puts [format "%-24s %12s %12s" $name $value $expected]

@@ -1,4 +1,4 @@
-/* A kit-like library of one inverter, numbers chosen by hand */
+/* A kit-like library of one inverter, its numbers written for the test */
 library (kit) {
   time_unit : "1ns";
   voltage_unit : "1V";
