@@ -21,7 +21,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check fault-patches clean
+.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check fault-patches sizing clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -102,6 +102,10 @@ depth: $(CURRENT_MODE:%=build/extracted/%.spice)
 # energy bench against C V squared on stand-in cells
 energy-check:
 	tclsh benches/energy/check.tcl
+
+# sizing sweep of the current-mode cells, reports/sizing.md
+sizing: cells
+	tclsh studies/sizing/sweep.tcl reports/sizing.md
 
 # planted faults of tests/faults, written from the sources
 fault-patches:

@@ -1,0 +1,329 @@
+#!/usr/bin/env tclsh
+# Sizing sweep of dcml_buf_1 and ldcml_buf_1 for least energy. Each point
+# draws both cells at one set of widths, extracts them and runs the swing,
+# energy and delay benches (studies/sizing/point.sh, one core each). The
+# least-energy point that keeps every swing row with its margin becomes the
+# candidate default of each cell, and reports/sizing.md tables every point.
+#
+#   tclsh studies/sizing/sweep.tcl REPORT.md
+
+namespace eval sizing {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+
+    # um; a foot no wider than its bias device
+    variable pair_widths {0.15 0.20 0.30}
+    variable precharge_widths {0.15 0.20 0.30}
+    variable tail_widths {0.30 0.40 0.50 0.60}
+    variable foot_widths {0.15 0.30 0.50}
+
+    # Swing rows at 10 % over the specification's 0.30 VDD, because
+    # mismatch is not simulated yet, and the loaded rows at ss with the
+    # clock at its max_transition at the row itself.
+    variable margin 0.33
+    variable slow_clock_floor 0.30
+
+    variable cells {dcml_buf_1 ldcml_buf_1}
+    variable runs {tt ss slow_clock}
+}
+
+proc sizing::grid {} {
+    variable pair_widths
+    variable precharge_widths
+    variable tail_widths
+    variable foot_widths
+    set points {}
+    foreach wn $pair_widths {
+        foreach wp $precharge_widths {
+            foreach wtail $tail_widths {
+                foreach wfoot $foot_widths {
+                    if {$wfoot > $wtail + 1e-9} continue
+                    lappend points [dict create wn $wn wp $wp wtail $wtail wfoot $wfoot]
+                }
+            }
+        }
+    }
+    return $points
+}
+
+proc sizing::name {point} {
+    dict with point {}
+    return [format "wn%.2f_wp%.2f_tail%.2f_foot%.2f" $wn $wp $wtail $wfoot]
+}
+
+# Figures of one signoff sim printout: lines "BENCH CORNER: name=value, ..."
+# (with the swept settings after the corner, "swing ss edge=500p: ...")
+# give dict BENCH -> name -> value. A value that is no number, or a bench
+# run at another corner or with other settings, fails.
+proc sizing::figures {path corner {settings ""}} {
+    if {![file readable $path]} {
+        error "sizing: no bench printout $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) (\w+)((?: \w+=\S+)*): (.*)$} $line -> bench run_corner run_settings list]} continue
+        if {$run_corner ne $corner || [string trim $run_settings] ne $settings} {
+            error "sizing: $path: $bench ran at '[string trim "$run_corner $run_settings"]', not at '[string trim "$corner $settings"]'"
+        }
+        foreach item [split $list ,] {
+            set item [string trim $item]
+            if {![regexp {^(\w+)=(\S+)$} $item -> name value]} {
+                error "sizing: $path: cannot read '$item' of $bench"
+            }
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "sizing: $path: $bench $name is '$value', not a number"
+            }
+            dict set result $bench $name $value
+        }
+    }
+    return $result
+}
+
+proc sizing::figure {figures bench name path} {
+    if {![dict exists $figures $bench $name]} {
+        error "sizing: $path printed no $bench figure $name"
+    }
+    return [dict get $figures $bench $name]
+}
+
+# One cell's measurements at one point, from the point's printouts in
+# FOLDER: swing rows (the worse data value) at tt and ss, loaded rows at
+# ss with the slow clock, energy at tt and the evaluate delay at ss.
+proc sizing::measure {folder cell} {
+    set result {}
+    foreach run {tt ss slow_clock} corner {tt ss ss} settings {{} {} edge=500p} {
+        set path [file join $folder $run.txt]
+        set figures [figures $path $corner $settings]
+        set rows {}
+        foreach row {ratio loaded_ratio} {
+            if {$run eq "slow_clock" && $row eq "ratio"} continue
+            set zero [figure $figures swing ${cell}_${row}_zero $path]
+            set one [figure $figures swing ${cell}_${row}_one $path]
+            dict set result $run.$row [expr {min($zero, $one)}]
+        }
+        if {$run eq "tt"} {
+            foreach term {supply clock} {
+                dict set result energy.$term [figure $figures energy ${cell}_${term}_fj $path]
+            }
+            dict set result energy.total [figure $figures energy ${cell}_fj $path]
+            dict set result energy.inverter [figure $figures energy inv_1_fj $path]
+        }
+        if {$run eq "ss"} {
+            dict set result delay [figure $figures delay ${cell}_evaluate_ps $path]
+        }
+    }
+    return $result
+}
+
+# rows that a point misses, as text; none means the point may be chosen
+proc sizing::misses {measured} {
+    variable margin
+    variable slow_clock_floor
+    set result {}
+    foreach key {tt.ratio tt.loaded_ratio ss.ratio ss.loaded_ratio} {
+        if {[dict get $measured $key] < $margin} {
+            lappend result [format "%s %.3f under %.2f" $key [dict get $measured $key] $margin]
+        }
+    }
+    if {[dict get $measured slow_clock.loaded_ratio] < $slow_clock_floor} {
+        lappend result [format "slow_clock.loaded_ratio %.3f under %.2f" [dict get $measured slow_clock.loaded_ratio] $slow_clock_floor]
+    }
+    return $result
+}
+
+# the point of least energy among those with no miss: list of {point measured}
+proc sizing::least {entries} {
+    set best ""
+    foreach entry $entries {
+        lassign $entry point measured
+        if {[misses $measured] ne ""} continue
+        if {$best eq "" || [dict get $measured energy.total] < [dict get [lindex $best 1] energy.total]} {
+            set best $entry
+        }
+    }
+    if {$best eq ""} {
+        error "sizing: no point keeps every swing row"
+    }
+    return $best
+}
+
+# points with no miss that no other such point beats on both energy and delay
+proc sizing::front {entries} {
+    set kept [lmap entry $entries {expr {[misses [lindex $entry 1]] eq "" ? $entry : [continue]}}]
+    set result {}
+    foreach entry $kept {
+        set energy [dict get [lindex $entry 1] energy.total]
+        set delay [dict get [lindex $entry 1] delay]
+        set beaten 0
+        foreach other $kept {
+            set other_energy [dict get [lindex $other 1] energy.total]
+            set other_delay [dict get [lindex $other 1] delay]
+            if {$other_energy <= $energy && $other_delay <= $delay && ($other_energy < $energy || $other_delay < $delay)} {
+                set beaten 1
+                break
+            }
+        }
+        if {!$beaten} {
+            lappend result $entry
+        }
+    }
+    return [by_energy $result]
+}
+
+proc sizing::by_energy {entries} {
+    return [lsort -command {apply {{a b} {
+        set x [dict get [lindex $a 1] energy.total]
+        set y [dict get [lindex $b 1] energy.total]
+        expr {$x < $y ? -1 : $x > $y ? 1 : 0}
+    }}} $entries]
+}
+
+proc sizing::area {folder cell} {
+    set path [file join $folder build lef $cell.lef]
+    if {![file readable $path]} {
+        error "sizing: no LEF of $cell at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
+        error "sizing: the LEF of $cell at $path has no SIZE"
+    }
+    return [expr {$width * $height}]
+}
+
+# Runs point.sh for every point, WORKERS at a time, with a progress line
+# for each point done. A point that fails stops the sweep.
+proc sizing::run {points folder workers} {
+    variable here
+    variable queue $points
+    variable active 0
+    variable done 0
+    variable failure ""
+    variable total [llength $points]
+    while {[llength $queue] > 0 || $active > 0} {
+        while {$active < $workers && [llength $queue] > 0 && $failure eq ""} {
+            set point [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set target [file join $folder [name $point]]
+            set channel [open [list | [file join $here point.sh] $target \
+                [dict get $point wn] [dict get $point wp] [dict get $point wtail] [dict get $point wfoot] 2>@1] r]
+            fconfigure $channel -blocking 0
+            incr active
+            fileevent $channel readable [list sizing::collect $channel [name $point]]
+        }
+        vwait sizing::active
+        if {$failure ne ""} {
+            set queue {}
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+}
+
+proc sizing::collect {channel name} {
+    variable active
+    variable done
+    variable failure
+    variable total
+    variable output
+    append output($name) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}]} {
+        if {$failure eq ""} {
+            set failure "sizing: point $name failed: [string trim $output($name)]"
+        }
+    } else {
+        incr done
+        puts "sizing: $name done, $done of $total"
+    }
+    unset output($name)
+    incr active -1
+}
+
+proc sizing::report {results command seconds} {
+    variable margin
+    variable slow_clock_floor
+    set lines [list "# Sizing sweep" "" \
+        "Written by `$command` in $seconds s. Each point draws dcml_buf_1 and ldcml_buf_1 with the generator at the widths given (um, length 0.13, one bias device), extracts them with signoff and runs `benches/swing.sp` at tt and ss, `benches/energy.sp` at tt and `studies/sizing/delay.sp` at ss, then the swing bench again at ss with the clock at its max_transition (0.3 ns from 20 % to 80 %). Swing figures are the worse of the two data values, over VDD. A point may be chosen when every swing row keeps [format %.2f $margin] VDD at tt and ss and the loaded row keeps [format %.2f $slow_clock_floor] VDD with the slow clock; the others are marked with what they miss. Energy is per stage and cycle at tt (fJ), the delay is CLK rising to the falling output at 2 fF at ss (ps)." ""]
+    dict for {cell entries} $results {
+        lassign [least $entries] chosen measured
+        set chosen_name [name $chosen]
+        lappend lines "## $cell" "" \
+            [format "Least energy: %s, %.2f fJ per stage (%.2f from the supply and %.2f from the clock), %.2f times the inv_1 chain." \
+                $chosen_name [dict get $measured energy.total] [dict get $measured energy.supply] \
+                [dict get $measured energy.clock] [expr {[dict get $measured energy.total] / [dict get $measured energy.inverter]}]] ""
+        lappend lines "Pareto front of energy and delay among the points that may be chosen:" "" \
+            "| point | energy (fJ) | delay (ps) | area (um2) |" "|---|---:|---:|---:|"
+        foreach item [front $entries] {
+            lassign $item point front_measured
+            lappend lines [format "| %s | %.2f | %.1f | %.2f |" [name $point] [dict get $front_measured energy.total] \
+                [dict get $front_measured delay] [dict get $front_measured area]]
+        }
+        lappend lines "" "| wn | wp | tail | foot | area (um2) | supply | clock | energy | / inv_1 | swing tt | loaded tt | swing ss | loaded ss | loaded ss, slow clock | delay ss (ps) | misses |" \
+            "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"
+        foreach entry [by_energy $entries] {
+            lassign $entry point values
+            set missed [misses $values]
+            lappend lines [format "| %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.3f | %.3f | %.3f | %.3f | %.3f | %.1f | %s |" \
+                [dict get $point wn] [dict get $point wp] [dict get $point wtail] [dict get $point wfoot] [dict get $values area] \
+                [dict get $values energy.supply] [dict get $values energy.clock] [dict get $values energy.total] \
+                [expr {[dict get $values energy.total] / [dict get $values energy.inverter]}] \
+                [dict get $values tt.ratio] [dict get $values tt.loaded_ratio] [dict get $values ss.ratio] [dict get $values ss.loaded_ratio] \
+                [dict get $values slow_clock.loaded_ratio] [dict get $values delay] \
+                [expr {[name $point] eq $chosen_name ? "chosen" : [join $missed {; }]}]]
+        }
+        lappend lines ""
+    }
+    return [join $lines \n]
+}
+
+proc sizing::main {arguments} {
+    variable root
+    variable cells
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh studies/sizing/sweep.tcl REPORT.md"
+    }
+    set output [lindex $arguments 0]
+    if {[catch {exec nproc} workers] || ![string is integer -strict $workers] || $workers < 1} {
+        error "sizing: nproc gave no count of cores"
+    }
+    set started [clock seconds]
+    set folder [file join $root build sizing]
+    set points [grid]
+    puts "sizing: [llength $points] points on $workers workers"
+    run $points $folder $workers
+    set results {}
+    foreach cell $cells {
+        set entries {}
+        foreach point $points {
+            set target [file join $folder [name $point]]
+            set measured [measure $target $cell]
+            dict set measured area [area $target $cell]
+            lappend entries [list $point $measured]
+        }
+        dict set results $cell $entries
+    }
+    set text [report $results "make sizing" [expr {[clock seconds] - $started}]]
+    set channel [open $output.part w]
+    puts $channel $text
+    close $channel
+    file rename -force $output.part $output
+    foreach cell $cells {
+        lassign [least [dict get $results $cell]] chosen measured
+        puts [format "sizing: %s least energy at %s, %.2f fJ" $cell [name $chosen] [dict get $measured energy.total]]
+    }
+    puts "sizing: report written to $output in [expr {[clock seconds] - $started}] s"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sizing::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,100 @@
+namespace import -force tcltest::*
+
+source [file join [file dirname $::ibcel_tests::here] studies sizing sweep.tcl]
+set ::sizing_cases [file join $::ibcel_tests::here cases sizing]
+
+# a point that meets every row with room, changed by CHANGES (key value ...)
+proc sizing_point {energy {changes {}}} {
+    set measured [dict create tt.ratio 0.5 tt.loaded_ratio 0.7 ss.ratio 0.5 ss.loaded_ratio 0.5 \
+        slow_clock.loaded_ratio 0.4 energy.total $energy energy.supply 2.0 energy.clock 2.0 energy.inverter 4.0 \
+        delay 300.0 area 12.9]
+    return [dict merge $measured $changes]
+}
+
+# printouts
+test sizing-measure {a point's rows, energy and delay, the worse data value of each row} {
+    set measured [sizing::measure [file join $::sizing_cases point] dcml_buf_1]
+    list [dict get $measured tt.ratio] [dict get $measured ss.loaded_ratio] [dict get $measured slow_clock.loaded_ratio] \
+        [dict get $measured energy.total] [dict get $measured energy.clock] [dict get $measured delay]
+} {0.50328 0.513 0.43 8.3185 4.0477 301.5}
+
+test sizing-measure-latched {the same printouts give ldcml_buf_1 its own figures} {
+    set measured [sizing::measure [file join $::sizing_cases point] ldcml_buf_1]
+    list [dict get $measured ss.loaded_ratio] [dict get $measured slow_clock.loaded_ratio] [dict get $measured energy.total]
+} {0.421 0.331 9.8391}
+
+test sizing-garbled {a figure that is no number fails} {
+    catch {sizing::measure [file join $::sizing_cases garbled] dcml_buf_1} message
+    string map [list $::sizing_cases CASES] $message
+} {sizing: CASES/garbled/tt.txt: energy dcml_buf_1_clock_fj is '4.04.77', not a number}
+
+test sizing-short {a figure that the bench did not print fails} {
+    catch {sizing::measure [file join $::sizing_cases short] dcml_buf_1} message
+    string map [list $::sizing_cases CASES] $message
+} {sizing: CASES/short/tt.txt printed no swing figure dcml_buf_1_loaded_ratio_one}
+
+test sizing-missing {a point without its printouts fails} {
+    catch {sizing::measure [file join $::sizing_cases none] dcml_buf_1} message
+    string map [list $::sizing_cases CASES] $message
+} {sizing: no bench printout CASES/none/tt.txt}
+
+# the margin
+test sizing-margin-met {a swing row at exactly 0.33 VDD may be chosen} {
+    sizing::misses [sizing_point 5.0 {ss.ratio 0.33}]
+} {}
+
+test sizing-margin-missed {a swing row at 0.3299 VDD is refused} {
+    sizing::misses [sizing_point 5.0 {ss.ratio 0.3299}]
+} {{ss.ratio 0.330 under 0.33}}
+
+test sizing-slow-clock-missed {a loaded row at 0.2999 VDD with the slow clock is refused} {
+    sizing::misses [sizing_point 5.0 {slow_clock.loaded_ratio 0.2999}]
+} {{slow_clock.loaded_ratio 0.300 under 0.30}}
+
+test sizing-slow-clock-met {a loaded row at 0.30 VDD with the slow clock may be chosen} {
+    sizing::misses [sizing_point 5.0 {slow_clock.loaded_ratio 0.30}]
+} {}
+
+# the least energy
+test sizing-least-ascending {the least energy, given first} {
+    lindex [sizing::least [list [list first [sizing_point 4.9]] [list second [sizing_point 5.1]]]] 0
+} first
+
+test sizing-least-descending {the least energy, given last} {
+    lindex [sizing::least [list [list first [sizing_point 5.1]] [list second [sizing_point 4.9]]]] 0
+} second
+
+test sizing-least-refused {a cheaper point under the margin is passed over} {
+    lindex [sizing::least [list [list cheap [sizing_point 4.0 {tt.loaded_ratio 0.3299}]] [list kept [sizing_point 5.0]]]] 0
+} kept
+
+test sizing-least-none {no point that keeps every row fails} {
+    catch {sizing::least [list [list cheap [sizing_point 4.0 {tt.ratio 0.2}]]]} message
+    set message
+} {sizing: no point keeps every swing row}
+
+# the Pareto front
+test sizing-front-ascending {a point beaten on both energy and delay leaves the front, given first} {
+    lmap entry [sizing::front [list [list slow [sizing_point 5.1 {delay 320}]] [list fast [sizing_point 5.0 {delay 310}]] \
+        [list quick [sizing_point 5.5 {delay 250}]]]] {lindex $entry 0}
+} {fast quick}
+
+test sizing-front-descending {the same, given last} {
+    lmap entry [sizing::front [list [list quick [sizing_point 5.5 {delay 250}]] [list fast [sizing_point 5.0 {delay 310}]] \
+        [list slow [sizing_point 5.1 {delay 320}]]]] {lindex $entry 0}
+} {fast quick}
+
+test sizing-front-refused {a point under the margin is never on the front} {
+    lmap entry [sizing::front [list [list cheap [sizing_point 4.0 {ss.ratio 0.2 delay 100}]] [list kept [sizing_point 5.0]]]] {lindex $entry 0}
+} kept
+
+# the grid
+test sizing-grid {the sweep covers the pair, precharge, bias and foot ranges, with the foot no wider than the bias} {
+    set points [sizing::grid]
+    list [llength $points] [lindex $points 0] [lindex $points end]
+} {90 {wn 0.15 wp 0.15 wtail 0.30 wfoot 0.15} {wn 0.30 wp 0.30 wtail 0.60 wfoot 0.50}}
+
+test sizing-wrong-corner {a printout of the swing bench at tt where ss belongs fails} {
+    catch {sizing::measure [file join $::sizing_cases corner] dcml_buf_1} message
+    string map [list $::sizing_cases CASES] $message
+} {sizing: CASES/corner/ss.txt: swing ran at 'tt', not at 'ss'}
