@@ -311,8 +311,10 @@ probes on the extracted cells.
      - each sizing candidate also keeps 0.30 VDD on the loaded rows at ss
        with the clock at ``max_transition``, or ``max_transition`` is
        lowered to what it holds
-     - pending: ``plan:sizing`` (``make sizing``, which reports both clock
-       edges)
+     - ``make sizing`` (``studies/sizing/sweep.tcl``), which runs the loaded
+       rows at ss with the clock at 0.3 ns from 20 % to 80 % beside the
+       bench's own edge and passes over a point under 0.30 VDD there; the
+       unit test ``sizing-slow-clock-missed`` refuses 0.2999 VDD
    * - R20
      - the early-sense run cannot fail
      - the depth-4 LDCML of a DDDL lane reaches 0.30 VDD 303 to 333 ps after

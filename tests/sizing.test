@@ -98,3 +98,11 @@ test sizing-wrong-corner {a printout of the swing bench at tt where ss belongs f
     catch {sizing::measure [file join $::sizing_cases corner] dcml_buf_1} message
     string map [list $::sizing_cases CASES] $message
 } {sizing: CASES/corner/ss.txt: swing ran at 'tt', not at 'ss'}
+
+test sizing-plot {one mark for each point, a filled one where it may be chosen, and a ring round the chosen point} {
+    set kept {wn 0.30 wp 0.30 wtail 0.50 wfoot 0.15}
+    set cheap {wn 0.15 wp 0.15 wtail 0.30 wfoot 0.15}
+    set svg [sizing::plot [dict create dcml_buf_1 [list [list $kept [sizing_point 5.0]] [list $cheap [sizing_point 4.0 {tt.ratio 0.2}]]]]]
+    list [regexp -all {<circle [^>]*fill="steelblue"} $svg] [regexp -all {<circle [^>]*fill="none" stroke="steelblue"} $svg] \
+        [regexp -all {stroke="firebrick"} $svg]
+} {1 1 1}

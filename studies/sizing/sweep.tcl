@@ -3,7 +3,8 @@
 # draws both cells at one set of widths, extracts them and runs the swing,
 # energy and delay benches (studies/sizing/point.sh, one core each). The
 # least-energy point that keeps every swing row with its margin becomes the
-# candidate default of each cell, and reports/sizing.md tables every point.
+# candidate default of each cell; reports/sizing.md tables every point and
+# reports/sizing.svg plots energy against delay.
 #
 #   tclsh studies/sizing/sweep.tcl REPORT.md
 
@@ -283,11 +284,55 @@ proc sizing::report {results command seconds} {
     return [join $lines \n]
 }
 
+# Energy against delay of every point, one panel per cell, as SVG: a
+# point that may be chosen is filled, one that misses a row is hollow, and
+# the chosen point is ringed.
+proc sizing::plot {results} {
+    set width 360
+    set height 300
+    set margin 50
+    set panels [dict size $results]
+    set lines [list "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"[expr {$panels * $width}]\" height=\"$height\" font-family=\"sans-serif\" font-size=\"11\">" \
+        "<rect width=\"100%\" height=\"100%\" fill=\"white\"/>"]
+    set panel 0
+    dict for {cell entries} $results {
+        set energies [lmap entry $entries {dict get [lindex $entry 1] energy.total}]
+        set delays [lmap entry $entries {dict get [lindex $entry 1] delay}]
+        set e0 [expr {floor([tcl::mathfunc::min {*}$energies])}]
+        set e1 [expr {ceil([tcl::mathfunc::max {*}$energies])}]
+        set d0 [expr {50 * floor([tcl::mathfunc::min {*}$delays] / 50)}]
+        set d1 [expr {50 * ceil([tcl::mathfunc::max {*}$delays] / 50)}]
+        if {$e1 <= $e0} {set e1 [expr {$e0 + 1}]}
+        if {$d1 <= $d0} {set d1 [expr {$d0 + 50}]}
+        set left [expr {$panel * $width + $margin}]
+        set right [expr {($panel + 1) * $width - 15}]
+        set top 30
+        set bottom [expr {$height - $margin}]
+        lappend lines "<text x=\"[expr {($left + $right) / 2}]\" y=\"18\" text-anchor=\"middle\" font-size=\"13\">$cell</text>" \
+            "<rect x=\"$left\" y=\"$top\" width=\"[expr {$right - $left}]\" height=\"[expr {$bottom - $top}]\" fill=\"none\" stroke=\"black\"/>" \
+            "<text x=\"[expr {($left + $right) / 2}]\" y=\"[expr {$height - 12}]\" text-anchor=\"middle\">energy per stage at tt (fJ), $e0 to $e1</text>" \
+            "<text x=\"[expr {$left - 8}]\" y=\"[expr {($top + $bottom) / 2}]\" text-anchor=\"middle\" transform=\"rotate(-90 [expr {$left - 8}] [expr {($top + $bottom) / 2}])\">delay at 2 fF at ss (ps), $d0 to $d1</text>"
+        lassign [least $entries] chosen
+        foreach entry $entries energy $energies delay $delays {
+            set x [format %.1f [expr {$left + ($energy - $e0) / ($e1 - $e0) * ($right - $left)}]]
+            set y [format %.1f [expr {$bottom - ($delay - $d0) / ($d1 - $d0) * ($bottom - $top)}]]
+            set fill [expr {[misses [lindex $entry 1]] eq "" ? "steelblue" : "none"}]
+            lappend lines "<circle cx=\"$x\" cy=\"$y\" r=\"3\" fill=\"$fill\" stroke=\"steelblue\"><title>[name [lindex $entry 0]]</title></circle>"
+            if {[lindex $entry 0] eq $chosen} {
+                lappend lines "<circle cx=\"$x\" cy=\"$y\" r=\"7\" fill=\"none\" stroke=\"firebrick\" stroke-width=\"2\"/>"
+            }
+        }
+        incr panel
+    }
+    lappend lines "</svg>"
+    return [join $lines \n]\n
+}
+
 proc sizing::main {arguments} {
     variable root
     variable cells
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh studies/sizing/sweep.tcl REPORT.md"
+    if {[llength $arguments] != 1 || [file extension [lindex $arguments 0]] ne ".md"} {
+        error "usage: tclsh studies/sizing/sweep.tcl REPORT.md (the plot goes beside it as REPORT.svg)"
     }
     set output [lindex $arguments 0]
     if {[catch {exec nproc} workers] || ![string is integer -strict $workers] || $workers < 1} {
@@ -310,10 +355,14 @@ proc sizing::main {arguments} {
         dict set results $cell $entries
     }
     set text [report $results "make sizing" [expr {[clock seconds] - $started}]]
-    set channel [open $output.part w]
-    puts $channel $text
-    close $channel
-    file rename -force $output.part $output
+    set picture [file rootname $output].svg
+    append text "\n![Energy against delay of every point](" [file tail $picture] ")\n"
+    foreach {path content} [list $output $text $picture [plot $results]] {
+        set channel [open $path.part w]
+        puts -nonewline $channel $content
+        close $channel
+        file rename -force $path.part $path
+    }
     foreach cell $cells {
         lassign [least [dict get $results $cell]] chosen measured
         puts [format "sizing: %s least energy at %s, %.2f fJ" $cell [name $chosen] [dict get $measured energy.total]]

@@ -83,6 +83,7 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 | `make ripple` | the current-mode data arcs against extracted chains at every depth that the depth rule allows and two past it, `reports/ripple.md`; fails on a miss at an allowed depth that `signoff/pending` does not list |
 | `make energy-check` | the energy bench on stand-in cells of capacitors, against a hand calculation of C V squared, within 2 % |
 | `make depth` | mixed DCML and LDCML chains of extracted cells, `reports/depth.md`; fails when the depth rule is not held |
+| `make sizing` | the sizing sweep of dcml_buf_1 and ldcml_buf_1, `reports/sizing.md` (about 90 points, each one core for a minute or two) |
 | `make fault-patches` | writes the planted faults of `tests/faults/` from the sources as they are (`tests/faults/write.tcl`) |
 | `make kit-compare` | our inv_1 against the kit's at the kit's index points, `reports/inv_1_vs_kit.md` |
 | `make test-unit` | tcltest unit tests, closing with `N passed, N failed` |
