@@ -15,11 +15,12 @@ ibcel::family dcml_buf {
         wn {width 0.30}
         wp {width 0.50}
         wtail {width 0.50}
+        wfoot {width wtail}
         stack {count 1}
         l {length 0.13}
     }
     geometry {
-        set layout [ibcel::current_mode::layout $wn $wp $wtail $stack $l]
+        set layout [ibcel::current_mode::layout $wn $wp $wtail $wfoot $stack $l]
     }
     sites {[dict get $layout sites]}
     devices {[dict get $layout devices]}

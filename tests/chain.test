@@ -60,6 +60,30 @@ test chain-mirror-gates {gates are reflected in place} {
     dict get $::mirrored gates
 } {VBIAS 1.095 CLK 0.585}
 
+# a narrower foot
+set ::narrow [ibcel::chain TAIL {{NB# VBIAS 1} {NF CLK 1 0.15}} VSS sg13_lv_nmos 0.5 0.13 1.31 1]
+
+test chain-narrow-shared {a foot under 0.30 um shares FOOT at its dogbone pitch, bottoms aligned} {
+    list [dict get $::narrow contacts] [dict get $::narrow devices] [dict get $::narrow links]
+} {{1.310 1.820 2.390} {NB1 sg13_lv_nmos {TAIL VBIAS FOOT} 0.5 0.13 1.565 y 0.665
+NF sg13_lv_nmos {FOOT CLK VSS} 0.15 0.13 2.105 y 0.665} {}}
+
+set ::split [ibcel::chain TAIL {{NB# VBIAS 1} {NF CLK 1 0.4}} VSS sg13_lv_nmos 0.6 0.13 1.31 1]
+
+test chain-split {a foot of 0.30 um or more and of another width gets its own FOOT contact, linked along the bottom of the shorter contact} {
+    list [dict get $::split nodes] [dict get $::split contacts] [dict get $::split gates] [dict get $::split links]
+} {{TAIL FOOT FOOT VSS} {1.310 1.820 2.330 2.840} {VBIAS 1.565 CLK 2.585} {{m1 FOOT 1.740 0.835 2.410 0.995}}}
+
+test chain-split-bars {split contacts count once when copies are joined} {
+    set chain [ibcel::chain TAIL {{NB# VBIAS 1} {NF CLK 1 0.8}} VSS sg13_lv_nmos 1.2 0.13 1.31 2]
+    list [dict get $chain nodes] [lindex [ibcel::chain_bars $chain 1.275 {TAIL VSS}] 0] [dict get $chain links]
+} {{TAIL FOOT FOOT VSS FOOT FOOT TAIL} {bar FOOT 1.275 NB1.1.right NF.2.right} {{m1 FOOT 1.740 0.835 2.410 0.995} {m1 FOOT 3.270 0.835 3.940 0.995}}}
+
+test chain-split-mirror {a mirrored split chain keeps its link between the reflected contacts} {
+    set chain [ibcel::chain TAIL {{NB# VBIAS 1} {NF CLK 1 0.4}} VSS sg13_lv_nmos 0.6 0.13 0.33 1 1]
+    list [dict get $chain nodes] [dict get $chain contacts] [dict get $chain links]
+} {{VSS FOOT FOOT TAIL} {0.330 0.840 1.350 1.860} {{m1 FOOT 0.760 0.835 1.430 0.995}}}
+
 # refusals
 test chain-stage-count-zero {a stage of no devices is refused} {
     chain_error TAIL {{NB# VBIAS 0}} VSS sg13_lv_nmos 0.5 0.13 1.0 1

@@ -136,13 +136,83 @@ test ldcml-two-fingers {a tail of two fingers is refused in the latched layout} 
     plan_message ldcml_buf_1 {-wtail 0.8}
 } {ibcel: geometry of ldcml_buf_1 failed: ibcel: -wtail 0.8 needs 2 fingers of NMOS; the latched layout draws one}
 
-test dcml-wide-precharge {a PMOS 10 nm past the limit is refused, the limit drawn} {
-    list [plan_message dcml_buf_1 {-wp 1.03}] [dict get [ibcel::plan dcml_buf_1 {-wp 1.02}] options wp]
+test dcml-wide-precharge {a PMOS 10 nm past the limit over the clock bridge is refused, the limit drawn} {
+    list [plan_message dcml_buf_1 {-wp 0.77}] [dict get [ibcel::plan dcml_buf_1 {-wp 0.76}] options wp]
+} {{ibcel: geometry of dcml_buf_1 failed: ibcel: -wp 0.77 reaches past the PMOS row over the clock bridge; the current-mode layout holds at most 0.76 um} 0.76}
+
+test dcml-wide-precharge-spread {with two tail fingers a PMOS 10 nm past that layout's limit is refused, the limit drawn} {
+    list [plan_message dcml_buf_1 {-wtail 1.0 -wp 1.03}] [dict get [ibcel::plan dcml_buf_1 {-wtail 1.0 -wp 1.02}] options wp]
 } {{ibcel: geometry of dcml_buf_1 failed: ibcel: -wp 1.03 brings the P1 and P2 gates within 0.18 um of the A contact; the current-mode layout holds at most 1.02 um} 1.02}
+
+test dcml-symmetric {the pair, the precharge devices and the input contacts mirror each other about the middle of the cell} {
+    set plan [ibcel::plan dcml_buf_1 {}]
+    set middle [expr {[dict get $plan width] / 2.0}]
+    set x {}
+    foreach device [dict get $plan devices] {
+        dict set x [dict get $device name] [dict get $device x]
+    }
+    foreach line [dict get $plan wiring] {
+        if {[lindex $line 0] eq "contact" && [lindex $line 1] in {A A_N}} {
+            dict set x [lindex $line 1] [lindex $line 2]
+        }
+    }
+    lmap {left right} {N1 N2 P1 P2 A A_N} {
+        format %.3f [expr {[dict get $x $left] + [dict get $x $right] - 2 * $middle}]
+    }
+} {0.000 0.000 0.000}
+
+test dcml-clock-column {NF's gate lies under the clock bridge of P1 and P2} {
+    set plan [ibcel::plan dcml_buf_1 {}]
+    foreach device [dict get $plan devices] {
+        dict set x [dict get $device name] [dict get $device x]
+    }
+    expr {[dict get $x NF] >= [dict get $x P1] && [dict get $x NF] <= [dict get $x P2]}
+} 1
+
+test dcml-split-foot-sites {a foot of its own contact takes a ninth site} {
+    list [dict get [ibcel::plan dcml_buf_1 {-wtail 0.6 -wfoot 0.5}] sites] [dict get [ibcel::plan dcml_buf_1 {-wtail 0.6 -wfoot 0.15}] sites]
+} {9 8}
 
 test ldcml-wide-precharge {a latched PMOS 10 nm past the limit is refused, the limit drawn} {
     list [plan_message ldcml_buf_1 {-wp 0.58}] [dict get [ibcel::plan ldcml_buf_1 {-wp 0.57}] options wp]
-} {{ibcel: geometry of ldcml_buf_1 failed: ibcel: -wp 0.58 brings the PMOS strip within 0.14 um of the latch gate contacts; the latched layout holds at most 0.57 um} 0.57}
+} {{ibcel: geometry of ldcml_buf_1 failed: ibcel: -wp 0.58 reaches past the PMOS row over the latch gate contacts; the latched layout holds at most 0.57 um} 0.57}
+
+test ldcml-strip-height {the latched strip keeps one height at every width, so that narrow latch gates end under the clock bridge} {
+    lmap wp {0.15 0.30 0.50} {
+        set plan [ibcel::plan ldcml_buf_1 [list -wp $wp]]
+        set bottoms {}
+        foreach device [dict get $plan devices] {
+            if {[string match P* [dict get $device name]]} {lappend bottoms [dict get $device y]}
+        }
+        lsort -unique $bottoms
+    }
+} {2.415 2.415 2.415}
+
+# clocked foot
+test foot-follows-tail {the clocked foot takes the bias width unless given its own} {
+    lmap options {{} {-wtail 0.6} {-wtail 0.6 -wfoot 0.3}} {
+        lmap device [dict get [ibcel::plan dcml_buf_1 $options] devices] {
+            if {[dict get $device name] ni {NB1 NF}} continue
+            list [dict get $device name] [dict get $device w]
+        }
+    }
+} {{{NB1 0.50} {NF 0.50}} {{NB1 0.6} {NF 0.6}} {{NB1 0.6} {NF 0.3}}}
+
+test foot-limits {a foot just past each width limit is refused with its rule} {
+    lmap options {{-wfoot 0.14} {-wfoot 0.155} {-wfoot 0.152}} {plan_message dcml_buf_1 $options}
+} {{ibcel: -wfoot 0.14 um is below the kit's minimum width of 0.15 um} {ibcel: -wfoot 0.155 um is an odd multiple of 5 nm, which the kit's generator draws as 0.160 um; use a multiple of 10 nm} {ibcel: -wfoot 0.152 um is off the 5 nm grid}}
+
+test foot-fingers {a foot past the fingers each layout draws is refused, the widest drawn} {
+    list [plan_message dcml_buf_1 {-wfoot 1.59}] [dict get [ibcel::plan dcml_buf_1 {-wfoot 1.58}] options wfoot] \
+        [plan_message ldcml_buf_1 {-wfoot 0.80}] [dict get [ibcel::plan ldcml_buf_1 {-wfoot 0.79}] options wfoot]
+} {{ibcel: geometry of dcml_buf_1 failed: ibcel: -wfoot 1.59 needs 3 fingers of NMOS; the current-mode layout draws one or two} 1.58 {ibcel: geometry of ldcml_buf_1 failed: ibcel: -wfoot 0.80 needs 2 fingers of NMOS; the latched layout draws one} 0.79}
+
+test foot-split-fingers {a foot in two fingers beside a bias device in two} {
+    lmap device [dict get [ibcel::plan dcml_buf_1 {-wtail 1.0 -wfoot 0.6}] devices] {
+        if {[dict get $device name] ni {NB1 NF}} continue
+        list [dict get $device name] [dict get $device w] [llength [dict get $device fingers]]
+    }
+} {{NB1 1.0 2} {NF 0.6 2}}
 
 test family-body-unknown {a family that is not loaded is named in the error} {
     catch {ibcel::family_body absent_buf} message

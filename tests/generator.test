@@ -123,6 +123,9 @@ set ::current [run_magic {
     ibcel::cell ldcml_buf_1
     ibcel::views ldcml_buf_1
     file copy -force $ibcel::build/cdl/dcml_buf_1.cdl $ibcel::build/cdl/dcml_buf_1.default
+    ibcel::cell dcml_buf_1 -wfoot 0.15
+    ibcel::views dcml_buf_1
+    file copy -force $ibcel::build/cdl/dcml_buf_1.cdl $ibcel::build/cdl/dcml_buf_1.foot
     ibcel::cell dcml_buf_1 -wn 0.6 -wtail 1.0 -stack 2
     ibcel::views dcml_buf_1
     ibcel::load_families tests/cases/families
@@ -146,6 +149,10 @@ test current-mode-bias-pin {VBIAS is a Metal2 pin in the LEF} {
 test stacked-variant-cdl {the stacked variant's schematic has two bias devices in series and 1.0 um of tail} {
     lsearch -all -inline -regexp [split [read_text $::magic_build/cdl/dcml_buf_1.cdl] \n] {^MN(B|F)}
 } {{MNB1 TAIL VBIAS STACK1 VSS sg13_lv_nmos W=1u L=0.13u} {MNB2 STACK1 VBIAS FOOT VSS sg13_lv_nmos W=1u L=0.13u} {MNF FOOT CLK VSS VSS sg13_lv_nmos W=1u L=0.13u}}
+
+test narrow-foot-cdl {a foot of 0.15 um reaches the schematic, the bias device keeps its width} {
+    lsearch -all -inline -regexp [split [read_text $::magic_build/cdl/dcml_buf_1.foot] \n] {^MN(B|F)}
+} {{MNB1 TAIL VBIAS FOOT VSS sg13_lv_nmos W=0.5u L=0.13u} {MNF FOOT CLK VSS VSS sg13_lv_nmos W=0.15u L=0.13u}}
 
 test stacked-variant-width {the stacked variant is twelve sites wide} {
     lef_size dcml_buf_1

@@ -68,7 +68,21 @@ test stack-fraction {a stack of 1.5 is refused} {
     plan_error stack_probe_1 {-stack 1.5}
 } {ibcel: -stack must be a whole number of at least 1, got '1.5'}
 
+# a default that names another option
+test default-follows-option {wfoot follows wtail when not given, and keeps its own when given} {
+    list [dict get [ibcel::plan dcml_buf_1 {-wtail 0.7}] options wfoot] \
+        [dict get [ibcel::plan dcml_buf_1 {-wtail 0.7 -wfoot 0.2}] options wfoot]
+} {0.7 0.2}
+
+test default-follows-checked {a followed default is checked like a given width} {
+    plan_error dcml_buf_1 {-wtail 0.145}
+} {ibcel: -wtail 0.145 um is below the kit's minimum width of 0.15 um}
+
 # names
+test unknown-option-current {the current-mode options are named in the order of the description} {
+    plan_error dcml_buf_1 {-wbias 0.5}
+} {ibcel: unknown option '-wbias' for dcml_buf_1 (known: -wn, -wp, -wtail, -wfoot, -stack, -l)}
+
 test unknown-option {an unknown option names the known ones} {
     plan_error inv_1 {-wx 0.5}
 } {ibcel: unknown option '-wx' for inv_1 (known: -wn, -wp, -l)}

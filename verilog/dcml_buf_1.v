@@ -11,10 +11,10 @@ module dcml_buf_1 (A, A_N, CLK, VBIAS, Y, Y_N);
   assign Y = !CLK | A;
   assign Y_N = !CLK | A_N;
   specify
-    (CLK => Y) = (0.0459, 0.2621);
-    (A => Y) = 0.1422;
-    (CLK => Y_N) = (0.0461, 0.2655);
-    (A_N => Y_N) = 0.1322;
+    (CLK => Y) = (0.0600, 0.3236);
+    (A => Y) = 0.2076;
+    (CLK => Y_N) = (0.0600, 0.3237);
+    (A_N => Y_N) = 0.2077;
   endspecify
 endmodule
 `endcelldefine

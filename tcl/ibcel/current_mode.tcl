@@ -1,15 +1,18 @@
 # Layout of a current-mode gate: the differential pair N1 and N2, the tail
 # chain (NB1 to NBs over NF) between them, and the precharge devices P1 and
-# P2 over the pair. The outputs run up the two ends of the cell, so TAIL,
-# the gate contacts and the clock stay between them:
+# P2 side by side over the chain. The cell is mirror-symmetric about the
+# middle of the chain, so that Y and Y_N, and A and A_N, carry the same
+# wiring:
 #
+#   PMOS row                    P1 [Y_N CLK VDD] P2 [VDD CLK Y]
 #   NMOS row   N1 [Y_N A TAIL]  chain [TAIL VBIAS .. FOOT CLK VSS]  N2 [TAIL A_N Y]
-#   PMOS row   P1 [Y_N CLK VDD]                                     P2 [VDD CLK Y]
 #
-# TAIL crosses the chain on a Metal1 bar above the NMOS row. The clock
-# gates of P1, P2 and NF meet on a poly bridge over the PMOS row, which sits
-# low enough to keep the bridge off the VDD rail. The pins take Via1
-# windows on Metal2 tracks found by ibcel::template::reach.
+# TAIL crosses the chain on a Metal1 bar just over the NMOS row, and the
+# gate contacts take a band over the bar. NF's gate rises straight into a
+# short poly bridge of the two clock gates under the PMOS row. The outputs
+# run up the two ends of the cell and turn inwards to P1 and P2 above the
+# band. The pins take Via1 windows on Metal2 tracks found by
+# ibcel::template::reach.
 
 namespace eval ibcel::current_mode {
     # Y_N contact column. P1's active then keeps 0.18 um from the side, as
@@ -25,13 +28,185 @@ namespace eval ibcel::current_mode {
     # top of the PMOS active of the DCML layout, 0.07 um under the top of
     # the row, so that the clock bridge over it stays clear of the VDD rail
     variable p_top 2.92
+
+    # TAIL bar over the NMOS row, and the band of gate contacts over it
+    variable bar_low 1.275
+    variable band 1.695
 }
 
 proc ibcel::current_mode::um {value} {
     return [format %.3f $value]
 }
 
-proc ibcel::current_mode::layout {wn wp wtail stack l} {
+proc ibcel::current_mode::layout {wn wp wtail wfoot stack l} {
+    variable bar_low
+    variable band
+    set fingers [tail_fingers $wtail $wfoot 2 "the current-mode layout draws one or two"]
+    if {$fingers > 1} {
+        return [spread $wn $wp $wtail $wfoot $stack $l]
+    }
+    set g [dict create]
+    set devices {}
+    set wiring {}
+
+    # width from the NMOS row, which is symmetric about the middle of the chain
+    set stages [list [list NB# VBIAS $stack] [list NF CLK 1 $wfoot]]
+    set span [lindex [dict get [ibcel::chain TAIL $stages VSS sg13_lv_nmos $wtail $l 0 1] contacts] end]
+    set pitch_n [ibcel::template::pitch $wn $l]
+    set pitch_p [ibcel::template::pitch $wp $l]
+    set reach_n [expr {$span / 2 + 0.51}]
+    set side [expr {[ibcel::template::nmos_low $wn] ? 0.18 : 0.105}]
+    set sites [expr {int(ceil(2 * ($reach_n + $pitch_n + 0.15 + $side) / $ibcel::template::site_width - 1e-6))}]
+    set middle [expr {[ibcel::template::width $sites] / 2.0}]
+    dict set g sites $sites
+
+    # NMOS row
+    set chain [ibcel::chain TAIL $stages VSS sg13_lv_nmos $wtail $l [um [expr {$middle - $span / 2}]] 1]
+    set contacts [dict get $chain contacts]
+    set terminals [dict get $chain terminals]
+    set clk_x [dict get [dict get $chain gates] CLK]
+    set bias_gates [lsort -real [dict get [dict get $chain gates] VBIAS]]
+    set n1_tail [um [expr {$middle - $reach_n}]]
+    set n2_tail [um [expr {$middle + $reach_n}]]
+    set n1_gate [um [expr {$n1_tail - $pitch_n / 2}]]
+    set n2_gate [um [expr {$n2_tail + $pitch_n / 2}]]
+    set xl [um [expr {$n1_tail - $pitch_n}]]
+    set xr [um [expr {$n2_tail + $pitch_n}]]
+    lappend devices "N1 sg13_lv_nmos {Y_N A TAIL} $wn $l $n1_gate"
+    lappend devices [dict get $chain devices]
+    lappend devices "N2 sg13_lv_nmos {TAIL A_N Y} $wn $l $n2_gate"
+    lappend wiring {*}[dict get $chain links]
+    lappend wiring {*}[stubs $chain]
+    set tail_bar $bar_low
+    set first_terminal [dict get $terminals 0]
+    lappend wiring "bar TAIL $tail_bar N1.right $first_terminal"
+    lappend wiring "bar TAIL $tail_bar $first_terminal N2.left"
+    lappend wiring "rail VSS [dict get $terminals [expr {[llength $contacts] - 1}]]"
+
+    # PMOS row over the clock bridge
+    set pin_low [um [expr {$band - 0.08}]]
+    set pin_high [um [expr {$band + 0.21}]]
+    set bridge [um [expr {$band + 0.15 + 0.18}]]
+    set p_bottom [um [expr {$bridge + 0.13 + 0.07}]]
+    if {$p_bottom + [ibcel::diffusion_height $wp] > $ibcel::template::pmos_top + 1e-9} {
+        error "ibcel: -wp $wp reaches past the PMOS row over the clock bridge; the current-mode layout holds at most [format %.2f [expr {floor(($ibcel::template::pmos_top - $p_bottom) / 0.01 + 1e-6) * 0.01}]] um"
+    }
+    set p1_gate [um [expr {$middle - $pitch_p / 2}]]
+    set p2_gate [um [expr {$middle + $pitch_p / 2}]]
+    lappend devices "P1 sg13_lv_pmos {Y_N CLK VDD} $wp $l $p1_gate y $p_bottom"
+    lappend devices "P2 sg13_lv_pmos {VDD CLK Y} $wp $l $p2_gate y $p_bottom"
+    lappend wiring "rail VDD P1.right"
+
+    set jog_low [um [expr {max($p_bottom + 0.07, $pin_high + 0.18)}]]
+    set clk_top [um [expr {$jog_low - 0.18}]]
+
+    # clock: NF's gate rises into a short bridge of the two precharge gates
+    lappend wiring "poly CLK [um [expr {$clk_x - $l / 2}]] [gate_top $chain NF] [um [expr {$clk_x + $l / 2}]] [um [expr {$bridge + 0.13}]]"
+    lappend wiring "poly CLK [um [expr {min($p1_gate, $clk_x) - $l / 2}]] $bridge [um [expr {max($p2_gate, $clk_x) + $l / 2}]] [um [expr {$bridge + 0.13}]]"
+    # The CLK contact sits high, under the bridge, unless that would put
+    # it under the Y jog; then it takes the band like the bias contact.
+    set high [expr {$clk_x + 0.13 <= $middle + $pitch_p - 0.08 + 1e-9}]
+    set clk_pad [expr {$high ? [um [expr {$p_bottom - 0.07 - 0.15}]] : $band}]
+    lappend wiring "contact CLK $clk_x $clk_pad"
+
+    # bias gates joined at the band, Via1 on the nearest track left of CLK
+    foreach x $bias_gates {
+        lappend wiring "poly VBIAS [um [expr {$x - $l / 2}]] [gate_top $chain NB1] [um [expr {$x + $l / 2}]] $band"
+    }
+    if {[llength $bias_gates] > 1} {
+        lappend wiring "poly VBIAS [um [expr {[lindex $bias_gates 0] - $l / 2}]] [um [expr {$band - 0.065}]] [um [expr {[lindex $bias_gates end] + $l / 2}]] [um [expr {$band + 0.065}]]"
+    }
+    set bias_x [lindex $bias_gates end]
+    lappend wiring "contact VBIAS $bias_x $band"
+    set bias_high [expr {$clk_x - 0.31}]
+    set bias_low [expr {$bias_x - 0.48}]
+    lassign [ibcel::template::reach $sites $bias_low $bias_high $bias_x] x0 x1 bias_track
+    lassign [pin_span [expr {min($x0, $bias_x - 0.13)}] [expr {max($x1, $bias_x + 0.13)}] $bias_low $bias_high 0.30] bias_left bias_right
+    lappend wiring "m1 VBIAS $bias_left $pin_low $bias_right [um [expr {$pin_low + 0.30}]]"
+    set via_y [um [expr {$pin_low + 0.145}]]
+    lappend wiring "via1 VBIAS $bias_track $via_y"
+    # the Metal2 pin rises from its Via1 unless the Y_N jog lies under it
+    if {$bias_track - 0.105 >= $middle - $pitch_p + 0.08 - 1e-9} {
+        set m2_low [um [expr {$via_y - 0.145}]]
+    } else {
+        set m2_low [um [expr {$via_y + 0.145 - 0.69}]]
+    }
+    lappend wiring "pin VBIAS m2 [um [expr {$bias_track - 0.105}]] $m2_low [um [expr {$bias_track + 0.105}]] [um [expr {$m2_low + 0.69}]]"
+
+    set clk_low [expr {$bias_right + 0.18}]
+    set clk_high [expr {$clk_x + 0.31}]
+    lassign [ibcel::template::reach $sites $clk_low $clk_high $clk_x [list $bias_track]] x0 x1
+    lassign [pin_span [expr {min($x0, $clk_x - 0.13)}] [expr {max($x1, $clk_x + 0.13)}] $clk_low $clk_high 0.30 left] clk_left clk_right
+    if {$high} {
+        lappend wiring "pin CLK $clk_left [um [expr {$clk_top - 0.30}]] $clk_right $clk_top"
+    } else {
+        lappend wiring "pin CLK $clk_left $pin_low $clk_right [um [expr {$pin_low + 0.30}]]"
+    }
+
+    # A and A_N mirror each other: each gate rises beside its output and
+    # turns inwards to a contact on the band
+    set a_low [expr {$xl + 0.08 + 0.18}]
+    set a_high [expr {min($bias_left - 0.18, 2 * $middle - $clk_right - 0.18)}]
+    set a_pad [um [expr {max($n1_gate, $a_low + 0.13)}]]
+    set poly_room [expr {min([lindex $bias_gates 0] - $l / 2, 2 * $middle - $clk_x - $l / 2) - 0.18 - 0.15}]
+    if {$a_pad > $poly_room + 1e-9 || $a_pad + 0.13 > $a_high + 1e-9} {
+        error "ibcel: the A and A_N contacts of the current-mode layout find no room on the band beside the bias and clock contacts"
+    }
+    lassign [ibcel::template::reach $sites $a_low $a_high $a_pad] x0 x1
+    lassign [pin_span [expr {min($x0, $a_pad - 0.13)}] [expr {max($x1, $a_pad + 0.13)}] $a_low $a_high] a_left a_right
+    set an_pad [um [expr {2 * $middle - $a_pad}]]
+    # A split foot brings TAIL over FOOT twice, so the input contacts move
+    # up under the output jogs to keep TAIL under 0.93 fF.
+    if {[dict get $chain links] ne ""} {
+        set a_top $clk_top
+    } else {
+        set a_top $pin_high
+    }
+    set a_bottom [um [expr {$a_top - 0.29}]]
+    set a_y [um [expr {$a_top - 0.145}]]
+    lappend wiring "contact A $a_pad $a_y"
+    lappend wiring "poly A [um [expr {$n1_gate - $l / 2}]] $ibcel::template::nmos_top [um [expr {$n1_gate + $l / 2}]] [um [expr {$a_y + 0.065}]]"
+    lappend wiring "poly A [um [expr {$n1_gate - $l / 2}]] [um [expr {$a_y - 0.065}]] $a_pad [um [expr {$a_y + 0.065}]]"
+    lappend wiring "pin A $a_left $a_bottom $a_right $a_top"
+
+    # A_N's pin mirrors A's. Where both sit on the band beside a high CLK
+    # contact and A's comes within 0.30 um of the bias contact, A_N's
+    # reaches that much nearer the CLK pin, as far as the rules allow,
+    # because the CLK pin faces it over only part of its height.
+    set an_left [expr {2 * $middle - $a_right}]
+    set gap [expr {$bias_left - $a_right}]
+    if {$high && $a_top == $pin_high && $gap < 0.30 - 1e-9} {
+        set an_left [expr {max($clk_right + 0.18, $an_left - (0.30 - $gap))}]
+    }
+    set an_left [um $an_left]
+    lappend wiring "contact A_N $an_pad $a_y"
+    lappend wiring "poly A_N [um [expr {$n2_gate - $l / 2}]] $ibcel::template::nmos_top [um [expr {$n2_gate + $l / 2}]] [um [expr {$a_y + 0.065}]]"
+    lappend wiring "poly A_N $an_pad [um [expr {$a_y - 0.065}]] [um [expr {$n2_gate + $l / 2}]] [um [expr {$a_y + 0.065}]]"
+    lappend wiring "pin A_N $an_left $a_bottom [um [expr {2 * $middle - $a_left}]] $a_top"
+
+    # outputs up the ends of the pair, then inwards to the precharge
+    # contacts above the band
+    set n_bottom [expr {$ibcel::template::nmos_top - [ibcel::diffusion_height $wn] + 0.07}]
+    set jog_high [um [expr {$jog_low + 0.21}]]
+    set p1_out [expr {$middle - $pitch_p}]
+    set p2_out [expr {$middle + $pitch_p}]
+    lappend wiring "pin Y_N [um [expr {$xl - 0.08}]] [um $n_bottom] [um [expr {$xl + 0.08}]] $jog_high"
+    lappend wiring "pin Y_N [um [expr {$xl - 0.08}]] $jog_low [um [expr {$p1_out + 0.08}]] $jog_high"
+    lappend wiring "pin Y [um [expr {$xr - 0.08}]] [um $n_bottom] [um [expr {$xr + 0.08}]] $jog_high"
+    lappend wiring "pin Y [um [expr {$p2_out - 0.08}]] $jog_low [um [expr {$xr + 0.08}]] $jog_high"
+
+    dict set g devices [join $devices \n]
+    dict set g wiring [join $wiring \n]
+    return $g
+}
+
+# The arrangement for a tail of two fingers, whose chain copies share VSS
+# in the middle. P1 and P2 stand over the pair at the two ends, and their
+# clock gates meet NF's on a poly bridge over the PMOS row:
+#
+#   NMOS row   N1 [Y_N A TAIL]  chain [TAIL VBIAS .. CLK VSS CLK .. VBIAS TAIL]  N2 [TAIL A_N Y]
+#   PMOS row   P1 [Y_N CLK VDD]                                                 P2 [VDD CLK Y]
+proc ibcel::current_mode::spread {wn wp wtail wfoot stack l} {
     variable left
     variable pad_low
     variable bar_first
@@ -40,21 +215,19 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     set wiring {}
 
     # pair and chain positions
-    set fingers [ibcel::fingers $wtail nmos]
-    if {$fingers > 2} {
-        error "ibcel: -wtail $wtail needs $fingers fingers of NMOS; the current-mode layout draws one or two"
-    }
+    set fingers [tail_fingers $wtail $wfoot 2 "the current-mode layout draws one or two"]
     set pitch_n [ibcel::template::pitch $wn $l]
     set pitch_p [ibcel::template::pitch $wp $l]
 
     # N+ active that reaches below 0.695 um keeps 0.18 um from the right
     # side too, where a tap's pSD island may abut (pSD.d)
     set n_low [ibcel::template::nmos_low $wn]
+
     set xl $left
     set n1_gate [um [expr {$xl + $pitch_n / 2}]]
     set n1_tail [um [expr {$xl + $pitch_n}]]
     set chain_left [um [expr {max($n1_tail + 0.51, [first_track [expr {$xl + 0.365}]] + 0.365)}]]
-    set chain [ibcel::chain TAIL [list [list NB# VBIAS $stack] {NF CLK 1}] VSS sg13_lv_nmos \
+    set chain [ibcel::chain TAIL [list [list NB# VBIAS $stack] [list NF CLK 1 $wfoot]] VSS sg13_lv_nmos \
         $wtail $l $chain_left $fingers]
     set pitch_t [dict get $chain pitch]
     set chain_right [lindex [dict get $chain contacts] end]
@@ -69,7 +242,7 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     if {$fingers % 2 == 0} {
         set n2_tail [um [expr {max($chain_right + 0.51, [first_track [expr {$chain_right + 0.365}]] - $pitch_n + 0.365)}]]
     } else {
-        set an_pad [um [expr {$chain_right - $pitch_t / 2 + $l / 2 + 0.33}]]
+        set an_pad [um [expr {[lindex $clk_gates 0] + $l / 2 + 0.33}]]
         set n2_tail [um [expr {max($chain_right + 0.51, $an_pad + 0.39)}]]
     }
     set n2_gate [um [expr {$n2_tail + $pitch_n / 2}]]
@@ -99,6 +272,7 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     # nested bars of the chain copies, then TAIL over them
     lassign [ibcel::chain_bars $chain 1.275 {TAIL VSS}] bars next
     if {$bars ne ""} {lappend wiring $bars}
+    lappend wiring {*}[dict get $chain links]
     set tail_bar [um [expr {max($bar_first, $next)}]]
     lappend wiring "link TAIL N1.right $first_terminal"
     if {$fingers % 2 == 0} {
@@ -130,7 +304,7 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     set pin_low [um [expr {$pad_high - 0.08}]]
     set pin_high [um [expr {$pad_high + 0.21}]]
     foreach x $bias_gates {
-        lappend wiring "poly VBIAS [um [expr {$x - $l / 2}]] 1.165 [um [expr {$x + $l / 2}]] $pad_high"
+        lappend wiring "poly VBIAS [um [expr {$x - $l / 2}]] [gate_top $chain NB1] [um [expr {$x + $l / 2}]] $pad_high"
     }
     set runs [runs $bias_gates $pitch_t]
     foreach run $runs {
@@ -143,7 +317,7 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
     set bias_first [lindex $runs 0 0]
     set bias_last [lindex $runs end 0]
     foreach x $clk_gates {
-        lappend wiring "poly CLK [um [expr {$x - $l / 2}]] 1.165 [um [expr {$x + $l / 2}]] [um [expr {$bridge + 0.13}]]"
+        lappend wiring "poly CLK [um [expr {$x - $l / 2}]] [gate_top $chain NF] [um [expr {$x + $l / 2}]] [um [expr {$bridge + 0.13}]]"
     }
     set clk_x [lindex [lsort -real $clk_gates] end]
 
@@ -236,11 +410,19 @@ proc ibcel::current_mode::layout {wn wp wtail stack l} {
 }
 
 # A pin 0.29 um high from X0 to X1, widened to the Metal1 area rule (M1.d,
-# 0.09 um2) towards whichever side has room between LOW and HIGH.
-proc ibcel::current_mode::pin_span {x0 x1 low high {height 0.29}} {
+# 0.09 um2) towards FIRST while there is room between LOW and HIGH, then
+# towards the other side.
+proc ibcel::current_mode::pin_span {x0 x1 low high {height 0.29} {first right}} {
     set need [expr {0.005 * ceil(0.09 / $height / 0.005 - 1e-6)}]
     set short [expr {$need - ($x1 - $x0)}]
-    if {$short > 1e-9} {
+    if {$short > 1e-9 && $first eq "left"} {
+        set grow [expr {min($short, $x0 - $low)}]
+        set x0 [expr {$x0 - $grow}]
+        set x1 [expr {$x1 + ($short - $grow)}]
+        if {$x1 > $high + 1e-9} {
+            error "ibcel: a pin between x = [um $low] and [um $high] um cannot reach 0.09 um2 of Metal1"
+        }
+    } elseif {$short > 1e-9} {
         set grow [expr {min($short, $high - $x1)}]
         set x1 [expr {$x1 + $grow}]
         set x0 [expr {$x0 - ($short - $grow)}]
@@ -249,6 +431,45 @@ proc ibcel::current_mode::pin_span {x0 x1 low high {height 0.29}} {
         }
     }
     return [list [um $x0] [um $x1]]
+}
+
+# Metal1 over the inner contacts of a one-finger chain, which nothing else
+# wires, down from the contact's top to the Metal1 area rule (M1.d)
+proc ibcel::current_mode::stubs {chain} {
+    set lines {}
+    dict for {index terminal} [dict get $chain terminals] {
+        set net [lindex [dict get $chain nodes] $index]
+        if {$net in {TAIL VSS} || [lsearch -index 1 [dict get $chain links] $net] >= 0} continue
+        set x [lindex [dict get $chain contacts] $index]
+        set top [expr {[gate_top $chain [lindex [split $terminal .] 0]] - 0.07}]
+        lappend lines [format "m1 %s %.3f %.3f %.3f %.3f" $net [expr {$x - 0.13}] [expr {$top - 0.35}] [expr {$x + 0.13}] $top]
+    }
+    return $lines
+}
+
+# fingers of the tail chain, which takes the more of the bias and foot widths
+proc ibcel::current_mode::tail_fingers {wtail wfoot most reason} {
+    foreach {option width} [list -wtail $wtail -wfoot $wfoot] {
+        set fingers [ibcel::fingers $width nmos]
+        if {$fingers > $most} {
+            error "ibcel: $option $width needs $fingers fingers of NMOS; $reason"
+        }
+    }
+    return [expr {max([ibcel::fingers $wtail nmos], [ibcel::fingers $wfoot nmos])}]
+}
+
+# top of the diffusion of device NAME of a chain, where its gate lead starts
+proc ibcel::current_mode::gate_top {chain name} {
+    foreach line [split [dict get $chain devices] \n] {
+        lassign $line device model nets width length positions key bottom
+        if {$device ne $name} continue
+        if {$key ne "y"} {
+            return [um $ibcel::template::nmos_top]
+        }
+        set finger [expr {$width / [llength $positions]}]
+        return [um [expr {$bottom + [ibcel::diffusion_height $finger]}]]
+    }
+    error "ibcel: no device $name in the chain"
 }
 
 # the first Metal2 track at or right of X
@@ -284,24 +505,23 @@ proc ibcel::current_mode::runs {positions pitch} {
 # row, the Y_N jog with the contact of P4's gate, and the contact of P3's
 # gate. A narrow latch device may share a contact with a wider one because
 # its dogbone keeps its gate 0.07 um from the wider diffusion (Gat.d).
-proc ibcel::current_mode::latched {wn wp wtail stack l} {
+proc ibcel::current_mode::latched {wn wp wtail wfoot stack l} {
     variable pad_low
     set g [dict create]
     set devices {}
     set wiring {}
 
     # limits of this arrangement
-    set fingers [ibcel::fingers $wtail nmos]
-    if {$fingers > 1} {
-        error "ibcel: -wtail $wtail needs $fingers fingers of NMOS; the latched layout draws one"
-    }
+    set fingers [tail_fingers $wtail $wfoot 1 "the latched layout draws one"]
     if {[ibcel::diffusion_height $wn] > 0.455 + 1e-9} {
         error "ibcel: -wn $wn leaves no room for TAIL under the NMOS row; the latched layout holds at most 0.45 um"
     }
-    set p_bottom [um [expr {$ibcel::template::pmos_top - [ibcel::diffusion_height $wp]}]]
+    # The strip sits on the lowest line that clears the latch gate contacts,
+    # so that the latch gates end 0.18 um under the clock bridge at any width.
     set band_high 2.195
-    if {$p_bottom < $band_high + 0.08 + 0.14 - 1e-9} {
-        error "ibcel: -wp $wp brings the PMOS strip within 0.14 um of the latch gate contacts; the latched layout holds at most [format %.2f [expr {floor(($ibcel::template::pmos_top - $band_high - 0.22) / 0.01 + 1e-6) * 0.01}]] um"
+    set p_bottom [um [expr {$band_high + 0.08 + 0.14}]]
+    if {$p_bottom + [ibcel::diffusion_height $wp] > $ibcel::template::pmos_top + 1e-9} {
+        error "ibcel: -wp $wp reaches past the PMOS row over the latch gate contacts; the latched layout holds at most [format %.2f [expr {floor(($ibcel::template::pmos_top - $p_bottom) / 0.01 + 1e-6) * 0.01}]] um"
     }
     set band_mid 1.855
     set latch_w 0.15
@@ -310,8 +530,8 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     set pitch_n [ibcel::template::pitch $wn $l]
     set pitch_p [ibcel::template::pitch $wp $l]
     set pitch_l [ibcel::template::pitch $latch_w $l]
-    set chain_vss [expr {[ibcel::template::nmos_low $wtail] ? 0.33 : 0.255}]
-    set chain [ibcel::chain TAIL [list [list NB# VBIAS $stack] {NF CLK 1}] VSS sg13_lv_nmos \
+    set chain_vss [expr {[ibcel::template::nmos_low [expr {max($wtail, $wfoot)}]] ? 0.33 : 0.255}]
+    set chain [ibcel::chain TAIL [list [list NB# VBIAS $stack] [list NF CLK 1 $wfoot]] VSS sg13_lv_nmos \
         $wtail $l $chain_vss 1 1]
     set pitch_t [dict get $chain pitch]
     set contacts [dict get $chain contacts]
@@ -334,6 +554,8 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     lappend wiring "link TAIL $tail_terminal N1.left"
     lappend wiring "bar TAIL 0.44 N1.left N2.right"
     lappend wiring "rail VSS $vss_terminal"
+    lappend wiring {*}[dict get $chain links]
+    lappend wiring {*}[stubs $chain]
 
     # PMOS strip over the outputs, its Y_N contact on a Metal2 track
     set strip_n [um [expr {[first_track [expr {$out_n - 0.48 + 1e-6}]]}]]
@@ -356,8 +578,12 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     # the latch gates by 0.18 um
     set top [um [expr {$ibcel::template::pmos_top - 0.07}]]
     set bridge [um [expr {$ibcel::template::pmos_top + 0.085}]]
-    lappend wiring "poly CLK [um [expr {$clk_x - $l / 2}]] 1.165 [um [expr {$clk_x + $l / 2}]] [um [expr {$bridge + 0.13}]]"
+    lappend wiring "poly CLK [um [expr {$clk_x - $l / 2}]] [gate_top $chain NF] [um [expr {$clk_x + $l / 2}]] [um [expr {$bridge + 0.13}]]"
     lappend wiring "poly CLK [um [expr {$clk_x - $l / 2}]] $bridge [um [expr {$p2_gate + $l / 2}]] [um [expr {$bridge + 0.13}]]"
+    set p_top [um [expr {$p_bottom + [ibcel::diffusion_height $wp]}]]
+    foreach x [list $p1_gate $p2_gate] {
+        lappend wiring "poly CLK [um [expr {$x - $l / 2}]] $p_top [um [expr {$x + $l / 2}]] $bridge"
+    }
     lappend wiring "contact CLK $clk_x $pad_low"
 
     # latch gates, each contacted straight under its gate so that the two
@@ -395,7 +621,7 @@ proc ibcel::current_mode::latched {wn wp wtail stack l} {
     lappend wiring "pin CLK $x0 $low_pin $clk_right $high_pin"
 
     foreach x $bias_gates {
-        lappend wiring "poly VBIAS [um [expr {$x - $l / 2}]] 1.165 [um [expr {$x + $l / 2}]] $pad_low"
+        lappend wiring "poly VBIAS [um [expr {$x - $l / 2}]] [gate_top $chain NB1] [um [expr {$x + $l / 2}]] $pad_low"
     }
     if {[llength $bias_gates] > 1} {
         lappend wiring "poly VBIAS [um [expr {[lindex $bias_gates 0] - $l / 2}]] [um [expr {$pad_low - 0.15}]] [um [expr {[lindex $bias_gates end] + $l / 2}]] [um [expr {$pad_low + 0.15}]]"

@@ -46,7 +46,8 @@ proc ibcel::check_drawn {option value} {
     }
 }
 
-# defaults: dict of name {kind value}; given: the arguments after the cell name
+# defaults: dict of name {kind value}, where the value may name another
+# option; given: the arguments after the cell name
 proc ibcel::parse_options {cell defaults given} {
     if {[llength $given] % 2} {
         error "ibcel: options of $cell come in pairs, got '$given'"
@@ -55,6 +56,7 @@ proc ibcel::parse_options {cell defaults given} {
     dict for {name spec} $defaults {
         dict set values $name [lindex $spec 1]
     }
+    set given_names {}
     foreach {option value} $given {
         set name [string range $option 1 end]
         if {[string index $option 0] ne "-" || ![dict exists $defaults $name]} {
@@ -65,6 +67,15 @@ proc ibcel::parse_options {cell defaults given} {
             error "ibcel: unknown option '$option' for $cell (known: [join $known {, }])"
         }
         dict set values $name $value
+        lappend given_names $name
+    }
+
+    # a default that names another option follows that option's value
+    dict for {name spec} $defaults {
+        set default [lindex $spec 1]
+        if {$name ni $given_names && $default ne $name && [dict exists $defaults $default]} {
+            dict set values $name [dict get $values $default]
+        }
     }
     dict for {name value} $values {
         check_value -$name [lindex [dict get $defaults $name] 0] $value

@@ -22,20 +22,25 @@ proc faults::fault {name path header edits} {
 # catalogue
 faults::fault dcml_swapped_inputs tcl/ibcel/current_mode.tcl {
 Deliberate test bug: A and A_N exchanged on dcml_buf_1 in the device gates and
-in the wiring and pin lines of its layout procedure, so that the layout and the
-schematic agree and only the function is wrong.
+in the wiring and pin lines of both its layout procedures, so that the layout
+and the schematic agree and only the function is wrong.
 } {
     {literal {{Y_N A TAIL}} {{Y_N A_N TAIL}} -lines 1 -within ibcel::current_mode::layout}
     {literal {{TAIL A_N Y}} {{TAIL A Y}} -lines 1 -within ibcel::current_mode::layout}
-    {regexp {"(contact|poly|pin) A } {"\1 A_N } -lines 3 -within ibcel::current_mode::layout}
-    {regexp {"(contact|poly|pin) A_N } {"\1 A } -lines 3 -within ibcel::current_mode::layout}
+    {regexp {"(contact|poly|pin) A } {"\1 A_N } -lines 4 -within ibcel::current_mode::layout}
+    {regexp {"(contact|poly|pin) A_N } {"\1 A } -lines 4 -within ibcel::current_mode::layout}
+    {literal {{Y_N A TAIL}} {{Y_N A_N TAIL}} -lines 1 -within ibcel::current_mode::spread}
+    {literal {{TAIL A_N Y}} {{TAIL A Y}} -lines 1 -within ibcel::current_mode::spread}
+    {regexp {"(contact|poly|pin) A } {"\1 A_N } -lines 3 -within ibcel::current_mode::spread}
+    {regexp {"(contact|poly|pin) A_N } {"\1 A } -lines 3 -within ibcel::current_mode::spread}
 }
 
 faults::fault dcml_cut_tail tcl/ibcel/current_mode.tcl {
 Deliberate test bug: the Metal1 bar that joins N2's source to the tail of
-dcml_buf_1 is left out of the layout wiring. The device lines keep TAIL, so
-the schematic still joins it.
+dcml_buf_1 is left out of the wiring of both its layout procedures. The
+device lines keep TAIL, so the schematic still joins it.
 } {
+    {drop {lappend wiring "bar TAIL $tail_bar $first_terminal N2.left"} -lines 1 -within ibcel::current_mode::spread}
     {drop {lappend wiring "bar TAIL $tail_bar $first_terminal N2.left"} -lines 1 -within ibcel::current_mode::layout}
 }
 

@@ -40,7 +40,7 @@ Magic runs the generator in batch or at its console:
 |---|---|---|
 | inv_1 | -wn, -wp (widths), -l (length), in um | 0.74, 1.12, 0.13 |
 | tap_1 | none | |
-| dcml_buf_1, ldcml_buf_1 | -wn (pair), -wp (precharge), -wtail (bias and clock devices), -l, in um; -stack (series bias devices) | 0.30, 0.50, 0.50, 0.13; 1 |
+| dcml_buf_1, ldcml_buf_1 | -wn (pair), -wp (precharge), -wtail (bias devices), -wfoot (clocked foot), -l, in um; -stack (series bias devices) | 0.30, 0.50, 0.50, -wtail, 0.13; 1 |
 
 A width must be at least the kit's 0.15 um and fit its row, and a length at least 0.13 um. Both must be whole multiples of 10 nm: a size off the 5 nm grid is refused, and so is an odd multiple of 5 nm, because the kit's Magic generator centres each device on the grid and draws such a size 5 nm larger (0.795 um becomes 0.800 um). The 10 nm rule also keeps a finger under 0.3 um contacted in the kit's PCells. A device narrower than 0.30 um takes 0.30 um of its row, because the generator widens the diffusion around its contacts. A device wider than its row holds (0.79 um of NMOS, 1.20 um of PMOS) is drawn as fingers, each on the 10 nm grid, so `ibcel::cell dcml_buf_1 -wn 0.6 -wtail 1.0 -stack 2` draws two 0.50 um fingers of each of NB1, NB2 and NF. An unknown cell or option, a count option below 1, a signal pin that no Via1 on a Metal2 track can reach, devices that share a contact on two nets, and sizes that a layout procedure cannot place (each names its limit) are errors too. A cell that fails while it is drawn leaves nothing in `build/`. `ibcel::views` takes no options, because the views follow the options that the cell was drawn with, which the `.mag` keeps.
 
