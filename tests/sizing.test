@@ -6,7 +6,7 @@ set ::sizing_cases [file join $::ibcel_tests::here cases sizing]
 # a point that meets every row with room, changed by CHANGES (key value ...)
 proc sizing_point {energy {changes {}}} {
     set measured [dict create tt.ratio 0.5 tt.loaded_ratio 0.7 ss.ratio 0.5 ss.loaded_ratio 0.5 \
-        slow_clock.loaded_ratio 0.4 energy.total $energy energy.supply 2.0 energy.clock 2.0 energy.inverter 4.0 \
+        clock.0.30 0.4 clock.0.24 0.42 clock.0.18 0.44 held 0.30 energy.total $energy energy.supply 2.0 energy.clock 2.0 energy.inverter 4.0 \
         delay 300.0 area 12.9]
     return [dict merge $measured $changes]
 }
@@ -14,14 +14,16 @@ proc sizing_point {energy {changes {}}} {
 # printouts
 test sizing-measure {a point's rows, energy and delay, the worse data value of each row} {
     set measured [sizing::measure [file join $::sizing_cases point] dcml_buf_1]
-    list [dict get $measured tt.ratio] [dict get $measured ss.loaded_ratio] [dict get $measured slow_clock.loaded_ratio] \
+    list [dict get $measured tt.ratio] [dict get $measured ss.loaded_ratio] [dict get $measured clock.0.30] \
+        [dict get $measured clock.0.18] [dict get $measured held] \
         [dict get $measured energy.total] [dict get $measured energy.clock] [dict get $measured delay]
-} {0.50328 0.513 0.43 8.3185 4.0477 301.5}
+} {0.50328 0.513 0.43 0.49 0.30 8.3185 4.0477 301.5}
 
 test sizing-measure-latched {the same printouts give ldcml_buf_1 its own figures} {
     set measured [sizing::measure [file join $::sizing_cases point] ldcml_buf_1]
-    list [dict get $measured ss.loaded_ratio] [dict get $measured slow_clock.loaded_ratio] [dict get $measured energy.total]
-} {0.421 0.331 9.8391}
+    list [dict get $measured ss.loaded_ratio] [dict get $measured clock.0.30] [dict get $measured clock.0.24] \
+        [dict get $measured held] [dict get $measured energy.total]
+} {0.421 0.2999 0.3 0.24 9.8391}
 
 test sizing-garbled {a figure that is no number fails} {
     catch {sizing::measure [file join $::sizing_cases garbled] dcml_buf_1} message
@@ -47,13 +49,30 @@ test sizing-margin-missed {a swing row at 0.3299 VDD is refused} {
     sizing::misses [sizing_point 5.0 {ss.ratio 0.3299}]
 } {{ss.ratio 0.330 under 0.33}}
 
-test sizing-slow-clock-missed {a loaded row at 0.2999 VDD with the slow clock is refused} {
-    sizing::misses [sizing_point 5.0 {slow_clock.loaded_ratio 0.2999}]
-} {{slow_clock.loaded_ratio 0.300 under 0.30}}
+test sizing-slow-clock-missed {a point that holds no slow clock is refused} {
+    sizing::misses [sizing_point 5.0 {held 0}]
+} {{loaded ss under 0.30 VDD with a 0.18 ns clock}}
 
-test sizing-slow-clock-met {a loaded row at 0.30 VDD with the slow clock may be chosen} {
-    sizing::misses [sizing_point 5.0 {slow_clock.loaded_ratio 0.30}]
+test sizing-slow-clock-met {a point that holds the floor's clock may be chosen} {
+    sizing::misses [sizing_point 5.0 {held 0.18}]
 } {}
+
+# the max_transition that a point holds
+test sizing-held-all {every slew keeps 0.30 VDD, so the slowest is held} {
+    sizing::held {0.30 0.31 0.24 0.32 0.18 0.33}
+} 0.30
+
+test sizing-held-just-missed {0.2999 VDD at 0.24 ns holds 0.18 ns} {
+    sizing::held {0.30 0.31 0.24 0.2999 0.18 0.30}
+} 0.18
+
+test sizing-held-ascending {the same, given from the fastest slew} {
+    sizing::held {0.18 0.30 0.24 0.2999 0.30 0.31}
+} 0.18
+
+test sizing-held-none {0.2999 VDD at the fastest slew holds none} {
+    sizing::held {0.18 0.2999 0.24 0.35 0.30 0.35}
+} 0
 
 # the least energy
 test sizing-least-ascending {the least energy, given first} {
@@ -97,7 +116,7 @@ test sizing-grid {the sweep covers the pair, precharge, bias and foot ranges, wi
 test sizing-wrong-corner {a printout of the swing bench at tt where ss belongs fails} {
     catch {sizing::measure [file join $::sizing_cases corner] dcml_buf_1} message
     string map [list $::sizing_cases CASES] $message
-} {sizing: CASES/corner/ss.txt: swing ran at 'tt', not at 'ss'}
+} {sizing: CASES/corner/ss.txt: swing ran at tt, not at ss}
 
 test sizing-plot {one mark for each point, a filled one where it may be chosen, and a ring round the chosen point} {
     set kept {wn 0.30 wp 0.30 wtail 0.50 wfoot 0.15}
@@ -106,3 +125,20 @@ test sizing-plot {one mark for each point, a filled one where it may be chosen, 
     list [regexp -all {<circle [^>]*fill="steelblue"} $svg] [regexp -all {<circle [^>]*fill="none" stroke="steelblue"} $svg] \
         [regexp -all {stroke="firebrick"} $svg]
 } {1 1 1}
+
+test sizing-report {the report names its run, the chosen point, the front and the plot} {
+    set kept {wn 0.30 wp 0.30 wtail 0.50 wfoot 0.15}
+    set cheap {wn 0.15 wp 0.15 wtail 0.30 wfoot 0.15}
+    set text [sizing::report [dict create dcml_buf_1 [list [list $kept [sizing_point 5.0]] [list $cheap [sizing_point 4.0 {tt.ratio 0.2}]]]] \
+        "make sizing" 12 sizing.svg]
+    list [string match "*Written by `make sizing` in 12 s.*" $text] \
+        [regexp {Least energy: wn0\.30_wp0\.30_tail0\.50_foot0\.15, 5\.00 fJ} $text] \
+        [regexp -line {^\| 0\.30 \| 0\.30 \| 0\.50 \| 0\.15 \|.*\| chosen \|$} $text] \
+        [regexp -line {^\| 0\.15 \| 0\.15 \| 0\.30 \| 0\.15 \|.*\| tt\.ratio 0\.200 under 0\.33 \|$} $text] \
+        [regexp -line {^!\[Energy against delay of every point\]\(sizing\.svg\)$} $text]
+} {1 1 1 1 1}
+
+test sizing-slow-clock-short {a printout without one of the slow clocks fails} {
+    catch {sizing::measure [file join $::sizing_cases no_edge] dcml_buf_1} message
+    string map [list $::sizing_cases CASES] $message
+} {sizing: CASES/no_edge/slow_clock.txt printed no swing figure dcml_buf_1_loaded_ratio_zero at edge=400p}

@@ -39,8 +39,8 @@ for cell in inv_1 tap_1; do
     cp "cdl/$cell.cdl" "$folder/build/cdl/"
 done
 
-# Benches, one core each: the bench's clock edge, then the clock at its
-# max_transition (0.3 ns from 20 % to 80 %, a 0.5 ns ramp) at ss. signoff
+# Benches, one core each: the bench's clock edge, then slower clocks at
+# ss (0.18, 0.24 and 0.30 ns from 20 % to 80 %, ramps of 0.3 to 0.5 ns). signoff
 # sim exits 1 here because the rows of undrawn cells print nothing, so its
 # status is kept in the printout and the sweep judges the figures.
 sizing=(signoff sim studies/sizing/sizing.toml -D "point=$folder/build" -j 1)
@@ -53,5 +53,5 @@ run() {
 }
 run tt --corner tt swing energy delay
 run ss --corner ss swing delay
-run slow_clock --corner ss --at edge=500p swing
+run slow_clock --corner ss --at edge=300p,400p,500p swing
 echo "point.sh: $wn $wp $wtail $wfoot done"

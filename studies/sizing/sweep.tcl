@@ -19,13 +19,22 @@ namespace eval sizing {
     variable foot_widths {0.15 0.30 0.50}
 
     # Swing rows at 10 % over the specification's 0.30 VDD, because
-    # mismatch is not simulated yet, and the loaded rows at ss with the
-    # clock at its max_transition at the row itself.
+    # mismatch is not simulated yet, and the loaded rows at ss with slow
+    # clock edges at the row itself. A point's CLK max_transition is the
+    # slowest of these edges (ns, 20 % to 80 %) at which it keeps that row.
+    # The floor is what the block's clock trees can be held to: a leaf
+    # inv_1 driving eight DCML clock pins gives 0.16 ns at ss.
     variable margin 0.33
     variable slow_clock_floor 0.30
+    variable clock_slews {0.30 0.24 0.18}
+    variable clock_floor 0.18
 
     variable cells {dcml_buf_1 ldcml_buf_1}
-    variable runs {tt ss slow_clock}
+}
+
+# the bench's edge parameter (0 to 100 %) of a clock slew from 20 % to 80 %
+proc sizing::edge {slew} {
+    return [format %.0fp [expr {$slew / 0.6 * 1e3}]]
 }
 
 proc sizing::grid {} {
@@ -54,9 +63,9 @@ proc sizing::name {point} {
 
 # Figures of one signoff sim printout: lines "BENCH CORNER: name=value, ..."
 # (with the swept settings after the corner, "swing ss edge=500p: ...")
-# give dict BENCH -> name -> value. A value that is no number, or a bench
-# run at another corner or with other settings, fails.
-proc sizing::figures {path corner {settings ""}} {
+# give dict SETTINGS -> BENCH -> name -> value. A value that is no number,
+# or a bench run at another corner, fails.
+proc sizing::figures {path corner} {
     if {![file readable $path]} {
         error "sizing: no bench printout $path"
     }
@@ -65,10 +74,11 @@ proc sizing::figures {path corner {settings ""}} {
     close $channel
     set result {}
     foreach line [split $text \n] {
-        if {![regexp {^(\w+) (\w+)((?: \w+=\S+)*): (.*)$} $line -> bench run_corner run_settings list]} continue
-        if {$run_corner ne $corner || [string trim $run_settings] ne $settings} {
-            error "sizing: $path: $bench ran at '[string trim "$run_corner $run_settings"]', not at '[string trim "$corner $settings"]'"
+        if {![regexp {^(\w+) (\w+)((?: \w+=\S+)*): (.*)$} $line -> bench run_corner settings list]} continue
+        if {$run_corner ne $corner} {
+            error "sizing: $path: $bench ran at $run_corner, not at $corner"
         }
+        set settings [string trim $settings]
         foreach item [split $list ,] {
             set item [string trim $item]
             if {![regexp {^(\w+)=(\S+)$} $item -> name value]} {
@@ -77,30 +87,31 @@ proc sizing::figures {path corner {settings ""}} {
             if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "sizing: $path: $bench $name is '$value', not a number"
             }
-            dict set result $bench $name $value
+            dict set result $settings $bench $name $value
         }
     }
     return $result
 }
 
-proc sizing::figure {figures bench name path} {
-    if {![dict exists $figures $bench $name]} {
-        error "sizing: $path printed no $bench figure $name"
+proc sizing::figure {figures bench name path {settings ""}} {
+    if {![dict exists $figures $settings $bench $name]} {
+        set where [expr {$settings eq "" ? "" : " at $settings"}]
+        error "sizing: $path printed no $bench figure $name$where"
     }
-    return [dict get $figures $bench $name]
+    return [dict get $figures $settings $bench $name]
 }
 
 # One cell's measurements at one point, from the point's printouts in
-# FOLDER: swing rows (the worse data value) at tt and ss, loaded rows at
-# ss with the slow clock, energy at tt and the evaluate delay at ss.
+# FOLDER: swing rows (the worse data value) at tt and ss, the loaded row at
+# ss at each slow clock edge and the CLK max_transition that it holds,
+# energy at tt and the evaluate delay at ss.
 proc sizing::measure {folder cell} {
+    variable clock_slews
     set result {}
-    foreach run {tt ss slow_clock} corner {tt ss ss} settings {{} {} edge=500p} {
+    foreach run {tt ss} {
         set path [file join $folder $run.txt]
-        set figures [figures $path $corner $settings]
-        set rows {}
+        set figures [figures $path $run]
         foreach row {ratio loaded_ratio} {
-            if {$run eq "slow_clock" && $row eq "ratio"} continue
             set zero [figure $figures swing ${cell}_${row}_zero $path]
             set one [figure $figures swing ${cell}_${row}_one $path]
             dict set result $run.$row [expr {min($zero, $one)}]
@@ -116,6 +127,30 @@ proc sizing::measure {folder cell} {
             dict set result delay [figure $figures delay ${cell}_evaluate_ps $path]
         }
     }
+
+    set path [file join $folder slow_clock.txt]
+    set figures [figures $path ss]
+    set ratios {}
+    foreach slew $clock_slews {
+        set settings edge=[edge $slew]
+        set zero [figure $figures swing ${cell}_loaded_ratio_zero $path $settings]
+        set one [figure $figures swing ${cell}_loaded_ratio_one $path $settings]
+        dict set result clock.$slew [expr {min($zero, $one)}]
+        dict set ratios $slew [expr {min($zero, $one)}]
+    }
+    dict set result held [held $ratios]
+    return $result
+}
+
+# The slowest clock slew up to which every slew keeps the loaded row, from
+# a dict of slew -> loaded swing; 0 where the fastest misses it already.
+proc sizing::held {ratios} {
+    variable slow_clock_floor
+    set result 0
+    foreach slew [lsort -real -increasing [dict keys $ratios]] {
+        if {[dict get $ratios $slew] < $slow_clock_floor} break
+        set result $slew
+    }
     return $result
 }
 
@@ -129,8 +164,9 @@ proc sizing::misses {measured} {
             lappend result [format "%s %.3f under %.2f" $key [dict get $measured $key] $margin]
         }
     }
-    if {[dict get $measured slow_clock.loaded_ratio] < $slow_clock_floor} {
-        lappend result [format "slow_clock.loaded_ratio %.3f under %.2f" [dict get $measured slow_clock.loaded_ratio] $slow_clock_floor]
+    variable clock_floor
+    if {[dict get $measured held] < $clock_floor - 1e-9} {
+        lappend result [format "loaded ss under %.2f VDD with a %.2f ns clock" $slow_clock_floor $clock_floor]
     }
     return $result
 }
@@ -247,18 +283,22 @@ proc sizing::collect {channel name} {
     incr active -1
 }
 
-proc sizing::report {results command seconds} {
+proc sizing::report {results command seconds picture} {
     variable margin
     variable slow_clock_floor
+    variable clock_slews
+    variable clock_floor
+    set slews [lsort -real -decreasing $clock_slews]
     set lines [list "# Sizing sweep" "" \
-        "Written by `$command` in $seconds s. Each point draws dcml_buf_1 and ldcml_buf_1 with the generator at the widths given (um, length 0.13, one bias device), extracts them with signoff and runs `benches/swing.sp` at tt and ss, `benches/energy.sp` at tt and `studies/sizing/delay.sp` at ss, then the swing bench again at ss with the clock at its max_transition (0.3 ns from 20 % to 80 %). Swing figures are the worse of the two data values, over VDD. A point may be chosen when every swing row keeps [format %.2f $margin] VDD at tt and ss and the loaded row keeps [format %.2f $slow_clock_floor] VDD with the slow clock; the others are marked with what they miss. Energy is per stage and cycle at tt (fJ), the delay is CLK rising to the falling output at 2 fF at ss (ps)." ""]
+        "Written by `$command` in $seconds s. Each point draws dcml_buf_1 and ldcml_buf_1 with the generator at the widths given (um, length 0.13, one bias device), extracts them with signoff and runs `benches/swing.sp` at tt and ss, `benches/energy.sp` at tt and `studies/sizing/delay.sp` at ss. The swing bench then runs again at ss with slower clock edges of [join $slews {, }] ns from 20 % to 80 % (0.30 ns is CLK's max_transition today), and the CLK max_transition that a point holds is the slowest of these edges up to which its loaded row keeps [format %.2f $slow_clock_floor] VDD. Swing figures are the worse of the two data values, over VDD. A point may be chosen when every swing row keeps [format %.2f $margin] VDD at tt and ss with the bench's own edge and it holds a max_transition of at least [format %.2f $clock_floor] ns; the others are marked with what they miss. Energy is per stage and cycle at tt (fJ), and the delay is CLK rising to the falling output at 2 fF at ss (ps)." ""]
     dict for {cell entries} $results {
         lassign [least $entries] chosen measured
         set chosen_name [name $chosen]
         lappend lines "## $cell" "" \
-            [format "Least energy: %s, %.2f fJ per stage (%.2f from the supply and %.2f from the clock), %.2f times the inv_1 chain." \
+            [format "Least energy: %s, %.2f fJ per stage (%.2f from the supply and %.2f from the clock), %.2f times the inv_1 chain, holding a CLK max_transition of %.2f ns." \
                 $chosen_name [dict get $measured energy.total] [dict get $measured energy.supply] \
-                [dict get $measured energy.clock] [expr {[dict get $measured energy.total] / [dict get $measured energy.inverter]}]] ""
+                [dict get $measured energy.clock] [expr {[dict get $measured energy.total] / [dict get $measured energy.inverter]}] \
+                [dict get $measured held]] ""
         lappend lines "Pareto front of energy and delay among the points that may be chosen:" "" \
             "| point | energy (fJ) | delay (ps) | area (um2) |" "|---|---:|---:|---:|"
         foreach item [front $entries] {
@@ -266,22 +306,24 @@ proc sizing::report {results command seconds} {
             lappend lines [format "| %s | %.2f | %.1f | %.2f |" [name $point] [dict get $front_measured energy.total] \
                 [dict get $front_measured delay] [dict get $front_measured area]]
         }
-        lappend lines "" "| wn | wp | tail | foot | area (um2) | supply | clock | energy | / inv_1 | swing tt | loaded tt | swing ss | loaded ss | loaded ss, slow clock | delay ss (ps) | misses |" \
-            "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"
+        lappend lines "" "| wn | wp | tail | foot | area (um2) | supply | clock | energy | / inv_1 | swing tt | loaded tt | swing ss | loaded ss | [join [lmap slew $slews {format "loaded ss, %.2f ns clock" $slew}] { | }] | max_transition (ns) | delay ss (ps) | misses |" \
+            "|[string repeat ---:| [expr {15 + [llength $slews]}]]---|"
         foreach entry [by_energy $entries] {
             lassign $entry point values
             set missed [misses $values]
-            lappend lines [format "| %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.3f | %.3f | %.3f | %.3f | %.3f | %.1f | %s |" \
+            set clocks [join [lmap slew $slews {format %.3f [dict get $values clock.$slew]}] { | }]
+            lappend lines [format "| %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.3f | %.3f | %.3f | %.3f | %s | %s | %.1f | %s |" \
                 [dict get $point wn] [dict get $point wp] [dict get $point wtail] [dict get $point wfoot] [dict get $values area] \
                 [dict get $values energy.supply] [dict get $values energy.clock] [dict get $values energy.total] \
                 [expr {[dict get $values energy.total] / [dict get $values energy.inverter]}] \
                 [dict get $values tt.ratio] [dict get $values tt.loaded_ratio] [dict get $values ss.ratio] [dict get $values ss.loaded_ratio] \
-                [dict get $values slow_clock.loaded_ratio] [dict get $values delay] \
-                [expr {[name $point] eq $chosen_name ? "chosen" : [join $missed {; }]}]]
+                $clocks [expr {[dict get $values held] > 0 ? [format %.2f [dict get $values held]] : "under [format %.2f [lindex $slews end]]"}] \
+                [dict get $values delay] [expr {[name $point] eq $chosen_name ? "chosen" : [join $missed {; }]}]]
         }
         lappend lines ""
     }
-    return [join $lines \n]
+    lappend lines "!\[Energy against delay of every point\]($picture)"
+    return [join $lines \n]\n
 }
 
 # Energy against delay of every point, one panel per cell, as SVG: a
@@ -354,9 +396,8 @@ proc sizing::main {arguments} {
         }
         dict set results $cell $entries
     }
-    set text [report $results "make sizing" [expr {[clock seconds] - $started}]]
     set picture [file rootname $output].svg
-    append text "\n![Energy against delay of every point](" [file tail $picture] ")\n"
+    set text [report $results "make sizing" [expr {[clock seconds] - $started}] [file tail $picture]]
     foreach {path content} [list $output $text $picture [plot $results]] {
         set channel [open $path.part w]
         puts -nonewline $channel $content
