@@ -295,7 +295,45 @@ proc char::assemble {cell timing decks corner} {
             dict set pins $output max_capacitance [lindex $tables::cmos_loads end]
         }
     }
+    set pins [limits $cell $pins [description_limits $cell]]
     return [dict create name $cell area [area $cell] leakage $leakages pins [dict values $pins]]
+}
+
+proc char::description_limits {cell} {
+    set body [ibcel::family_body [ibcel::family_of $cell]]
+    if {[dict exists $body limits]} {
+        return [string trim [dict get $body limits]]
+    }
+    return ""
+}
+
+# A description's limits (lines of PIN max_transition|max_capacitance
+# VALUE) tighten the table's own; a limit past a table's index would
+# promise what was never simulated, so it is refused.
+proc char::limits {cell pins limits} {
+    foreach line [split $limits \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != 3 || ![measure::finite [lindex $line 2]]} {
+            error "char: $cell has a limit that cannot be read: '$line'"
+        }
+        lassign $line pin attribute value
+        if {![dict exists $pins $pin]} {
+            error "char: $cell has a limit on $pin, which is no pin of its Liberty"
+        }
+        if {$attribute ni {max_transition max_capacitance}} {
+            error "char: $cell limit '$attribute' on $pin is neither max_transition nor max_capacitance"
+        }
+        if {![dict exists $pins $pin $attribute]} {
+            error "char: $cell has a $attribute on $pin, which has no table to bound"
+        }
+        set table [dict get $pins $pin $attribute]
+        if {$value <= 0 || $value > $table + 1e-12} {
+            error "char: $cell $attribute of $pin is $value, which is not within the characterised 0 to $table"
+        }
+        dict set pins $pin $attribute $value
+    }
+    return $pins
 }
 
 # groups with the same KEYS values join their tables

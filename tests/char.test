@@ -259,3 +259,35 @@ test data-table-unresolved {a point inside the limits that never resolves stops 
     catch {data_table S S_N 2e-9} message
     set message
 } {char: dcml_buf_1 A_Y_data at tt: the output pair never reaches 0.30 VDD within the evaluate phase at 0.65 ns and 1.0 fF, inside max_transition and max_capacitance}
+
+# limits of a description over the tables' own
+set ::clocked_pins [dict create CLK [dict create name CLK max_transition 0.3] \
+    A [dict create name A max_transition 0.65] Y [dict create name Y max_capacitance 0.008]]
+
+test limits-applied {a CLK max_transition of 0.24 ns replaces the table's 0.3 ns} {
+    dict get [char::limits ldcml_buf_1 $::clocked_pins "CLK max_transition 0.24"] CLK max_transition
+} 0.24
+
+test limits-at-table {a limit at the table's own end is taken} {
+    dict get [char::limits ldcml_buf_1 $::clocked_pins "Y max_capacitance 0.008"] Y max_capacitance
+} 0.008
+
+test limits-past-table {a limit 1 ps past the clock table is refused} {
+    catch {char::limits ldcml_buf_1 $::clocked_pins "CLK max_transition 0.301"} message
+    set message
+} {char: ldcml_buf_1 max_transition of CLK is 0.301, which is not within the characterised 0 to 0.3}
+
+test limits-unknown-pin {a limit on a pin the cell lacks is refused} {
+    catch {char::limits ldcml_buf_1 $::clocked_pins "CK max_transition 0.2"} message
+    set message
+} {char: ldcml_buf_1 has a limit on CK, which is no pin of its Liberty}
+
+test limits-garbled {a limit that is no number is refused} {
+    catch {char::limits ldcml_buf_1 $::clocked_pins "CLK max_transition fast"} message
+    set message
+} {char: ldcml_buf_1 has a limit that cannot be read: 'CLK max_transition fast'}
+
+test limits-wrong-kind {a capacitance limit on an input is refused} {
+    catch {char::limits ldcml_buf_1 $::clocked_pins "A max_capacitance 0.005"} message
+    set message
+} {char: ldcml_buf_1 has a max_capacitance on A, which has no table to bound}

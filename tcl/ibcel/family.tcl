@@ -21,7 +21,7 @@ proc ibcel::family {name body} {
         }
     }
     foreach key [dict keys $body] {
-        if {$key ni {cells ports options geometry sites devices wiring bands verilog timing}} {
+        if {$key ni {cells ports options geometry sites devices wiring bands verilog timing limits}} {
             error "ibcel: family $name has unknown key '$key'"
         }
     }
