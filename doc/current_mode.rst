@@ -133,6 +133,15 @@ cell takes 9 sites with the defaults. It draws one tail finger, a pair of at
 most 0.45 um (TAIL needs the room under the NMOS row) and a PMOS of at most
 0.57 um.
 
+A precharge device narrower than 0.30 um shares an output contact with a
+latch device only when it is as narrow as the latch (0.15 um), because two
+dogbones of unequal width would bring the narrower gate too near the wider
+diffusion (Gat.d). Any other width, such as ``-wp 0.20``, gives P1 and P2
+output contacts of their own, one diffusion gap (0.21 um) from the latch's
+and joined to them by Metal1 along the contacts. The strip then moves one
+Metal2 track to the left where NF's gate leaves room for it, and the cell
+takes 10 sites.
+
 A cross-coupled pair needs one crossing of a Y wire and a Y_N wire. Here
 the two latch gate connections run side by side instead, Y on the upper
 band and Y_N on the lower, 0.18 um apart (M1.b) over about 0.75 um, and

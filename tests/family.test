@@ -177,6 +177,17 @@ test ldcml-wide-precharge {a latched PMOS 10 nm past the limit is refused, the l
     list [plan_message ldcml_buf_1 {-wp 0.58}] [dict get [ibcel::plan ldcml_buf_1 {-wp 0.57}] options wp]
 } {{ibcel: geometry of ldcml_buf_1 failed: ibcel: -wp 0.58 reaches past the PMOS row over the latch gate contacts; the latched layout holds at most 0.57 um} 0.57}
 
+test ldcml-narrow-precharge {a 0.20 um precharge pair takes output contacts of its own beside the latch, linked in Metal1} {
+    set plan [ibcel::plan ldcml_buf_1 {-wp 0.20}]
+    list [dict get $plan sites] [lsearch -all -inline [dict get $plan wiring] {link Y*}]
+} {10 {{link Y_N P1.right P3.left} {link Y P4.right P2.left}}}
+
+test ldcml-shared-precharge {a precharge pair of the latch's width or of 0.30 um and more shares the latch's output contacts} {
+    lmap wp {0.15 0.30 0.50} {
+        llength [lsearch -all [dict get [ibcel::plan ldcml_buf_1 [list -wp $wp]] wiring] {link Y*}]
+    }
+} {0 0 0}
+
 test ldcml-strip-height {the latched strip keeps one height at every width, so that narrow latch gates end under the clock bridge} {
     lmap wp {0.15 0.30 0.50} {
         set plan [ibcel::plan ldcml_buf_1 [list -wp $wp]]

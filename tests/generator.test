@@ -120,6 +120,7 @@ test template-site-lef {the site LEF is one site by one row} {
 set ::current [run_magic {
     ibcel::cell dcml_buf_1
     ibcel::views dcml_buf_1
+    ibcel::cell ldcml_buf_1 -wp 0.2
     ibcel::cell ldcml_buf_1
     ibcel::views ldcml_buf_1
     file copy -force $ibcel::build/cdl/dcml_buf_1.cdl $ibcel::build/cdl/dcml_buf_1.default
@@ -137,6 +138,10 @@ set ::current [run_magic {
 test current-mode-draws {both current-mode cells are drawn and their views written} {
     list [regexp {ibcel: dcml_buf_1 views written} $::current] [regexp {ibcel: ldcml_buf_1 views written} $::current]
 } {1 1}
+
+test latched-narrow-precharge-drawn {ldcml_buf_1 with a 0.20 um precharge pair is drawn, ten sites wide} {
+    regexp {ibcel: ldcml_buf_1 drawn, 4.800 by} $::current
+} 1
 
 test current-mode-sites {dcml_buf_1 is eight sites wide and ldcml_buf_1 nine} {
     list [lindex [split [read_text $::magic_build/cdl/dcml_buf_1.default] \n] 1] [lef_size ldcml_buf_1]

@@ -557,22 +557,34 @@ proc ibcel::current_mode::latched {wn wp wtail wfoot stack l} {
     lappend wiring {*}[dict get $chain links]
     lappend wiring {*}[stubs $chain]
 
-    # PMOS strip over the outputs, its Y_N contact on a Metal2 track
+    # PMOS strip over the outputs, its Y_N contact on a Metal2 track. A
+    # precharge device under 0.30 um shares an output contact with a latch
+    # device only at the latch's width (Gat.d); any other keeps a contact
+    # of its own, one diffusion gap away and linked in Metal1.
     set strip_n [um [expr {[first_track [expr {$out_n - 0.48 + 1e-6}]]}]]
+    set shared [expr {abs($wp - $latch_w) < 1e-6 || $wp >= 0.30 - 1e-9}]
+    set apart [expr {$shared ? 0.0 : 0.51}]
+    # the wider strip moves a track left where NF leaves room for it
+    if {!$shared && $strip_n - 0.48 - $apart - $pitch_p - 0.15 >= $clk_x + $l / 2 + 0.07 - 1e-9} {
+        set strip_n [um [expr {$strip_n - 0.48}]]
+    }
     set strip_p [um [expr {$strip_n + 2 * $pitch_l}]]
-    if {$strip_n - $pitch_p - 0.15 < $clk_x + $l / 2 + 0.07 - 1e-9} {
+    if {$strip_n - $apart - $pitch_p - 0.15 < $clk_x + $l / 2 + 0.07 - 1e-9} {
         error "ibcel: the PMOS strip of the latched layout reaches the NF gate"
     }
-    set p1_gate [um [expr {$strip_n - $pitch_p / 2}]]
+    set p1_gate [um [expr {$strip_n - $apart - $pitch_p / 2}]]
     set p3_gate [um [expr {$strip_n + $pitch_l / 2}]]
     set p4_gate [um [expr {$strip_n + 1.5 * $pitch_l}]]
-    set p2_gate [um [expr {$strip_p + $pitch_p / 2}]]
+    set p2_gate [um [expr {$strip_p + $apart + $pitch_p / 2}]]
     lappend devices "P1 sg13_lv_pmos {VDD CLK Y_N} $wp $l $p1_gate y $p_bottom"
     lappend devices "P3 sg13_lv_pmos {Y_N Y VDD} $latch_w $l $p3_gate y $p_bottom"
     lappend devices "P4 sg13_lv_pmos {VDD Y_N Y} $latch_w $l $p4_gate y $p_bottom"
     lappend devices "P2 sg13_lv_pmos {Y CLK VDD} $wp $l $p2_gate y $p_bottom"
     lappend wiring "rail VDD P1.left" "rail VDD P3.right" "rail VDD P2.right"
-    set right [um [expr {$strip_p + $pitch_p + 0.15}]]
+    if {!$shared} {
+        lappend wiring "link Y_N P1.right P3.left" "link Y P4.right P2.left"
+    }
+    set right [um [expr {$strip_p + $apart + $pitch_p + 0.15}]]
 
     # clock: NF's gate rises to a poly bridge over the strip, which clears
     # the latch gates by 0.18 um
@@ -655,7 +667,7 @@ proc ibcel::current_mode::latched {wn wp wtail wfoot stack l} {
 
     # output pins on their tracks: Y_N over the band of P3's contact, Y
     # beside its line at that band, 0.18 um under the strip's contacts
-    lassign [ibcel::template::reach $sites [expr {$strip_n - $pitch_p + 0.13 + 0.18}] [expr {$strip_n + $pitch_l - 0.13 - 0.18}] $yn_line $used] x0 x1 track
+    lassign [ibcel::template::reach $sites [expr {$strip_n - $apart - $pitch_p + 0.13 + 0.18}] [expr {$strip_n + $pitch_l - 0.13 - 0.18}] $yn_line $used] x0 x1 track
     lappend used $track
     lappend wiring "pin Y_N [um [expr {min($x0, $yn_line - 0.08)}]] [um [expr {$band_high + 0.26}]] [um [expr {max($x1, $yn_line + 0.08)}]] $top"
     lassign [ibcel::template::reach $sites [expr {$y_line - 0.08}] [expr {[ibcel::template::width $sites] - 0.09}] $y_line $used] x0 x1 track
