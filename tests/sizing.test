@@ -7,7 +7,7 @@ set ::sizing_cases [file join $::ibcel_tests::here cases sizing]
 proc sizing_point {energy {changes {}}} {
     set measured [dict create tt.ratio 0.5 tt.loaded_ratio 0.7 ss.ratio 0.5 ss.loaded_ratio 0.5 \
         clock.0.30 0.4 clock.0.24 0.42 clock.0.18 0.44 held 0.30 energy.total $energy energy.supply 2.0 energy.clock 2.0 energy.inverter 4.0 \
-        delay 300.0 area 12.9]
+        delay 300.0 area 12.9024 goal 12.9024]
     return [dict merge $measured $changes]
 }
 
@@ -142,3 +142,21 @@ test sizing-slow-clock-short {a printout without one of the slow clocks fails} {
     catch {sizing::measure [file join $::sizing_cases no_edge] dcml_buf_1} message
     string map [list $::sizing_cases CASES] $message
 } {sizing: CASES/no_edge/slow_clock.txt printed no swing figure dcml_buf_1_loaded_ratio_zero at edge=400p}
+
+# the area goal
+test sizing-area-met {an area at the goal may be chosen} {
+    sizing::misses [sizing_point 5.0]
+} {}
+
+test sizing-area-over {one site over the goal is refused} {
+    sizing::misses [sizing_point 5.0 {area 14.5152}]
+} {{area 14.52 over the goal of 12.90 um2}}
+
+test sizing-area-goals {each cell's area goal from the locked limits} {
+    list [sizing::area_goal dcml_buf_1] [sizing::area_goal ldcml_buf_1]
+} {12.9024 14.5152}
+
+test sizing-area-goal-missing {a cell with no area goal fails} {
+    catch {sizing::area_goal dcml_nand9_1} message
+    regsub {/\S+limits.toml} $message LIMITS
+} {sizing: LIMITS has 0 area goals of dcml_nand9_1, not 1}

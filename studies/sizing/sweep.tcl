@@ -30,6 +30,36 @@ namespace eval sizing {
     variable clock_floor 0.18
 
     variable cells {dcml_buf_1 ldcml_buf_1}
+    variable limits [file join $root signoff ibcel.limits.toml]
+}
+
+# The area goal of a cell from the locked limits: the max of its
+# [[goal]] with figure CELL.area_um2.
+proc sizing::area_goal {cell {path ""}} {
+    variable limits
+    if {$path eq ""} {
+        set path $limits
+    }
+    if {![file readable $path]} {
+        error "sizing: cannot read the limits file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach block [split [regsub -all {\n\[} $text "\n\x01\["] \x01] {
+        if {![string match {\[\[goal\]\]*} $block]} continue
+        if {[regexp -line "^figure\\s*=\\s*\"$cell\\.area_um2\"\\s*$" $block]} {
+            if {![regexp -line {^max\s*=\s*([0-9.]+)\s*$} $block -> value]} {
+                error "sizing: the area goal of $cell in $path has no max"
+            }
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "sizing: $path has [llength $found] area goals of $cell, not 1"
+    }
+    return [lindex $found 0]
 }
 
 # the bench's edge parameter (0 to 100 %) of a clock slew from 20 % to 80 %
@@ -158,13 +188,16 @@ proc sizing::held {ratios} {
 proc sizing::misses {measured} {
     variable margin
     variable slow_clock_floor
+    variable clock_floor
     set result {}
     foreach key {tt.ratio tt.loaded_ratio ss.ratio ss.loaded_ratio} {
         if {[dict get $measured $key] < $margin} {
             lappend result [format "%s %.3f under %.2f" $key [dict get $measured $key] $margin]
         }
     }
-    variable clock_floor
+    if {[dict get $measured area] > [dict get $measured goal] + 1e-6} {
+        lappend result [format "area %.2f over the goal of %.2f um2" [dict get $measured area] [dict get $measured goal]]
+    }
     if {[dict get $measured held] < $clock_floor - 1e-9} {
         lappend result [format "loaded ss under %.2f VDD with a %.2f ns clock" $slow_clock_floor $clock_floor]
     }
@@ -290,7 +323,7 @@ proc sizing::report {results command seconds picture} {
     variable clock_floor
     set slews [lsort -real -decreasing $clock_slews]
     set lines [list "# Sizing sweep" "" \
-        "Written by `$command` in $seconds s. Each point draws dcml_buf_1 and ldcml_buf_1 with the generator at the widths given (um, length 0.13, one bias device), extracts them with signoff and runs `benches/swing.sp` at tt and ss, `benches/energy.sp` at tt and `studies/sizing/delay.sp` at ss. The swing bench then runs again at ss with slower clock edges of [join $slews {, }] ns from 20 % to 80 % (0.30 ns is CLK's max_transition today), and the CLK max_transition that a point holds is the slowest of these edges up to which its loaded row keeps [format %.2f $slow_clock_floor] VDD. Swing figures are the worse of the two data values, over VDD. A point may be chosen when every swing row keeps [format %.2f $margin] VDD at tt and ss with the bench's own edge and it holds a max_transition of at least [format %.2f $clock_floor] ns; the others are marked with what they miss. Energy is per stage and cycle at tt (fJ), and the delay is CLK rising to the falling output at 2 fF at ss (ps)." ""]
+        "Written by `$command` in $seconds s. Each point draws dcml_buf_1 and ldcml_buf_1 with the generator at the widths given (um, length 0.13, one bias device), extracts them with signoff and runs `benches/swing.sp` at tt and ss, `benches/energy.sp` at tt and `studies/sizing/delay.sp` at ss. The swing bench then runs again at ss with slower clock edges of [join $slews {, }] ns from 20 % to 80 % (0.30 ns is CLK's max_transition today), and the CLK max_transition that a point holds is the slowest of these edges up to which its loaded row keeps [format %.2f $slow_clock_floor] VDD. Swing figures are the worse of the two data values, over VDD. A point may be chosen when every swing row keeps [format %.2f $margin] VDD at tt and ss with the bench's own edge, it holds a max_transition of at least [format %.2f $clock_floor] ns and its area meets the cell's goal in the specification; the others are marked with what they miss. Energy is per stage and cycle at tt (fJ), and the delay is CLK rising to the falling output at 2 fF at ss (ps)." ""]
     dict for {cell entries} $results {
         lassign [least $entries] chosen measured
         set chosen_name [name $chosen]
@@ -392,6 +425,7 @@ proc sizing::main {arguments} {
             set target [file join $folder [name $point]]
             set measured [measure $target $cell]
             dict set measured area [area $target $cell]
+            dict set measured goal [area_goal $cell]
             lappend entries [list $point $measured]
         }
         dict set results $cell $entries
