@@ -12,10 +12,10 @@ ibcel::family dcml_buf {
         VSS ground
     }
     options {
-        wn {width 0.30}
-        wp {width 0.50}
+        wn {width 0.15}
+        wp {width 0.15}
         wtail {width 0.50}
-        wfoot {width wtail}
+        wfoot {width 0.15 wtail}
         stack {count 1}
         l {length 0.13}
     }
@@ -31,5 +31,8 @@ ibcel::family dcml_buf {
     }
     timing {
         clocked CLK VBIAS {A Y} {A_N Y_N}
+    }
+    limits {
+        CLK max_transition 0.24
     }
 }

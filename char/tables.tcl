@@ -10,9 +10,9 @@ namespace eval tables {
 
     # Current-mode index, bounded by the evaluate phase at ss: 8 fF on each
     # output and 0.3 ns on CLK. The data slews reach the largest output
-    # slew that the cells make at 8 fF at ss, 0.643 ns (ldcml_buf_1).
+    # slew that the cells make at 8 fF at ss, 0.685 ns (dcml_buf_1).
     variable clock_slews {0.0186 0.03 0.05 0.08 0.12 0.2 0.3}
-    variable data_slews {0.0186 0.05 0.1 0.2 0.3 0.45 0.65}
+    variable data_slews {0.0186 0.05 0.1 0.2 0.3 0.45 0.7}
     variable current_loads {0.001 0.0015 0.002 0.003 0.004 0.006 0.008}
 
     # clock edge of the data arcs, ns from 20 % to 80 %

@@ -39,7 +39,7 @@ the tail.
    * - P1, P2
      - CLK
      - VDD and Y_N, VDD and Y
-     - ``-wp`` 0.50 / ``-l`` 0.13
+     - ``-wp`` 0.15 / ``-l`` 0.13
    * - P3, P4 (ldcml_buf_1 only)
      - Y, Y_N
      - VDD and Y_N, VDD and Y
@@ -47,15 +47,18 @@ the tail.
    * - N1, N2
      - A, A_N
      - Y_N and TAIL, Y and TAIL
-     - ``-wn`` 0.30 / 0.13
+     - ``-wn`` 0.15 / 0.13
    * - NB1 to NBs
      - VBIAS
      - in series from TAIL, ``-stack`` s (1)
-     - ``-wtail`` 0.50 / 0.13
+     - ``-wtail`` 0.50 (ldcml_buf_1 0.60) / 0.13
    * - NF
      - CLK
      - the bottom of the stack and VSS
-     - ``-wfoot`` (by default ``-wtail``) / 0.13
+     - ``-wfoot`` 0.15, or a given ``-wtail`` / 0.13
+
+The defaults are the least-energy points of ``make sizing``
+(``reports/sizing.md``), and the README gives their figures.
 
 The bias devices and NF form one chain of shared diffusion. A tail wider
 than one finger (0.79 um) is drawn as a second copy of the whole chain,
@@ -195,7 +198,11 @@ within 5 % of each other.
      - 0.764
      - 0.764
 
-The figures are those of ``make wiring`` at the defaults, before and after
-the symmetric DCML layout. In dcml_buf_1 the clock is now mostly the poly
+The figures are those of ``make wiring`` at wn 0.30, wp 0.50 and wtail
+0.50 um, the defaults before sizing, before and after the symmetric DCML
+layout. At the sized defaults ``make wiring`` gives CLK 0.422 fF, Y and Y_N
+0.403 and 0.404 fF, A and A_N 0.290 and 0.288 fF and TAIL 0.619 fF in
+dcml_buf_1, and CLK 0.933 fF, Y and Y_N 0.966 and 0.919 fF, A and A_N 0.386
+and 0.294 fF and TAIL 0.781 fF in ldcml_buf_1. In dcml_buf_1 the clock is now mostly the poly
 of NF's gate lead and the short bridge over the NWell, and its coupling to
 the bias contact beside it.

@@ -223,7 +223,8 @@ run again on extracted cells.
        tt and 5, 6 and 5 at ss (``make depth``, ``reports/depth.md``).
      - at most 5 stages, DCML and LDCML together, in one evaluate phase, with
        at most three DCML before each LDCML, and the LDCML that feeds
-       dr2cmos_1 at depth 4 or less, where every mix kept its high side at
+       dr2cmos_1 at depth 4 or less (4 stages and depth 3 since the sized
+       defaults, ``char/depth_rule.txt``, pending ``plan:depth:rule``), where every mix kept its high side at
        least 0.95 VDD and its low side at most 0.08 V at both corners. Deep
        chains lose their sign for a 1 (A_N falling) first; chains whose
        cells have their wiring capacitors removed are symmetric again, so

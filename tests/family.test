@@ -200,14 +200,21 @@ test ldcml-strip-height {the latched strip keeps one height at every width, so t
 } {2.415 2.415 2.415}
 
 # clocked foot
-test foot-follows-tail {the clocked foot takes the bias width unless given its own} {
+test foot-follows-tail {the clocked foot is 0.15 um, takes a given bias width, and keeps its own where given} {
     lmap options {{} {-wtail 0.6} {-wtail 0.6 -wfoot 0.3}} {
         lmap device [dict get [ibcel::plan dcml_buf_1 $options] devices] {
             if {[dict get $device name] ni {NB1 NF}} continue
             list [dict get $device name] [dict get $device w]
         }
     }
-} {{{NB1 0.50} {NF 0.50}} {{NB1 0.6} {NF 0.6}} {{NB1 0.6} {NF 0.3}}}
+} {{{NB1 0.50} {NF 0.15}} {{NB1 0.6} {NF 0.6}} {{NB1 0.6} {NF 0.3}}}
+
+test foot-latched-default {ldcml_buf_1 takes a 0.60 um bias device over a 0.15 um foot} {
+    lmap device [dict get [ibcel::plan ldcml_buf_1 {}] devices] {
+        if {[dict get $device name] ni {NB1 NF}} continue
+        list [dict get $device name] [dict get $device w]
+    }
+} {{NB1 0.60} {NF 0.15}}
 
 test foot-limits {a foot just past each width limit is refused with its rule} {
     lmap options {{-wfoot 0.14} {-wfoot 0.155} {-wfoot 0.152}} {plan_message dcml_buf_1 $options}

@@ -69,7 +69,7 @@ test stack-fraction {a stack of 1.5 is refused} {
 } {ibcel: -stack must be a whole number of at least 1, got '1.5'}
 
 # a default that names another option
-test default-follows-option {wfoot follows wtail when not given, and keeps its own when given} {
+test default-follows-option {wfoot follows a given wtail, and keeps its own when given} {
     list [dict get [ibcel::plan dcml_buf_1 {-wtail 0.7}] options wfoot] \
         [dict get [ibcel::plan dcml_buf_1 {-wtail 0.7 -wfoot 0.2}] options wfoot]
 } {0.7 0.2}
@@ -153,3 +153,7 @@ test wiring-unknown-terminal {a wire to a device that does not exist is refused}
 test wiring-unknown-operation {an unknown wiring operation is refused} {
     plan_error operation_probe_1 {}
 } {ibcel: unknown wiring operation 'via' in operation_probe_1}
+
+test default-follows-missing {an option that follows one the cell lacks is refused} {
+    list [catch {ibcel::parse_options probe {wn {width 0.3} wfoot {width 0.15 wtail}} {}} message] $message
+} {1 {ibcel: option -wfoot of probe follows -wtail, which probe does not have}}

@@ -13,8 +13,8 @@ proc read_case {name} {
 # the chains
 test ripple-stages {each mix gets its load stage, of its last cell} {
     set stages [ripple::stages]
-    list [llength $stages] [lindex $stages 0] [lindex $stages 7]
-} {32 {DDDLDDD 1 dcml_buf_1 A A_N mDDDLDDD_1} {DDDLDDD 8 dcml_buf_1 mDDDLDDD_7 mDDDLDDD_7_n mDDDLDDD_8}}
+    list [llength $stages] [lindex $stages 0] [lindex $stages 6]
+} {28 {DDDLDD 1 dcml_buf_1 A A_N mDDDLDD_1} {DDDLDD 7 dcml_buf_1 mDDDLDD_6 mDDDLDD_6_n mDDDLDD_7}}
 
 # the bound
 test ripple-met {OpenSTA at exactly the simulated time meets the bound} {
@@ -72,7 +72,7 @@ test ripple-figure-missing {a chain output that ngspice did not write fails} {
     set wave [dict create time {0 1e-9} v(clk) {0 1.2}]
     catch {ripple::measured $wave $corner} message
     set message
-} {measure: the waveform has no vector v(mDDDLDDD_1) (it has time, v(clk))}
+} {measure: the waveform has no vector v(mDDDLDD_1) (it has time, v(clk))}
 
 # misses and the pending list
 test ripple-unlisted {misses named by chain or by depth are listed, others not} {
@@ -107,11 +107,11 @@ test ripple-worst-gated {the least pessimism of the gated depths leaves out the 
 
 test ripple-mixes {the chains of the rule, two stages past its limit} {
     set ripple::mixes
-} {DDDLDDD DDLDDLD DLDLDLD LLLLLLL}
+} {DDDLDD DDLDDL DLDLDL LLLLLL}
 
 test rule-read {the committed rule} {
     rule::read
-} {stages 5 dcml_run 3 sense 4}
+} {stages 4 dcml_run 3 sense 3}
 
 test rule-mixes-short {a run of two DCML stages in a rule of four} {
     rule::mixes {stages 4 dcml_run 2 sense 3} 6

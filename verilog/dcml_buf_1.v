@@ -11,10 +11,10 @@ module dcml_buf_1 (A, A_N, CLK, VBIAS, Y, Y_N);
   assign Y = !CLK | A;
   assign Y_N = !CLK | A_N;
   specify
-    (CLK => Y) = (0.0600, 0.3236);
-    (A => Y) = 0.2076;
-    (CLK => Y_N) = (0.0600, 0.3237);
-    (A_N => Y_N) = 0.2077;
+    (CLK => Y) = (0.0779, 0.2594);
+    (A => Y) = 0.1515;
+    (CLK => Y_N) = (0.0778, 0.2593);
+    (A_N => Y_N) = 0.1513;
   endspecify
 endmodule
 `endcelldefine

@@ -11,10 +11,10 @@ module ldcml_buf_1 (A, A_N, CLK, VBIAS, Y, Y_N);
   assign Y = !CLK | A;
   assign Y_N = !CLK | A_N;
   specify
-    (CLK => Y) = (0.0715, 0.3080);
-    (A => Y) = 0.1899;
-    (CLK => Y_N) = (0.0710, 0.3061);
-    (A_N => Y_N) = 0.1938;
+    (CLK => Y) = (0.0928, 0.2679);
+    (A => Y) = 0.1680;
+    (CLK => Y_N) = (0.0924, 0.2669);
+    (A_N => Y_N) = 0.1719;
   endspecify
 endmodule
 `endcelldefine

@@ -46,8 +46,9 @@ proc ibcel::check_drawn {option value} {
     }
 }
 
-# defaults: dict of name {kind value}, where the value may name another
-# option; given: the arguments after the cell name
+# defaults: dict of name {kind value ?follows?}, where FOLLOWS names an
+# option whose given value this one takes unless it is given itself;
+# given: the arguments after the cell name
 proc ibcel::parse_options {cell defaults given} {
     if {[llength $given] % 2} {
         error "ibcel: options of $cell come in pairs, got '$given'"
@@ -70,11 +71,15 @@ proc ibcel::parse_options {cell defaults given} {
         lappend given_names $name
     }
 
-    # a default that names another option follows that option's value
+    # an option that follows another takes its given value
     dict for {name spec} $defaults {
-        set default [lindex $spec 1]
-        if {$name ni $given_names && $default ne $name && [dict exists $defaults $default]} {
-            dict set values $name [dict get $values $default]
+        set follows [lindex $spec 2]
+        if {$follows eq ""} continue
+        if {![dict exists $defaults $follows]} {
+            error "ibcel: option -$name of $cell follows -$follows, which $cell does not have"
+        }
+        if {$name ni $given_names && $follows in $given_names} {
+            dict set values $name [dict get $values $follows]
         }
     }
     dict for {name value} $values {

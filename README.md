@@ -19,8 +19,8 @@ The project needs `signoff`, the sign-off command of this machine. Its last line
 |---|---|---|---|---|---|
 | inv_1 | CMOS inverter | 3 | 4.8384 | 0.978 | A, Y, VDD, VSS |
 | tap_1 | well tap | 2 | 3.2256 | 0.109 | VDD, VSS |
-| dcml_buf_1 | DCML buffer | 8 | 12.9024 | 3.07 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
-| ldcml_buf_1 | LDCML buffer | 9 | 14.5152 | 3.82 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
+| dcml_buf_1 | DCML buffer | 8 | 12.9024 | 2.37 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
+| ldcml_buf_1 | LDCML buffer | 9 | 14.5152 | 3.84 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
 
 The area and the wiring capacitance (all nets together) are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts; `make wiring` gives each net's share in `reports/wiring.md`. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`, the current-mode cells in `doc/current_mode.rst`.
 
@@ -40,7 +40,8 @@ Magic runs the generator in batch or at its console:
 |---|---|---|
 | inv_1 | -wn, -wp (widths), -l (length), in um | 0.74, 1.12, 0.13 |
 | tap_1 | none | |
-| dcml_buf_1, ldcml_buf_1 | -wn (pair), -wp (precharge), -wtail (bias devices), -wfoot (clocked foot), -l, in um; -stack (series bias devices) | 0.30, 0.50, 0.50, -wtail, 0.13; 1 |
+| dcml_buf_1 | -wn (pair), -wp (precharge), -wtail (bias devices), -wfoot (clocked foot), -l, in um; -stack (series bias devices) | 0.15, 0.15, 0.50, 0.15, 0.13; 1 |
+| ldcml_buf_1 | the same | 0.15, 0.15, 0.60, 0.15, 0.13; 1 |
 
 A width must be at least the kit's 0.15 um and fit its row, and a length at least 0.13 um. Both must be whole multiples of 10 nm: a size off the 5 nm grid is refused, and so is an odd multiple of 5 nm, because the kit's Magic generator centres each device on the grid and draws such a size 5 nm larger (0.795 um becomes 0.800 um). The 10 nm rule also keeps a finger under 0.3 um contacted in the kit's PCells. A device narrower than 0.30 um takes 0.30 um of its row, because the generator widens the diffusion around its contacts. A device wider than its row holds (0.79 um of NMOS, 1.20 um of PMOS) is drawn as fingers, each on the 10 nm grid, so `ibcel::cell dcml_buf_1 -wn 0.6 -wtail 1.0 -stack 2` draws two 0.50 um fingers of each of NB1, NB2 and NF. An unknown cell or option, a count option below 1, a signal pin that no Via1 on a Metal2 track can reach, devices that share a contact on two nets, and sizes that a layout procedure cannot place (each names its limit) are errors too. A cell that fails while it is drawn leaves nothing in `build/`. `ibcel::views` takes no options, because the views follow the options that the cell was drawn with, which the `.mag` keeps.
 
@@ -54,11 +55,22 @@ The committed views in `lef/`, `cdl/`, `verilog/` and `lib/` are rebuilt by `mak
 |---|---|---|
 | inv_1 | A to Y, rise and fall | the kit's 7 by 7: input slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF |
 | dcml_buf_1, ldcml_buf_1 | CLK rising to the output that falls (evaluate), CLK falling to it rising (precharge) | CLK slew 0.0186 to 0.3 ns, load 1 to 8 fF |
-| dcml_buf_1, ldcml_buf_1 | A to Y and A_N to Y_N, falling, from a both-high start with the input falling after CLK has risen, between differential events | data slew 0.0186 to 0.65 ns, load 1 to 8 fF on both outputs |
+| dcml_buf_1, ldcml_buf_1 | A to Y and A_N to Y_N, falling, from a both-high start with the input falling after CLK has risen, between differential events | data slew 0.0186 to 0.7 ns, load 1 to 8 fF on both outputs |
 
-A current-mode output's `max_capacitance` is 8 fF and CLK's `max_transition` 0.3 ns, because larger values reach past the evaluate phase at ss.
+A current-mode output's `max_capacitance` is 8 fF, because a larger load reaches past the evaluate phase at ss. CLK's `max_transition` is 0.24 ns on dcml_buf_1 and 0.18 ns on ldcml_buf_1, the slowest clock edges at which their loaded chains keep 0.30 VDD at ss (`make sizing`), so the block's clock trees must meet them. The clock tables still reach 0.3 ns.
 
-In a chain both outputs of a stage droop from the clock edge on, because the tail current runs through both branches while both inputs are still high. The 50 % crossing of one output is therefore the wrong event for a data arc, and the data arcs run between differential events instead. For A to Y, the delay runs from the time at which A_N - A reaches 0.30 VDD to the time at which Y_N - Y reaches 0.30 VDD, with A_N held at VDD and the table's load on both outputs. It is negative where the output pair leads the input pair, which happens at slow input slews because the pair has gain, and it is written as measured. The slew of a data arc is that of the falling output, from 20 % to 80 %. A point whose output pair has not reached 0.30 VDD 1 ns after the clock's 50 % point (the evaluate phase at 500 MHz) stops the characteriser, so every point inside `max_transition` (0.65 ns on A and A_N) and `max_capacitance` resolves. The Liberty's header comment says the same. signoff does not simulate these arcs; they are checked against extracted chains by the ripple check. Pin capacitance comes from the charge over the swing, leakage from each input state, and internal energy from the supply charge less the load's C V squared and leakage. The Verilog models carry a `specify` block whose delays come from the typical Liberty.
+In a chain both outputs of a stage droop from the clock edge on, because the tail current runs through both branches while both inputs are still high. The 50 % crossing of one output is therefore the wrong event for a data arc, and the data arcs run between differential events instead. For A to Y, the delay runs from the time at which A_N - A reaches 0.30 VDD to the time at which Y_N - Y reaches 0.30 VDD, with A_N held at VDD and the table's load on both outputs. It is negative where the output pair leads the input pair, which happens at slow input slews because the pair has gain, and it is written as measured. The slew of a data arc is that of the falling output, from 20 % to 80 %. A point whose output pair has not reached 0.30 VDD 1 ns after the clock's 50 % point (the evaluate phase at 500 MHz) stops the characteriser, so every point inside `max_transition` (0.7 ns on A and A_N) and `max_capacitance` resolves. The Liberty's header comment says the same. signoff does not simulate these arcs; they are checked against extracted chains by the ripple check. Pin capacitance comes from the charge over the swing, leakage from each input state, and internal energy from the supply charge less the load's C V squared and leakage. The Verilog models carry a `specify` block whose delays come from the typical Liberty.
+
+## Sizing
+
+The defaults of the current-mode cells are the least-energy points of `make sizing`, which draws both cells at 90 sets of widths (pair and precharge 0.15 to 0.30 um, bias device 0.30 to 0.60 um, foot 0.15 to 0.50 um and no wider than the bias device), extracts them and runs the swing, energy and delay benches on each. A point may be chosen when every swing row keeps 0.33 VDD at tt and ss (10 % over the specification, because mismatch is not simulated yet), its loaded row keeps 0.30 VDD at ss with the clock at 0.18 ns or slower, and its area meets the cell's goal. `reports/sizing.md` tables every point with its Pareto front of energy and delay, and `reports/sizing.svg` plots them.
+
+| cell | wn | wp | wtail | wfoot | energy per stage at tt (fJ) | over inv_1 | CLK max_transition (ns) |
+|---|---|---|---|---|---|---|---|
+| dcml_buf_1 | 0.15 | 0.15 | 0.50 | 0.15 | 4.59 (3.12 supply, 1.48 clock) | 1.16 | 0.24 |
+| ldcml_buf_1 | 0.15 | 0.15 | 0.60 | 0.15 | 7.11 (4.94 supply, 2.17 clock) | 1.79 | 0.18 |
+
+The foot is 0.15 um unless `-wtail` is given, in which case it follows `-wtail` (so `ibcel::cell dcml_buf_1 -wn 0.6 -wtail 1.0 -stack 2` still draws a 1.0 um foot), and `-wfoot` sets it on its own. The narrow pair costs depth: on these defaults `make depth` holds 4 stages per evaluate phase and a sense LDCML at depth 3, against 5 and 4 before sizing, and the depth rule follows.
 
 ## Chain checks
 
@@ -66,9 +78,9 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 
 | part | value |
 |---|---|
-| stages in one evaluate phase, DCML and LDCML together | 5 |
+| stages in one evaluate phase, DCML and LDCML together | 4 |
 | DCML stages in a row before an LDCML | 3 |
-| deepest LDCML that may feed dr2cmos_1 | 4 |
+| deepest LDCML that may feed dr2cmos_1 | 3 |
 
 `make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the four mixes of the rule (three, two, one and no DCML stages before each LDCML) and compares, at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early at a depth that the rule allows, and two depths past it are reported without being gated. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells, finds how deep a chain may go and fails when the rule is not held (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with a hand calculation of C V squared.
 
