@@ -271,7 +271,11 @@ proc char::assemble {cell timing decks corner} {
         }
         set measured [delay_tables $deck $vdd]
         set edge [dict get $deck edge]
-        set template [expr {$kind eq "combinational" ? "delay_cmos" : [dict get $deck type] eq "combinational" ? "delay_data" : "delay_clock"}]
+        if {[dict exists $deck template]} {
+            set template [dict get $deck template]
+        } else {
+            set template [expr {[dict get $deck type] eq "combinational" ? "delay_data" : "delay_clock"}]
+        }
         set arc [dict create related [dict get $deck related] type [dict get $deck type] \
             sense [dict get $deck sense] template $template \
             tables [dict create cell_$edge [dict get $measured delay] ${edge}_transition [dict get $measured slew]]]
@@ -290,9 +294,10 @@ proc char::assemble {cell timing decks corner} {
             dict set pins $output max_capacitance [lindex $tables::current_loads end]
         }
     } elseif {$kind eq "combinational"} {
-        foreach {input output sense} [lrange $timing 1 end] {
-            dict set pins $input max_transition [lindex $tables::cmos_slews end]
-            dict set pins $output max_capacitance [lindex $tables::cmos_loads end]
+        foreach deck $decks {
+            if {[dict get $deck kind] ne "delay"} continue
+            dict set pins [dict get $deck related] max_transition [lindex [dict get $deck slews] end]
+            dict set pins [dict get $deck output] max_capacitance [lindex [dict get $deck loads] end]
         }
     }
     set pins [limits $cell $pins [description_limits $cell]]
@@ -357,6 +362,20 @@ proc char::merge {groups group keys} {
     return $result
 }
 
+# the templates that the cells' arcs name, in the order given
+proc char::used_templates {cells templates} {
+    set used {}
+    foreach cell $cells {
+        foreach pin [dict get $cell pins] {
+            if {![dict exists $pin timing]} continue
+            foreach arc [dict get $pin timing] {
+                lappend used [dict get $arc template]
+            }
+        }
+    }
+    return [dict filter $templates script {name indices} {expr {$name in $used}}]
+}
+
 proc char::main {arguments} {
     variable root
     if {[llength $arguments] < 3} {
@@ -404,10 +423,11 @@ proc char::main {arguments} {
             "difference (A_N - A for A to Y) reaches [format %.2f $tables::threshold] VDD to the time at which the output pair's" \
             "difference reaches [format %.2f $tables::threshold] VDD with the same sign, from a both-high start, with the table" \
             "load on both outputs. It is negative where the output pair leads, and it is written as measured."] \
-        templates [dict create \
+        templates [used_templates $library_cells [dict create \
             delay_cmos [list $tables::cmos_slews $tables::cmos_loads] \
+            delay_entry [list $tables::cmos_slews $tables::current_loads] \
             delay_clock [list $tables::clock_slews $tables::current_loads] \
-            delay_data [list $tables::data_slews $tables::current_loads]] \
+            delay_data [list $tables::data_slews $tables::current_loads]]] \
         cells $library_cells]]
     file mkdir [file dirname $output]
     set channel [open $output.part w]

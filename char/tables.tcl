@@ -90,32 +90,49 @@ proc tables::points {slews loads output edge input input_edge corner folder {ext
     return $points
 }
 
+# timing: combinational ?-loads cmos|current? INPUT OUTPUT SENSE ...; a
+# CMOS cell that drives current-mode inputs takes their load index
 proc tables::combinational {cell timing corner netlist ports folder} {
     variable cmos_slews
     variable cmos_loads
+    variable current_loads
     set vdd [dict get $corner vdd]
+    set arcs [lrange $timing 1 end]
+    set loads $cmos_loads
+    set template delay_cmos
+    if {[lindex $arcs 0] eq "-loads"} {
+        switch -- [lindex $arcs 1] {
+            cmos {}
+            current {
+                set loads $current_loads
+                set template delay_entry
+            }
+            default {error "tables: $cell asks for load index '[lindex $arcs 1]'; the indices are cmos and current"}
+        }
+        set arcs [lrange $arcs 2 end]
+    }
     set decks {}
-    foreach {input output sense} [lrange $timing 1 end] {
-        if {$sense ne "negative_unate"} {
-            error "tables: $cell arc $input to $output is $sense; only negative_unate CMOS arcs are drawn yet"
+    foreach {input output sense} $arcs {
+        if {$sense ni {negative_unate positive_unate}} {
+            error "tables: $cell arc $input to $output is $sense; a CMOS arc is negative_unate or positive_unate"
         }
         foreach edge {fall rise} {
             set name ${input}_${output}_$edge
+            set input_edge [expr {($edge eq "fall") == ($sense eq "negative_unate") ? "rise" : "fall"}]
             set setup [base $cell $corner $netlist $ports "$input to $output, output $edge"]
-            set from [expr {$edge eq "fall" ? 0 : $vdd}]
-            set to [expr {$edge eq "fall" ? $vdd : 0}]
+            set from [expr {$input_edge eq "rise" ? 0 : $vdd}]
+            set to [expr {$input_edge eq "rise" ? $vdd : 0}]
             dict set setup sources [dict create $input [ramp $from $to]]
             dict set setup load $output
             dict set setup save [list v([string tolower $input]) v([string tolower $output]) i(vvdd)]
-            dict set setup points [points $cmos_slews $cmos_loads $output $edge $input \
-                [expr {$edge eq "fall" ? "rise" : "fall"}] $corner [file join $folder $name]]
+            dict set setup points [points $cmos_slews $loads $output $edge $input $input_edge $corner [file join $folder $name]]
             lappend decks [dict create name $name kind delay cell $cell related $input output $output \
-                type combinational sense $sense edge $edge input_edge [expr {$edge eq "fall" ? "rise" : "fall"}] \
-                slews $cmos_slews loads $cmos_loads setup $setup folder [file join $folder $name]]
+                type combinational sense $sense edge $edge input_edge $input_edge template $template \
+                slews $cmos_slews loads $loads setup $setup folder [file join $folder $name]]
         }
     }
-    lappend decks {*}[capacitance $cell $corner $netlist $ports $folder [inputs $timing] {}]
-    lappend decks [leakage $cell $corner $netlist $ports $folder [states_cmos [inputs $timing]] {}]
+    lappend decks {*}[capacitance $cell $corner $netlist $ports $folder [inputs [list combinational {*}$arcs]] {}]
+    lappend decks [leakage $cell $corner $netlist $ports $folder [states_cmos [inputs [list combinational {*}$arcs]]] {}]
     return $decks
 }
 

@@ -291,3 +291,44 @@ test limits-wrong-kind {a capacitance limit on an input is refused} {
     catch {char::limits ldcml_buf_1 $::clocked_pins "A max_capacitance 0.005"} message
     set message
 } {char: ldcml_buf_1 has a max_capacitance on A, which has no table to bound}
+
+# CMOS arcs of either sense, on either load index
+set ::entry_corner [dict create name tt vdd 1.2 temp 25 section mos_tt vbias 0.7]
+
+test combinational-positive {a positive unate arc falls with its input, a negative one rises against it} {
+    set decks [tables::combinational inv_1 {combinational A Y positive_unate A Y_N negative_unate} $::entry_corner \
+        netlist.spice {A Y Y_N VDD VSS} [file join $::ibcel_tests::here .. build tests entry]]
+    lmap deck $decks {
+        if {[dict get $deck kind] ne "delay"} continue
+        list [dict get $deck output] [dict get $deck edge] [dict get $deck input_edge] [dict get $deck setup sources A]
+    }
+} {{Y fall fall {pwl(0 1.2 {start} 1.2 {start + slew / 0.6} 0)}} {Y rise rise {pwl(0 0 {start} 0 {start + slew / 0.6} 1.2)}} {Y_N fall rise {pwl(0 0 {start} 0 {start + slew / 0.6} 1.2)}} {Y_N rise fall {pwl(0 1.2 {start} 1.2 {start + slew / 0.6} 0)}}}
+
+test combinational-current-loads {an entry cell takes the current-mode load index and its own template} {
+    set deck [lindex [tables::combinational inv_1 {combinational -loads current A Y positive_unate} $::entry_corner \
+        netlist.spice {A Y VDD VSS} [file join $::ibcel_tests::here .. build tests entry]] 0]
+    list [dict get $deck loads] [dict get $deck template] [lindex [dict get $deck slews] end]
+} {{0.001 0.0015 0.002 0.003 0.004 0.006 0.008} delay_entry 2.5074}
+
+test combinational-cmos-loads {a plain CMOS cell keeps the kit's index} {
+    set deck [lindex [tables::combinational inv_1 {combinational A Y negative_unate} $::entry_corner \
+        netlist.spice {A Y VDD VSS} [file join $::ibcel_tests::here .. build tests entry]] 0]
+    list [lindex [dict get $deck loads] end] [dict get $deck template]
+} {0.3 delay_cmos}
+
+test combinational-unknown-index {an unknown load index is refused} {
+    catch {tables::combinational inv_1 {combinational -loads huge A Y negative_unate} $::entry_corner \
+        netlist.spice {A Y VDD VSS} [file join $::ibcel_tests::here .. build tests entry]} message
+    set message
+} {tables: inv_1 asks for load index 'huge'; the indices are cmos and current}
+
+test combinational-unknown-sense {a non-unate CMOS arc is refused} {
+    catch {tables::combinational inv_1 {combinational A Y non_unate} $::entry_corner \
+        netlist.spice {A Y VDD VSS} [file join $::ibcel_tests::here .. build tests entry]} message
+    set message
+} {tables: inv_1 arc A to Y is non_unate; a CMOS arc is negative_unate or positive_unate}
+
+test used-templates {only the templates that an arc names reach the Liberty} {
+    set cells [list [dict create name c pins [list [dict create name Y timing [list [dict create template delay_data]]] [dict create name A]]]]
+    dict keys [char::used_templates $cells {delay_cmos {1 2} delay_data {3 4} delay_clock {5 6}}]
+} delay_data
