@@ -10,9 +10,16 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) build.tcl
 SIGNOFF := signoff run signoff/ibcel.toml
 
-CELLS := inv_1 tap_1 dcml_buf_1 ldcml_buf_1
-TIMED := inv_1 dcml_buf_1 ldcml_buf_1
-CURRENT_MODE := dcml_buf_1 ldcml_buf_1
+# the library's cells are those of signoff/ibcel.toml
+CELLS := $(shell tclsh models.tcl cells)
+TIMED := $(shell tclsh models.tcl timed)
+CURRENT_MODE := $(shell tclsh models.tcl clocked)
+ifeq ($(strip $(CELLS)),)
+$(error no cell list: tclsh models.tcl cells failed)
+endif
+ifeq ($(strip $(CURRENT_MODE)),)
+$(error no current-mode cells: tclsh models.tcl clocked failed)
+endif
 GENERATOR := build.tcl $(wildcard tcl/ibcel/*.tcl) $(wildcard cells/*.tcl)
 CHARACTERISER := $(wildcard char/*.tcl) signoff/ibcel.limits.toml
 

@@ -236,3 +236,31 @@ test family-body-unknown {a family that is not loaded is named in the error} {
     catch {ibcel::family_body absent_buf} message
     set message
 } {ibcel: unknown family 'absent_buf'}
+
+# the library's cell list
+test library-cells {the cells of a configuration's library table, in order} {
+    ibcel::library_cells [file join $::ibcel_tests::here cases library good.toml]
+} {inv_1 tap_1}
+
+test library-cells-committed {the committed configuration lists the drawn cells} {
+    ibcel::library_cells [file join [file dirname $::ibcel_tests::here] signoff ibcel.toml]
+} {inv_1 tap_1 dcml_buf_1 ldcml_buf_1}
+
+test library-cells-none {a library table without cells fails} {
+    catch {ibcel::library_cells [file join $::ibcel_tests::here cases library none.toml]} message
+    regsub {/\S+/} $message {} 
+} {ibcel: none.toml has no cells list in its [library] table}
+
+test library-cells-garbled {a cell name without quotes fails} {
+    catch {ibcel::library_cells [file join $::ibcel_tests::here cases library garbled.toml]} message
+    regsub {/\S+/} $message {}
+} {ibcel: garbled.toml lists 'tap_1', which is no cell name in quotes}
+
+test library-cells-missing {a configuration that is not there fails} {
+    catch {ibcel::library_cells /nonexistent/ibcel.toml} message
+    set message
+} {ibcel: cannot read /nonexistent/ibcel.toml}
+
+test library-cells-later {the cells line after another list of the table, and not another table's} {
+    ibcel::library_cells [file join $::ibcel_tests::here cases library later.toml]
+} dcml_buf_1

@@ -358,3 +358,37 @@ proc ibcel::check_fit {cell device} {
         error "ibcel: $name of $cell spans y = [format %.3f $bottom] to [format %.3f $top] um, outside its row ($low to $high um)"
     }
 }
+
+# the cells line of a configuration's [library] table
+proc ibcel::library_cells {path} {
+    if {![file readable $path]} {
+        error "ibcel: cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set table ""
+    set list ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line]} {
+            set table [string trim $line]
+        } elseif {$table eq {[library]} && [regexp {^cells\s*=\s*\[([^\]]*)\]\s*$} $line -> list]} {
+            break
+        }
+    }
+    if {$list eq ""} {
+        error "ibcel: $path has no cells list in its \[library\] table"
+    }
+    set cells {}
+    foreach item [split $list ,] {
+        set item [string trim $item]
+        if {![regexp {^"(\w+)"$} $item -> cell]} {
+            error "ibcel: $path lists '$item', which is no cell name in quotes"
+        }
+        lappend cells $cell
+    }
+    if {$cells eq ""} {
+        error "ibcel: $path lists no cells"
+    }
+    return $cells
+}

@@ -1,0 +1,2 @@
+[library]
+cells = ["inv_1", tap_1]
