@@ -244,7 +244,7 @@ test library-cells {the cells of a configuration's library table, in order} {
 
 test library-cells-committed {the committed configuration lists the drawn cells} {
     ibcel::library_cells [file join [file dirname $::ibcel_tests::here] signoff ibcel.toml]
-} {inv_1 tap_1 dcml_buf_1 ldcml_buf_1}
+} {inv_1 tap_1 dcml_buf_1 ldcml_buf_1 cmos2dr_1}
 
 test library-cells-none {a library table without cells fails} {
     catch {ibcel::library_cells [file join $::ibcel_tests::here cases library none.toml]} message

@@ -21,8 +21,9 @@ The project needs `signoff`, the sign-off command of this machine. Its last line
 | tap_1 | well tap | 2 | 3.2256 | 0.109 | VDD, VSS |
 | dcml_buf_1 | DCML buffer | 8 | 12.9024 | 2.37 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
 | ldcml_buf_1 | LDCML buffer | 9 | 14.5152 | 3.84 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
+| cmos2dr_1 | single-rail entry | 7 | 11.2896 | 2.98 | A, Y, Y_N, VDD, VSS |
 
-The area and the wiring capacitance (all nets together) are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts; `make wiring` gives each net's share in `reports/wiring.md`. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`, the current-mode cells in `doc/current_mode.rst`.
+The area and the wiring capacitance (all nets together) are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts; `make wiring` gives each net's share in `reports/wiring.md`. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`, the current-mode cells in `doc/current_mode.rst` and the entry in `doc/entry.rst`. cmos2dr_1 misses its 5-site goal, and the sense flip-flop dr2cmos_1 is drawn only in part (`doc/exit.rst`); both stand in `signoff/pending`.
 
 The current-mode cells precharge both outputs high while CLK is low, and in evaluate the output of the input that falls is pulled down (`Y = !CLK | A`, `Y_N = !CLK | A_N`). Their bias input VBIAS takes 0.7 V at every corner. A DCML output must only be read differentially. `benches/swing.sp` runs four-stage chains of both cells at 500 MHz for the swing rows of the specification.
 
@@ -42,6 +43,7 @@ Magic runs the generator in batch or at its console:
 | tap_1 | none | |
 | dcml_buf_1 | -wn (pair), -wp (precharge), -wtail (bias devices), -wfoot (clocked foot), -l, in um; -stack (series bias devices) | 0.15, 0.15, 0.50, 0.15, 0.13; 1 |
 | ldcml_buf_1 | the same | 0.15, 0.15, 0.60, 0.15, 0.13; 1 |
+| cmos2dr_1 | -wn, -wp (the inverters and the gate), -l, in um | 0.30, 0.50, 0.13 |
 
 A width must be at least the kit's 0.15 um and fit its row, and a length at least 0.13 um. Both must be whole multiples of 10 nm: a size off the 5 nm grid is refused, and so is an odd multiple of 5 nm, because the kit's Magic generator centres each device on the grid and draws such a size 5 nm larger (0.795 um becomes 0.800 um). The 10 nm rule also keeps a finger under 0.3 um contacted in the kit's PCells. A device narrower than 0.30 um takes 0.30 um of its row, because the generator widens the diffusion around its contacts. A device wider than its row holds (0.79 um of NMOS, 1.20 um of PMOS) is drawn as fingers, each on the 10 nm grid, so `ibcel::cell dcml_buf_1 -wn 0.6 -wtail 1.0 -stack 2` draws two 0.50 um fingers of each of NB1, NB2 and NF. An unknown cell or option, a count option below 1, a signal pin that no Via1 on a Metal2 track can reach, devices that share a contact on two nets, and sizes that a layout procedure cannot place (each names its limit) are errors too. A cell that fails while it is drawn leaves nothing in `build/`. `ibcel::views` takes no options, because the views follow the options that the cell was drawn with, which the `.mag` keeps.
 
