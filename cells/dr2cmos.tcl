@@ -26,4 +26,7 @@ ibcel::family dr2cmos {
         reg Q;
         always @(posedge CLK) Q <= A;
     }
+    timing {
+        flipflop CLK Q {A A_N}
+    }
 }

@@ -9,7 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root tcl]
 package require ibcel
-foreach part {measure sim tables liberty} {
+foreach part {measure sim tables flipflop liberty} {
     source [file join $here $part.tcl]
 }
 
@@ -244,11 +244,16 @@ proc char::leakage {deck vdd} {
 }
 
 # Liberty cell of one characterised cell
-proc char::assemble {cell timing decks corner} {
+proc char::assemble {cell timing decks corner {constraints {}}} {
     variable library_templates
     set vdd [dict get $corner vdd]
     set kind [lindex $timing 0]
-    set functions [functions $cell]
+    if {$kind eq "flipflop"} {
+        set names [flipflop::parse $cell $timing]
+        set functions [dict create [dict get $names output] IQ]
+    } else {
+        set functions [functions $cell]
+    }
     set pins [dict create]
     set leakages {}
     foreach deck $decks {
@@ -258,7 +263,7 @@ proc char::assemble {cell timing decks corner} {
                 dict set pins $pin [dict merge [dict create name $pin direction input] [capacitance $deck]]
             }
             leakage {
-                set leakages [leakage $deck $vdd]
+                lappend leakages {*}[leakage $deck $vdd]
             }
         }
     }
@@ -268,6 +273,9 @@ proc char::assemble {cell timing decks corner} {
         if {![dict exists $pins $output]} {
             dict set pins $output [dict create name $output direction output timing {} power {} \
                 function [dict get $functions $output]]
+        }
+        if {[dict exists $deck from_level]} {
+            check_start $deck [dict get $deck from_level] $vdd
         }
         set measured [delay_tables $deck $vdd]
         set edge [dict get $deck edge]
@@ -300,8 +308,57 @@ proc char::assemble {cell timing decks corner} {
             dict set pins [dict get $deck output] max_capacitance [lindex [dict get $deck loads] end]
         }
     }
+    if {$kind eq "flipflop"} {
+        set pins [flipflop_pins $names $pins $constraints]
+    }
     set pins [limits $cell $pins [description_limits $cell]]
-    return [dict create name $cell area [area $cell] leakage $leakages pins [dict values $pins]]
+    set result [dict create name $cell area [area $cell] leakage $leakages pins [dict values $pins]]
+    if {$kind eq "flipflop"} {
+        dict set result ff [dict create clocked_on [dict get $names clock] next_state [dict get $names data]]
+    }
+    return $result
+}
+
+# A latch started from the other state would time nothing, so each point
+# must begin with its output at the level that the nodeset asked for.
+proc char::check_start {deck level vdd} {
+    set output v([string tolower [dict get $deck output]])
+    foreach point [dict get $deck setup points] {
+        set first [lindex [measure::vector [measure::load [dict get $point file]] $output] 0]
+        if {abs($first - $level) > 0.1 * $vdd} {
+            error "char: [dict get $deck cell] [dict get $deck name] point [dict get $point slew] ns,\
+                [expr {[dict get $point load] * 1e3}] fF starts with [dict get $deck output] at [format %.3f $first] V, not [format %.3f $level] V"
+        }
+    }
+}
+
+# Flip-flop pins: limits, setup and hold on both pins of the pair (the
+# partner's rise is the data pin's fall, since the pair moves together) and
+# the least pulse of the clock.
+proc char::flipflop_pins {names pins constraints} {
+    dict with names {}
+    foreach name {setup_rise setup_fall hold_rise hold_fall pulse_high pulse_low} {
+        if {![dict exists $constraints $name]} {
+            error "char: no $name constraint of the flip-flop"
+        }
+    }
+    dict set pins $clock clock 1
+    dict set pins $clock max_transition [lindex $flipflop::clock_slews end]
+    dict set pins $clock timing [list [dict create related $clock type min_pulse_width sense non_unate \
+        template pulse_sense tables [dict create \
+            rise_constraint [dict get $constraints pulse_high] fall_constraint [dict get $constraints pulse_low]]]]
+    foreach pin [list $data $data_n] rise {rise fall} fall {fall rise} {
+        dict set pins $pin max_transition [lindex $flipflop::data_slews end]
+        set arcs {}
+        foreach kind {setup hold} {
+            lappend arcs [dict create related $clock type ${kind}_rising sense non_unate template constraint_sense \
+                tables [dict create rise_constraint [dict get $constraints ${kind}_$rise] \
+                    fall_constraint [dict get $constraints ${kind}_$fall]]]
+        }
+        dict set pins $pin timing $arcs
+    }
+    dict set pins $output max_capacitance [lindex $tables::cmos_loads end]
+    return $pins
 }
 
 proc char::description_limits {cell} {
@@ -401,17 +458,27 @@ proc char::main {arguments} {
                 lappend jobs [list [dict get $deck folder] "$cell [dict get $deck name] at $name"]
             }
         }
-        dict set plans $cell [list $timing $decks]
+        set searches {}
+        if {[lindex $timing 0] eq "flipflop"} {
+            set searches [flipflop::searches $cell $timing $corner $netlist \
+                [sim::ports $netlist $cell] [file join $folder $cell constraints]]
+        }
+        dict set plans $cell [list $timing $decks $searches]
     }
     puts "char: $name, [llength $cells] cells, [llength $jobs] decks on $workers workers"
     sim::run $jobs $workers
     set library_cells {}
     foreach cell $cells {
-        lassign [dict get $plans $cell] timing decks
+        lassign [dict get $plans $cell] timing decks searches
         if {$timing eq ""} {
             lappend library_cells [dict create name $cell area [area $cell] leakage {} pins {}]
         } else {
-            lappend library_cells [assemble $cell $timing $decks $corner]
+            set constraints {}
+            if {$searches ne ""} {
+                puts "char: $cell constraints, [llength $searches] tables by bisection"
+                set constraints [flipflop::constraints [flipflop::run $searches $workers]]
+            }
+            lappend library_cells [assemble $cell $timing $decks $corner $constraints]
         }
         puts "char: $cell tables measured"
     }
@@ -427,7 +494,10 @@ proc char::main {arguments} {
             delay_cmos [list $tables::cmos_slews $tables::cmos_loads] \
             delay_entry [list $tables::cmos_slews $tables::current_loads] \
             delay_clock [list $tables::clock_slews $tables::current_loads] \
-            delay_data [list $tables::data_slews $tables::current_loads]]] \
+            delay_data [list $tables::data_slews $tables::current_loads] \
+            delay_sense [list $tables::clock_slews $tables::cmos_loads] \
+            constraint_sense [list $flipflop::data_slews $flipflop::clock_slews constraint] \
+            pulse_sense [list $flipflop::clock_slews {} pulse]]] \
         cells $library_cells]]
     file mkdir [file dirname $output]
     set channel [open $output.part w]

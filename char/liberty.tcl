@@ -22,19 +22,29 @@ proc liberty::table {indent group template table} {
         }
     }
     set rows [dict get $table values]
-    if {[llength $rows] != [llength [dict get $table index_1]]} {
+    if {[llength [dict get $table index_2]] && [llength $rows] != [llength [dict get $table index_1]]} {
         error "liberty: $group table has [llength $rows] rows for [llength [dict get $table index_1]] index_1 points"
     }
+    set columns [llength [dict get $table index_2]]
+    set axis index_2
+    if {$columns == 0} {
+        set columns [llength [dict get $table index_1]]
+        set axis index_1
+        if {[llength $rows] != 1} {
+            error "liberty: $group table of one index has [llength $rows] rows"
+        }
+    }
     foreach row $rows {
-        if {[llength $row] != [llength [dict get $table index_2]]} {
-            error "liberty: $group table has a row of [llength $row] values for [llength [dict get $table index_2]] index_2 points"
+        if {[llength $row] != $columns} {
+            error "liberty: $group table has a row of [llength $row] values for $columns $axis points"
         }
     }
     set pad [string repeat " " $indent]
-    set lines [list "$pad$group ($template) \{" \
-        "$pad  index_1 ([row [dict get $table index_1]]);" \
-        "$pad  index_2 ([row [dict get $table index_2]]);" \
-        "$pad  values ( \\"]
+    set lines [list "$pad$group ($template) \{" "$pad  index_1 ([row [dict get $table index_1]]);"]
+    if {[llength [dict get $table index_2]]} {
+        lappend lines "$pad  index_2 ([row [dict get $table index_2]]);"
+    }
+    lappend lines "$pad  values ( \\"
     set last [expr {[llength $rows] - 1}]
     set k 0
     foreach row $rows {
@@ -46,11 +56,34 @@ proc liberty::table {indent group template table} {
     return [join $lines \n]
 }
 
-# templates: name -> {index_1 index_2}
+# templates: name -> {index_1 index_2 ?kind?}; a delay template (the
+# default) has a power template beside it, a constraint one is indexed by
+# the constrained and the related pin's transition, and a pulse one by the
+# clock's transition alone
 proc liberty::templates {templates} {
     set lines {}
     dict for {name indices} $templates {
-        lassign $indices first second
+        lassign $indices first second kind
+        switch -- $kind {
+            constraint {
+                lappend lines "  lu_table_template ($name) \{" \
+                    "    variable_1 : constrained_pin_transition;" \
+                    "    variable_2 : related_pin_transition;" \
+                    "    index_1 ([row $first]);" \
+                    "    index_2 ([row $second]);" \
+                    "  \}"
+                continue
+            }
+            pulse {
+                lappend lines "  lu_table_template ($name) \{" \
+                    "    variable_1 : constrained_pin_transition;" \
+                    "    index_1 ([row $first]);" \
+                    "  \}"
+                continue
+            }
+            "" {}
+            default {error "liberty: template $name has unknown kind '$kind'"}
+        }
         lappend lines "  lu_table_template ($name) \{" \
             "    variable_1 : input_net_transition;" \
             "    variable_2 : total_output_net_capacitance;" \
@@ -138,6 +171,12 @@ proc liberty::cell {cell} {
     }
     lappend lines "    pg_pin (VDD) \{" "      voltage_name : VDD;" "      pg_type : primary_power;" "    \}" \
         "    pg_pin (VSS) \{" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    \}"
+    if {[dict exists $cell ff]} {
+        lappend lines "    ff (IQ, IQN) \{" \
+            "      clocked_on : \"[dict get $cell ff clocked_on]\";" \
+            "      next_state : \"[dict get $cell ff next_state]\";" \
+            "    \}"
+    }
     foreach pin [dict get $cell pins] {
         lappend lines [pin $pin]
     }

@@ -29,7 +29,8 @@ proc sim::ports {netlist cell} {
 # cell, ports, outputs, sources (pin -> a SPICE source value), load (pins),
 # save (vectors), and points: list of dicts with params (name -> value),
 # stop {vector op level}, window (s), step (s), file, and with also
-# {vector op level} an input that must reach its level too. With analysis op,
+# {vector op level} an input that must reach its level too; nodeset (pin ->
+# level) picks the state of a latch at the operating point. With analysis op,
 # each point is an operating point whose supply current is printed.
 proc sim::deck {setup} {
     dict with setup {}
@@ -61,6 +62,11 @@ proc sim::deck {setup} {
         }
     }
     lappend lines "xdut [join $nodes] $cell"
+    if {[dict exists $setup nodeset]} {
+        dict for {pin value} [dict get $setup nodeset] {
+            lappend lines ".nodeset v([string tolower $pin])=[number $value]"
+        }
+    }
     foreach pin $load {
         lappend lines "cload_[string tolower $pin] [string tolower $pin] 0 {load}"
     }

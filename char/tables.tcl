@@ -41,6 +41,7 @@ proc tables::plan {cell timing corner netlist folder} {
     switch -- [lindex $timing 0] {
         combinational {lappend decks {*}[combinational $cell $timing $corner $netlist $ports $folder]}
         clocked {lappend decks {*}[clocked $cell $timing $corner $netlist $ports $folder]}
+        flipflop {lappend decks {*}[flipflop::decks $cell $timing $corner $netlist $ports $folder]}
         default {error "tables: $cell has unknown timing '[lindex $timing 0]'"}
     }
     return $decks
@@ -244,7 +245,8 @@ proc tables::levels {values} {
 # Input capacitance from the charge over the swing, one pin a deck: the pin
 # rises at 0.2 ns and falls at 2.2 ns in 0.05 ns (20 % to 80 %). A current-
 # mode cell stays legal: an input pin moves in precharge with the others
-# high, CLK moves with the first pair apart, VBIAS from 0 V to its bias.
+# high, CLK moves with the first pair apart, VBIAS from 0 V to its bias. A
+# flip-flop's data pin moves in precharge with its partner low.
 proc tables::capacitance {cell corner netlist ports folder inputs options} {
     set vdd [dict get $corner vdd]
     set decks {}
@@ -265,6 +267,15 @@ proc tables::capacitance {cell corner netlist ports folder inputs options} {
             }
             if {$pin eq $bias} {
                 set top [dict get $corner vbias]
+            }
+        } elseif {[dict exists $options flipflop]} {
+            # the pair in precharge, or CLK with the pair apart
+            set names [dict get $options flipflop]
+            dict set held [dict get $names clock] 0
+            dict set held [dict get $names data] 0
+            dict set held [dict get $names data_n] 0
+            if {$pin eq [dict get $names clock]} {
+                dict set held [dict get $names data] $vdd
             }
         } else {
             foreach other $inputs {

@@ -83,9 +83,12 @@ proc ibcel::verilog_view {cell {liberty ""}} {
 }
 
 # One path delay for each arc of the Liberty: the table value at the
-# fastest input edge and the middle load, rise and fall where both exist.
+# fastest input edge and the middle load, rise and fall where both exist. A
+# flip-flop's path is edge-sensitive, and its setup and hold are taken at
+# the fastest edges, the larger of rise and fall.
 proc ibcel::specify {cell library} {
     set group [libread::cell $library $cell]
+    set flipflop [expr {![catch {libread::group $group ff}]}]
     set lines {}
     foreach output [libread::pins $group output] {
         set pin [libread::pin $group $output]
@@ -104,10 +107,33 @@ proc ibcel::specify {cell library} {
             error "ibcel: the Liberty of $cell has no arc to $output"
         }
         dict for {related delays} $arcs {
-            if {[dict size $delays] == 2} {
+            if {$flipflop} {
+                set data [libread::attribute [libread::group $group ff] next_state]
+                lappend lines "(posedge $related => ($output +: $data)) = ([dict get $delays rise], [dict get $delays fall]);"
+            } elseif {[dict size $delays] == 2} {
                 lappend lines "($related => $output) = ([dict get $delays rise], [dict get $delays fall]);"
             } else {
                 lappend lines "($related => $output) = [lindex $delays 1];"
+            }
+        }
+    }
+    if {$flipflop} {
+        foreach input [libread::pins $group input] {
+            set pin [libread::pin $group $input]
+            set checks {}
+            foreach timing [libread::groups $pin timing] {
+                set type [libread::attribute $timing timing_type]
+                if {$type ni {setup_rising hold_rising}} continue
+                set values {}
+                foreach edge {rise fall} {
+                    lappend values [lindex [dict get [libread::table $timing ${edge}_constraint] values] 0 0]
+                }
+                dict set checks $type [list [libread::attribute $timing related_pin] [format %.4f [tcl::mathfunc::max {*}$values]]]
+            }
+            if {[dict exists $checks setup_rising] && [dict exists $checks hold_rising]} {
+                lassign [dict get $checks setup_rising] clock setup
+                lassign [dict get $checks hold_rising] clock hold
+                lappend lines "\$setuphold(posedge $clock, $input, $setup, $hold);"
             }
         }
     }
