@@ -93,25 +93,25 @@ test flipflop-pulse-low-triangle {a low pulse narrower than the ramp dips to the
 
 # results of a step
 test flipflop-results {end levels within 10 % of a rail are 1 and 0, others undecided} {
-    flipflop::results [file join $::flipflop_cases step.log] 3 1.2
+    flipflop::results [file join $::flipflop_cases step.txt] 3 1.2
 } {1 0 undecided}
 
 test flipflop-results-margin {ends 0.1 % inside the 10 % margin are levels, 0.1 % outside undecided} {
-    flipflop::results [file join $::flipflop_cases margin.log] 4 1.2
+    flipflop::results [file join $::flipflop_cases margin.txt] 4 1.2
 } {1 0 undecided undecided}
 
 test flipflop-results-missing-point {a log without one of the points fails} {
-    catch {flipflop::results [file join $::flipflop_cases step.log] 4 1.2} message
+    catch {flipflop::results [file join $::flipflop_cases step.txt] 4 1.2} message
     set message
-} "flipflop: [file join $::flipflop_cases step.log] has no end level of point 3"
+} "flipflop: [file join $::flipflop_cases step.txt] has no end level of point 3"
 
 test flipflop-results-garbled {a point that printed no number fails} {
-    catch {flipflop::results [file join $::flipflop_cases garbled.log] 1 1.2} message
+    catch {flipflop::results [file join $::flipflop_cases garbled.txt] 1 1.2} message
     string match "*point 0 printed 'end_0 = nan'" $message
 } 1
 
 test flipflop-results-no-log {a missing log fails} {
-    catch {flipflop::results [file join $::flipflop_cases none.log] 1 1.2} message
+    catch {flipflop::results [file join $::flipflop_cases none.txt] 1 1.2} message
     string match "flipflop: no ngspice log at *" $message
 } 1
 
