@@ -482,14 +482,22 @@ proc char::main {arguments} {
         }
         puts "char: $cell tables measured"
     }
+    set notes [list "Delay is taken at 50 % and slew from 20 % to 80 % of VDD on every arc but the current-mode" \
+        "data arcs (A to Y, A_N to Y_N). Each of those runs from the time at which the input pair's" \
+        "difference (A_N - A for A to Y) reaches [format %.2f $tables::threshold] VDD to the time at which the output pair's" \
+        "difference reaches [format %.2f $tables::threshold] VDD with the same sign, from a both-high start, with the table" \
+        "load on both outputs. It is negative where the output pair leads, and it is written as measured."]
+    set flipflops [lmap cell $library_cells {expr {[dict exists $cell ff] ? [dict get $cell name] : [continue]}}]
+    if {$flipflops ne ""} {
+        lappend notes \
+            "Setup, hold and pulse width of a flip-flop are found by bisection to 1 ps between 50 % points:" \
+            "each is the offset at which Q still ended within 10 % of the right rail, with the data pair" \
+            "moving together, so the partner's rise constraint is the data pin's fall constraint."
+    }
     set library_name ibcel_${name}_[string map {. p} [format %.2fV [dict get $corner vdd]]]_[dict get $corner temp]C
     set text [liberty::write [dict create name $library_name corner $corner \
         generator "char/char.tcl $name" max_transition [lindex $tables::cmos_slews end] \
-        notes [list "Delay is taken at 50 % and slew from 20 % to 80 % of VDD on every arc but the current-mode" \
-            "data arcs (A to Y, A_N to Y_N). Each of those runs from the time at which the input pair's" \
-            "difference (A_N - A for A to Y) reaches [format %.2f $tables::threshold] VDD to the time at which the output pair's" \
-            "difference reaches [format %.2f $tables::threshold] VDD with the same sign, from a both-high start, with the table" \
-            "load on both outputs. It is negative where the output pair leads, and it is written as measured."] \
+        notes $notes \
         templates [used_templates $library_cells [dict create \
             delay_cmos [list $tables::cmos_slews $tables::cmos_loads] \
             delay_entry [list $tables::cmos_slews $tables::current_loads] \

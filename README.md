@@ -58,10 +58,16 @@ The committed views in `lef/`, `cdl/`, `verilog/` and `lib/` are rebuilt by `mak
 | inv_1 | A to Y, rise and fall | the kit's 7 by 7: input slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF |
 | dcml_buf_1, ldcml_buf_1 | CLK rising to the output that falls (evaluate), CLK falling to it rising (precharge) | CLK slew 0.0186 to 0.3 ns, load 1 to 8 fF |
 | dcml_buf_1, ldcml_buf_1 | A to Y and A_N to Y_N, falling, from a both-high start with the input falling after CLK has risen, between differential events | data slew 0.0186 to 0.7 ns, load 1 to 8 fF on both outputs |
+| cmos2dr_1 | A to Y (positive unate) and A to Y_N (negative unate), rise and fall | the kit's input slews, load 1 to 8 fF |
+| dr2cmos_1 | CLK rising to Q, rise and fall | CLK slew 0.0186 to 0.3 ns, the kit's loads |
+| dr2cmos_1 | setup and hold of A and A_N against CLK rising, rise and fall | 4 by 4: data slew 0.0186 to 0.7 ns, CLK slew 0.0186 to 0.3 ns |
+| dr2cmos_1 | least high and low pulse of CLK | CLK slew 0.0186 to 0.3 ns |
 
 A current-mode output's `max_capacitance` is 8 fF, because a larger load reaches past the evaluate phase at ss. CLK's `max_transition` is 0.24 ns on dcml_buf_1 and 0.18 ns on ldcml_buf_1, the slowest clock edges at which their loaded chains keep 0.30 VDD at ss (`make sizing`), so the block's clock trees must meet them. The clock tables still reach 0.3 ns.
 
 In a chain both outputs of a stage droop from the clock edge on, because the tail current runs through both branches while both inputs are still high. The 50 % crossing of one output is therefore the wrong event for a data arc, and the data arcs run between differential events instead. For A to Y, the delay runs from the time at which A_N - A reaches 0.30 VDD to the time at which Y_N - Y reaches 0.30 VDD, with A_N held at VDD and the table's load on both outputs. It is negative where the output pair leads the input pair, which happens at slow input slews because the pair has gain, and it is written as measured. The slew of a data arc is that of the falling output, from 20 % to 80 %. A point whose output pair has not reached 0.30 VDD 1 ns after the clock's 50 % point (the evaluate phase at 500 MHz) stops the characteriser, so every point inside `max_transition` (0.7 ns on A and A_N) and `max_capacitance` resolves. The Liberty's header comment says the same. signoff does not simulate these arcs; they are checked against extracted chains by the ripple check. Pin capacitance comes from the charge over the swing, leakage from each input state, and internal energy from the supply charge less the load's C V squared and leakage. The Verilog models carry a `specify` block whose delays come from the typical Liberty.
+
+The sense flip-flop's constraints are found by bisection (`char/flipflop.tcl`). Each step runs one deck per table in which every point is simulated at its own offset, and keeps the half in which Q changes from ending at the right rail to not. A setup trial moves the pair (A and A_N together, as a legal pair moves) to the new value at the offset before CLK's 50 % point, and a hold trial moves it away from the held value at the offset after it. Both start with Q at the other value (a nodeset). The published value is the last offset that still captured, within 1 ps of the boundary, so that the cell is disturbed well inside 30 % short of it. A Q that ends between the rails counts as not captured, because near the boundary the latch can stay unresolved for longer than the window. Both ends of each range are tried first, and a point that does not capture at one end and fail at the other stops the characteriser. A pulse narrower than the clock's ramp is drawn as a triangle that still crosses 50 % that far apart.
 
 ## Sizing
 
