@@ -51,6 +51,11 @@ build/mag/%.gds build/mag/%.bands build/lef/%.lef build/cdl/%.cdl &: $(GENERATOR
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
 	signoff extract signoff/ibcel.toml $*
 
+# Without this rule a missing schematic would leave the rules above
+# unmatched, and make would keep a stale Liberty without a word.
+cdl/%.cdl:
+	@echo "make: no committed schematic cdl/$*.cdl; a new cell's is copied from build/cdl/$*.cdl after make views"; exit 1
+
 # Liberty of one corner: make lib CORNER=tt
 lib:
 	@[ -n "$(LIBRARY_$(CORNER))" ] || { echo "make lib: CORNER must be one of tt, ss, got '$(CORNER)'"; exit 1; }

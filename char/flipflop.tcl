@@ -203,7 +203,9 @@ proc flipflop::trial {search point offset} {
 }
 
 # One deck of a search step: the points one after another, each at its own
-# offset, each printing Q at its end after a line naming the point.
+# offset, each printing Q at its end after a line naming the point. Q carries
+# the table's least load, because an unloaded set-reset latch flips on a
+# narrower pulse than any real one.
 proc flipflop::deck {search offsets} {
     set names [dict get $search names]
     set output [string tolower [dict get $names output]]
@@ -237,6 +239,7 @@ proc flipflop::deck {search offsets} {
         }
     }
     lappend lines "xdut [join $nodes] $cell" \
+        "cload_$output $output 0 [sim::number [expr {[lindex $tables::cmos_loads 0] * 1e-12}]]" \
         ".nodeset v($output)=[sim::number [expr {[dict get $plan old] * [dict get $corner vdd]}]]" \
         ".control"
     set k 0

@@ -46,33 +46,41 @@ sets ``Q``.
      - set-reset latch PMOS
      - ``-wsp`` (0.30)
 
-Every length is ``-l`` (0.13 um). The layout takes widths from 0.30 to
-0.50 um, because its chains share contacts at the pitch of undogboned devices
-and the NMOS row sits at the bottom of its row to leave five Metal1 levels in
-the band. The cell is 16 sites wide (25.8048 um2).
-
-The Verilog model is a plain register on the rising edge of ``CLK``
-(``Q <= A``). It holds for legal pairs only, and the description has no
-timing arcs yet.
-
-Status
-------
-
-The layout is not finished. The cross-coupling of ``S_N`` and ``R_N`` to the
-latch gates (NL1, NL2, PL1, PL2) and to the set-reset latch, and the gate
-contacts of ``Q`` and ``QB`` in the set-reset latch, are not wired, so LVS
-fails. The schematic run below is of the CDL, not of an extracted netlist.
+Every length is ``-l`` (0.13 um). The cell is 16 sites wide (25.8048 um2).
+Its chains share contacts at the pitch of undogboned devices, so every width
+is at least 0.30 um, and the NMOS row sits at the bottom of its row to leave
+the band between the rows for wiring. The band bounds each width from above:
 
 .. list-table::
    :header-rows: 1
 
-   * - run (``build/exit/sim/schematic.sp``, tt, 1.2 V, 2 fF on Q)
-     - value
-   * - CLK rising to Q rising
-     - 148 ps and 147 ps
-   * - CLK rising to Q falling
-     - 197 ps
-   * - Q high through precharge, lowest
-     - 1.172 V
-   * - Q low through precharge, highest
-     - 0.016 V
+   * - option
+     - widest (um)
+     - bound
+   * - ``-wn``
+     - 0.30
+     - the tail bar passes 0.18 um over the foot's VSS contacts
+   * - ``-wp``
+     - 0.35
+     - the gate contact of NL1/PL1 keeps 0.14 um from the PMOS active
+   * - ``-wsn``
+     - 0.50
+     -
+   * - ``-wsp``
+     - 0.45
+     - the gate contact of NS3/PS3 keeps 0.14 um from the PMOS active
+
+Each gate of a cross-coupled pair lies between the two contacts of the net
+that it does not carry, so one of the two wires leaves on Metal2 or through a
+spare Metal1 column beside the row. ``S_N`` runs on Metal2 up the cell's left
+side and over the PMOS row to the gates of NL2/PL2 and NS1/PS1. ``R_N`` leaves
+the gate of NL1/PL1 on Metal2 just under the PMOS row and crosses the
+set-reset latch on Metal2 to NS4/PS4, and ``QB`` reaches PS3 and the gate of
+NS2/PS2 on Metal2 over the PMOS row. The pins of A, A_N, CLK and Q keep a
+Via1 landing with their Metal2 track free below them, so the router reaches
+them from below. ``S_N`` and ``R_N`` carry 2.90 and 3.08 fF of wiring (6 %
+apart), and CLK 1.14 fF.
+
+The Verilog model is a register on the rising edge of ``CLK`` (``Q <= A``),
+with an edge-sensitive path from ``CLK`` to ``Q`` and a ``$setuphold`` on
+each input from the typical Liberty. It holds for legal pairs only.

@@ -74,22 +74,26 @@ LU.b). A cell halfway between two columns is 19.2 um from a tie.
    * - tap_1 part
      - shape
    * - NWell tie
-     - N+ active x = 0.24 to 0.72 um, y = 2.935 to 3.255 um, under the VDD rail
+     - N+ active x = 0.24 to 0.72 um, y = 2.06 to 2.38 um, in the PMOS half,
+       with Metal1 up to the VDD rail
    * - substrate tie
      - P+ active x = 0.24 to 0.72 um, y = 0.185 to 0.485 um, under the VSS rail
    * - pSD band
-     - y = 1.475 to 2.905 um only, because a band over the NWell tie would
-       turn it into P+
+     - y = 1.475 to 1.88 um and 2.56 to 3.36 um, a hole 0.18 um above and
+       below the NWell tie, because a band over it would turn it into P+
    * - pSD island
      - x = 0 to 0.96 um, y = 0.155 to 0.515 um, over the substrate tie
        (pSD.a, pSD.k)
 
-The NWell tie keeps 0.03 um from the band below it and from the pSD of a
-flipped row above (pSD.d1), and stays 0.105 um below the top edge so that a
-flipped tap above keeps Act.b. A notch in the band cannot replace the
-exclusion, because the slivers left beside a 0.30 um tie in a 0.48 um cell
-are below pSD.a.
+The NWell tie first sat under the VDD rail, with the band ending below it.
+Two taps in flipped rows that met corner to corner then left the pSD of their
+neighbours touching at one point on the rows' edge, which abutment reported
+as pSD.a and pSD.b once dr2cmos_1 joined the library. The hole in the middle
+of the band keeps its edges 0.80 um and more from the rows' edges,
+so the flipped row's band runs unbroken over the edge. A notch in the band
+cannot replace the hole, because the slivers left beside a 0.30 um tie in a
+0.48 um cell are below pSD.a.
 
-A cell that abuts a tap must keep its P+ active within 0.18 um of its side at
-or below y = 2.725 um (pSD.c, where the tap's band ends) and its N+ active
-within 0.18 um of its side above y = 0.695 um (pSD.d to the island).
+A cell that abuts a tap must keep its P+ active 0.18 um from its side (pSD.c,
+beside the hole) and its N+ active within 0.18 um of its side above
+y = 0.695 um (pSD.d to the island).

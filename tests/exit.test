@@ -51,14 +51,14 @@ test exit-sites {dr2cmos_1 is sixteen sites wide} {
 } 16
 
 # limits
-foreach option {wn wp wsn wsp} {
+foreach {option most over} {wn 0.30 0.32 wp 0.35 0.36 wsn 0.50 0.52 wsp 0.45 0.46} {
     test exit-$option-narrow "-$option under 0.30 um is refused by the layout" {
         exit_message -$option 0.28
     } "ibcel: geometry of dr2cmos_1 failed: ibcel: -$option 0.28 must be at least 0.30 um; the exit layout shares contacts at the pitch of undogboned devices"
 
-    test exit-$option-wide "-$option over 0.50 um is refused by the layout" {
-        exit_message -$option 0.52
-    } "ibcel: geometry of dr2cmos_1 failed: ibcel: -$option 0.52 reaches into the band of the exit layout, which holds at most 0.50 um"
+    test exit-$option-wide "-$option over $most um is refused by the layout" {
+        exit_message -$option $over
+    } "ibcel: geometry of dr2cmos_1 failed: ibcel: -$option $over reaches into the band of the exit layout, which holds at most $most um"
 
     test exit-$option-kit "-$option under the kit's minimum is refused" {
         exit_message -$option 0.14
@@ -74,7 +74,7 @@ test exit-length-short {a length under the kit's minimum is refused} {
 } {ibcel: -l 0.12 um is below the kit's minimum length of 0.13 um}
 
 test exit-widest-taken {the widest devices that the layout holds are planned} {
-    dict get [ibcel::plan dr2cmos_1 {-wn 0.50 -wp 0.50 -wsn 0.50 -wsp 0.50}] sites
+    dict get [ibcel::plan dr2cmos_1 {-wn 0.30 -wp 0.35 -wsn 0.50 -wsp 0.45}] sites
 } 16
 
 test exit-unknown-option {an unknown option is refused} {

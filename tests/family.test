@@ -72,6 +72,10 @@ test via1-numbers {a Via1 needs two numbers} {
     wiring_message {{via1 A 1.2 1.4 1.6}}
 } {ibcel: wiring of probe needs 2 numbers: 'via1 A 1.2 1.4 1.6'}
 
+test via1-wide {a Via1 may lie across} {
+    wiring_message {{via1 A 1.2 1.4 wide}}
+} {no error}
+
 test m2-off-grid {a Metal2 shape off the 5 nm grid is refused} {
     wiring_message {{m2 A 1.2 1.4 1.602 2.0}}
 } {ibcel: wiring of probe has 1.602 um, off the 5 nm grid: 'm2 A 1.2 1.4 1.602 2.0'}
@@ -244,7 +248,7 @@ test library-cells {the cells of a configuration's library table, in order} {
 
 test library-cells-committed {the committed configuration lists the drawn cells} {
     ibcel::library_cells [file join [file dirname $::ibcel_tests::here] signoff ibcel.toml]
-} {inv_1 tap_1 dcml_buf_1 ldcml_buf_1 cmos2dr_1}
+} {inv_1 tap_1 dcml_buf_1 ldcml_buf_1 cmos2dr_1 dr2cmos_1}
 
 test library-cells-none {a library table without cells fails} {
     catch {ibcel::library_cells [file join $::ibcel_tests::here cases library none.toml]} message

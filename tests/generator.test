@@ -207,11 +207,11 @@ test bands-inv-edge-to-edge {inv_1 gets pSD and NWell from edge to edge} {
     list $code [band_extent $out 14] [band_extent $out 31]
 } {0 {0.000 1.475 1.440 3.360} {0.000 1.475 1.440 3.750}}
 
-test bands-tap-exclusion {tap_1 keeps its NWell tie out of pSD and gets its island} {
+test bands-tap-exclusion {tap_1 keeps its NWell tie in a hole of the pSD band and gets its island} {
     set out $::magic_build/gds/tap_1.gds
     lassign [run_bands $::magic_build/mag/tap_1.gds $::magic_build/mag/tap_1.bands $out] code
     list $code [band_extent $out 14]
-} {0 {0.000 0.155 0.960 0.515 0.000 1.475 0.960 2.905}}
+} {0 {0.000 0.155 0.960 0.515 0.000 1.475 0.960 1.880 0.000 2.560 0.960 3.360}}
 
 test bands-missing-layout {a missing layout fails} {
     lassign [run_bands $::cases/absent.gds $::magic_build/mag/inv_1.bands $::magic_build/absent_out.gds] code output

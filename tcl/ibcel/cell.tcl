@@ -297,7 +297,8 @@ proc ibcel::terminal {cell name} {
 #   tie nwell|substrate X0 Y0 X1 Y1   contacted active of a well or substrate tie
 #   link NET TERMINAL TERMINAL   Metal1 across two contacts where their heights meet
 #   bar NET Y TERMINAL ...       Metal1 bar 0.16 um high at Y, with a drop from each contact
-#   via1 NET X Y                 one Via1 cut, 0.01 um of both metals beside it and 0.05 um above and below
+#   via1 NET X Y [wide]          one Via1 cut, 0.01 um of both metals beside it and 0.05 um above and below,
+#                                or with wide 0.05 um beside it and 0.01 um above and below
 #   m2 NET X0 Y0 X1 Y1, pin NET m2 X0 Y0 X1 Y1   Metal2, or a Metal2 pin
 proc ibcel::wire {cell line} {
     set operation [lindex $line 0]
@@ -344,8 +345,13 @@ proc ibcel::wire {cell line} {
                 [expr {[tcl::mathfunc::max {*}$centres] + 0.08}] [expr {$y + 0.16}]
         }
         via1 {
-            lassign $arguments x y
-            rect via1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+            lassign $arguments x y shape
+            if {$shape eq "wide"} {
+                lassign {0.145 0.105} across along
+            } else {
+                lassign {0.105 0.145} across along
+            }
+            rect via1 [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
         }
         m2 {
             rect m2 {*}$arguments

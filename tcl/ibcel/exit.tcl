@@ -1,13 +1,26 @@
 # Layout of the exit dr2cmos_1: a StrongARM latch beside a NAND set-reset
 # latch. The NMOS row sits at the bottom of its row, so that the band between
 # the rows holds five Metal1 levels. The latch halves mirror each other about
-# the split of the foot:
+# the split of the foot, and three Metal1 columns without devices (|) stand
+# beside the end contacts R_N, Q and QB of the NMOS row:
 #
 #   PMOS row   VDD [PL1 R_N] S_N [PC1 CLK] VDD [PC3 CLK] SX | RX [PC4 CLK] VDD [PC2 CLK] R_N [PL2 S_N] VDD     VDD [PS1 S_N] Q [PS2 QB] VDD [PS3 Q] QB [PS4 R_N] VDD
-#   NMOS row   S_N [NL1 R_N] SX [N1 A] TAIL [NF CLK] VSS | VSS [NF CLK] TAIL [N2 A_N] RX [NL2 S_N] R_N      Q [NS1 S_N] STACK_Q [NS2 QB] VSS [NS3 Q] STACK_QB [NS4 R_N] QB
+#   NMOS row   S_N [NL1 R_N] SX [N1 A] TAIL [NF CLK] VSS | VSS [NF CLK] TAIL [N2 A_N] RX [NL2 S_N] R_N  |R_N |Q  Q [NS1 S_N] STACK_Q [NS2 QB] VSS [NS3 Q] STACK_QB [NS4 R_N] QB  |QB
 #
-# The clock gates of the PMOS row meet on a poly bridge over the row, and the
-# two foot gates run straight up into it.
+#   band         StrongARM                                 set-reset latch
+#   0.78  tail   TAIL bar, R_N out to its column           Q pin out to its column, QB out to its column
+#   1.12  clock  CLK contact and pin                       R_N on Metal2 (1.355) to the gate of NS4/PS4
+#   1.51  inner  SX and RX up to PC3 and PC4
+#   1.85  input  A, A_N, S_N down to the gate of NL2/PL2   S_N and QB down to the gates of NS1/PS1, NS2/PS2
+#   2.24  output                                           Q over NS1's gate to PS1's drain and the gate of NS3/PS3
+#   2.315 upper  R_N from the gate of NL1/PL1 on Metal2 to N2's tail contact, then on Metal1 past NL2's gate to PC2 and its column
+#   2.84  over   S_N on Metal2 from NL1's drain up the side, through PL1's drain, to both its gates; QB on Metal2 to PS3's drain
+#
+# Each gate of a cross-coupled pair lies between the two contacts of the net
+# it does not carry, so that net leaves one of them on Metal2 or through a
+# spare column. The clock gates of the PMOS row meet on a poly bridge over
+# the row, and the two foot gates run straight up into it. The pins of A,
+# A_N, CLK and Q have their Metal2 tracks free below them.
 
 namespace eval ibcel::exit {
     variable left 0.33
@@ -20,12 +33,38 @@ namespace eval ibcel::exit {
     variable inner_level {1.51 1.67}
     variable input_level {1.85 2.06}
     variable output_level {2.24 2.40}
+    variable upper_level {2.315 2.525}
 
-    variable most 0.50
+    # Metal2 centres: R_N across the set-reset latch, S_N and QB over the
+    # PMOS contacts
+    variable latch_y 1.355
+    variable over_y 2.84
+
+    # Widest devices that the band holds: the tail bar passes 0.18 um over
+    # the foot's VSS contacts, and the gate contacts of NL1/PL1 and NS3/PS3
+    # keep 0.14 um from the PMOS active.
+    variable most {-wn 0.30 -wp 0.35 -wsn 0.50 -wsp 0.45}
 }
 
 proc ibcel::exit::um {value} {
     return [format %.3f $value]
+}
+
+proc ibcel::exit::box {operation net x0 y0 x1 y1} {
+    return "$operation $net [um $x0] [um $y0] [um $x1] [um $y1]"
+}
+
+# vertical Metal1 strip of the minimum width
+proc ibcel::exit::strip {operation net x y0 y1} {
+    return [box $operation $net [expr {$x - 0.08}] $y0 [expr {$x + 0.08}] $y1]
+}
+
+proc ibcel::exit::via {net x y {shape tall}} {
+    set line "via1 $net [um $x] [um $y]"
+    if {$shape eq "wide"} {
+        append line " wide"
+    }
+    return $line
 }
 
 proc ibcel::exit::layout {wn wp wsn wsp l} {
@@ -37,6 +76,9 @@ proc ibcel::exit::layout {wn wp wsn wsp l} {
     variable inner_level
     variable input_level
     variable output_level
+    variable upper_level
+    variable latch_y
+    variable over_y
     variable most
     set g [dict create]
     set devices {}
@@ -47,8 +89,8 @@ proc ibcel::exit::layout {wn wp wsn wsp l} {
         if {$width < 0.30 - 1e-9} {
             error "ibcel: $option $width must be at least 0.30 um; the exit layout shares contacts at the pitch of undogboned devices"
         }
-        if {$width > $most + 1e-9} {
-            error "ibcel: $option $width reaches into the band of the exit layout, which holds at most $most um"
+        if {$width > [dict get $most $option] + 1e-9} {
+            error "ibcel: $option $width reaches into the band of the exit layout, which holds at most [dict get $most $option] um"
         }
     }
 
@@ -68,7 +110,9 @@ proc ibcel::exit::layout {wn wp wsn wsp l} {
     set h {}
     for {set k 0} {$k < 4} {incr k} {lappend h [um [expr {[lindex $y $k] + $pitch / 2}]]}
     lassign $h h1 h2 h3 h4
-    set sites [ibcel::template::sites_for [expr {[lindex $y 4] + 0.15 + 0.075}]]
+    # QB's column beyond the latch keeps its Via1 0.09 um from the side
+    set sites [expr {max([ibcel::template::sites_for [expr {[lindex $y 4] + 0.15 + 0.075}]],
+        int(ceil(([lindex $y 4] + 0.25 + 0.105 + 0.09) / $ibcel::template::site_width - 1e-6)))}]
     dict set g sites $sites
 
     # StrongARM latch
@@ -126,53 +170,130 @@ proc ibcel::exit::layout {wn wp wsn wsp l} {
     lappend wiring "bar TAIL $t0 N1.right N2.left"
 
     # inner nodes up to their precharge devices
+    set n_contact [um [expr {$n_bottom + 0.15}]]
     lassign $inner_level i0 i1
     foreach {net from to} [list SX [lindex $x 1] [lindex $x 3] RX [lindex $x 6] [lindex $x 4]] {
-        lappend wiring "m1 $net [um [expr {$from - 0.08}]] $n_top [um [expr {$from + 0.08}]] $i1"
-        lappend wiring "m1 $net [um [expr {min($from, $to) - 0.08}]] $i0 [um [expr {max($from, $to) + 0.08}]] $i1"
-        lappend wiring "m1 $net [um [expr {$to - 0.08}]] $i0 [um [expr {$to + 0.08}]] [um [expr {$pmos + 0.15}]]"
+        lappend wiring [strip m1 $net $from $n_contact $i1]
+        lappend wiring [box m1 $net [expr {min($from, $to) - 0.08}] $i0 [expr {max($from, $to) + 0.08}] $i1]
+        lappend wiring [strip m1 $net $to $i0 [expr {$pmos + 0.15}]]
     }
 
-    # inputs: each gate rises to a contact on the input level
+    # inputs: each gate rises to a contact on the input level, and the pin
+    # grows towards the foot to the Metal1 area
     lassign $input_level a0 a1
     set input_y [um [expr {($a0 + $a1) / 2}]]
-    foreach {net column near far} [list A $g2 [lindex $x 0] [lindex $x 3] A_N $g5 [lindex $x 7] [lindex $x 4]] {
+    set area_width [expr {ceil(0.09 / ($a1 - $a0) / 0.005 - 1e-6) * 0.005}]
+    set inputs [list A $g2 [expr {$g1 + 0.335}] [expr {[lindex $x 3] - 0.26}] \
+        A_N $g5 [expr {[lindex $x 4] + 0.26}] [expr {$g6 - 0.335}]]
+    foreach {net column low high} $inputs {
         lappend wiring "poly $net [um [expr {$column - $half}]] $n_top [um [expr {$column + $half}]] $input_y"
         lappend wiring "contact $net $column $input_y"
-        set low [expr {min($near, $far) + 0.44}]
-        set high [expr {max($near, $far) - 0.26}]
         lassign [ibcel::template::reach $sites $low $high $column {} 1] w0 w1
-        lappend wiring "pin $net [um [expr {min($w0, $column - 0.13)}]] $a0 [um [expr {max($w1, $column + 0.13)}]] $a1"
+        set p0 [expr {min($w0, $column - 0.13)}]
+        set p1 [expr {max($w1, $column + 0.13)}]
+        if {$net eq "A"} {
+            set p1 [expr {max($p1, $p0 + $area_width)}]
+        } else {
+            set p0 [expr {min($p0, $p1 - $area_width)}]
+        }
+        lappend wiring "pin $net [um $p0] $a0 [um $p1] $a1"
     }
 
-    # outputs of the latch: NMOS end contact to its PMOS contact
-    lassign $output_level o0 o1
-    foreach {net n p} [list S_N [lindex $x 0] [lindex $x 1] R_N [lindex $x 7] [lindex $x 6]] {
-        lappend wiring "m1 $net [um [expr {$n - 0.08}]] $n_top [um [expr {$n + 0.08}]] $o1"
-        lappend wiring "m1 $net [um [expr {min($n, $p) - 0.08}]] $o0 [um [expr {max($n, $p) + 0.08}]] $o1"
-        lappend wiring "m1 $net [um [expr {$p - 0.08}]] $o0 [um [expr {$p + 0.08}]] [um [expr {$pmos + 0.15}]]"
-    }
-
-    # set-reset latch gates straight through the band
-    foreach column $h net {S_N QB Q R_N} first {NS1 NS2 NS3 NS4} second {PS1 PS2 PS3 PS4} {
+    # latch gates straight through the band
+    lappend wiring "gates R_N NL1 PL1" "gates S_N NL2 PL2"
+    foreach net {S_N QB Q R_N} first {NS1 NS2 NS3 NS4} second {PS1 PS2 PS3 PS4} {
         lappend wiring "gates $net $first $second"
     }
 
-    # Q: NMOS end contact up to PS1's drain, pin on a track
+    # Spare columns: R_N's keeps 0.18 um from the S_N pad on NL2's gate and
+    # Q's from R_N's Via1, and QB's leaves room for the Via1 of R_N on NS4's gate.
+    set r_column [um [expr {$g6 + 0.435}]]
+    set q_column [um [expr {$r_column + 0.37}]]
+    set qb_column [um [expr {[lindex $y 4] + 0.25}]]
+    lassign $output_level o0 o1
+    lassign $upper_level u0 u1
+    set upper_y [um [expr {($u0 + $u1) / 2}]]
+    set p_contact [um [expr {$pmos + 0.15}]]
+    set p_contact_sr [um [expr {$pmos_sr + 0.15}]]
+    set rail_clear [expr {$ibcel::template::row_height - $ibcel::template::rail_width / 2 - 0.18}]
+
+    # S_N: Via1 on both its contacts, Metal2 up the side and over the PMOS
+    # row, down to the gates of NL2/PL2 and NS1/PS1. Here and below, Metal1
+    # that only carries a Via1 grows to the 0.09 um2 of M1.d.
+    set s_n [lindex $x 0]
+    set s_p [lindex $x 1]
+    lappend wiring [box m1 S_N [expr {$s_n - 0.145}] [expr {$n_bottom + 0.03}] [expr {$s_n + 0.145}] [expr {$n_bottom + 0.35}]]
+    lappend wiring [via S_N $s_n $n_contact wide]
+    lappend wiring [box m2 S_N [expr {$s_n - 0.10}] [expr {$n_contact - 0.105}] [expr {$s_n + 0.10}] [expr {$over_y + 0.105}]]
+    lappend wiring [box m2 S_N [expr {$s_n - 0.10}] [expr {$over_y - 0.105}] [expr {$h1 + 0.10}] [expr {$over_y + 0.105}]]
+    lappend wiring [via S_N $s_p $over_y wide]
+    lappend wiring [box m1 S_N [expr {$s_p - 0.20}] [expr {$u1 + 0.18}] [expr {$s_p + 0.20}] $rail_clear]
+    lappend wiring "contact S_N $g6 $input_y"
+    lappend wiring [via S_N $g6 $input_y wide]
+    lappend wiring [box m1 S_N [expr {$g6 - 0.155}] $a0 [expr {$g6 + 0.165}] [expr {$u0 - 0.18}]]
+    lappend wiring [box m2 S_N [expr {$g6 - 0.10}] $a0 [expr {$g6 + 0.10}] [expr {$over_y + 0.105}]]
+    lappend wiring "contact S_N $h1 $input_y"
+    lappend wiring [via S_N $h1 $input_y wide]
+    lappend wiring [box m1 S_N [expr {$h1 - 0.145}] [expr {$a0 - 0.15}] [expr {$h1 + 0.145}] $a1]
+    lappend wiring [box m2 S_N [expr {$h1 - 0.10}] $a0 [expr {$h1 + 0.10}] [expr {$over_y + 0.105}]]
+
+    # R_N: from the gate of NL1/PL1 on Metal2 under S_N's, down before
+    # NL2's gate to its contacts and the spare column, and on Metal2 across
+    # the set-reset latch to NS4/PS4
+    set r_n [lindex $x 7]
+    set r_p [lindex $x 6]
+    set r_down [lindex $x 5]
+    lappend wiring "contact R_N $g1 $upper_y"
+    lappend wiring [box m1 R_N [expr {$g1 - 0.13}] $u0 [expr {$s_p + 0.145}] $u1]
+    lappend wiring [via R_N $s_p $upper_y wide]
+    lappend wiring [box m2 R_N [expr {$s_p - 0.145}] $u0 [expr {$r_down + 0.145}] $u1]
+    lappend wiring [via R_N $r_down $upper_y wide]
+    lappend wiring [box m1 R_N [expr {$r_down - 0.145}] $u0 [expr {$r_column + 0.08}] $u1]
+    lappend wiring [strip m1 R_N $r_p $u0 $p_contact]
+    lappend wiring [strip m1 R_N $r_column $t0 $u1]
+    lappend wiring [strip m1 R_N $r_n $n_contact $t1]
+    lappend wiring [box m1 R_N [expr {$r_n - 0.08}] $t0 [expr {$r_column + 0.08}] $t1]
+    lappend wiring [via R_N $r_column $latch_y]
+    lappend wiring [box m2 R_N $r_column [expr {$latch_y - 0.105}] [expr {$h4 + 0.145}] [expr {$latch_y + 0.105}]]
+    lappend wiring "contact R_N $h4 $latch_y"
+    lappend wiring [via R_N $h4 $latch_y wide]
+    lappend wiring [box m1 R_N [expr {$h4 - 0.145}] [expr {$latch_y - 0.105}] [expr {$h4 + 0.145}] [expr {$latch_y + 0.245}]]
+
+    # Q: NMOS contact out to the spare column, over NS1's gate to PS1's
+    # drain and on to the gate of NS3/PS3; the pin is the jog to the column
     set q_n [lindex $y 0]
     set q_p [lindex $y 1]
-    lappend wiring "pin Q [um [expr {$q_n - 0.08}]] $n_top [um [expr {$q_n + 0.08}]] $o1"
-    lappend wiring "pin Q [um [expr {$q_n - 0.08}]] $o0 [um [expr {$q_p + 0.08}]] $o1"
-    lappend wiring "pin Q [um [expr {$q_p - 0.08}]] $o0 [um [expr {$q_p + 0.08}]] [um [expr {$pmos_sr + 0.15}]]"
-    lassign [ibcel::template::reach $sites [expr {[lindex $x 7] + 0.26}] [expr {$h1 + 0.20}] $q_n {} 1] w0 w1
-    lappend wiring "pin Q [um [expr {min($w0, $q_n - 0.08)}]] $c0 [um [expr {max($w1, $q_n + 0.08)}]] $c1"
+    set q_top [um [expr {$t0 + 0.21}]]
+    set q_y [um [expr {($o0 + $o1) / 2}]]
+    lappend wiring [strip m1 Q $q_n $n_contact $q_top]
+    lassign [ibcel::template::reach $sites [expr {$q_column - 0.08}] [expr {$q_p - 0.31}] $q_column {} 1] w0 w1
+    lappend wiring "pin Q [um [expr {min($w0, $q_column - 0.08)}]] $t0 [um [expr {max($w1, $q_n + 0.08)}]] $q_top"
+    lappend wiring [strip m1 Q $q_column $t0 $o1]
+    lappend wiring [box m1 Q [expr {$q_column - 0.08}] $o0 [expr {$h3 + 0.13}] $o1]
+    lappend wiring [strip m1 Q $q_p $o0 $p_contact_sr]
+    lappend wiring "contact Q $h3 $q_y"
 
-    # QB: NMOS end contact up to PS3's drain
+    # QB: NMOS contact out to the column beyond the latch, on Metal2 over
+    # the PMOS row to PS3's drain and down to the gate of NS2/PS2
     set qb_n [lindex $y 4]
     set qb_p [lindex $y 3]
-    lappend wiring "m1 QB [um [expr {$qb_n - 0.08}]] $n_top [um [expr {$qb_n + 0.08}]] $o1"
-    lappend wiring "m1 QB [um [expr {$qb_p - 0.08}]] $o0 [um [expr {$qb_n + 0.08}]] $o1"
-    lappend wiring "m1 QB [um [expr {$qb_p - 0.08}]] $o0 [um [expr {$qb_p + 0.08}]] [um [expr {$pmos_sr + 0.15}]]"
+    lappend wiring [strip m1 QB $qb_n $n_contact $t1]
+    lappend wiring [box m1 QB [expr {$qb_n - 0.08}] $t0 [expr {$qb_column + 0.08}] $t1]
+    lappend wiring [strip m1 QB $qb_column $t0 [expr {$latch_y + 0.145}]]
+    lappend wiring [via QB $qb_column $latch_y]
+    lappend wiring [box m2 QB [expr {$qb_column - 0.105}] [expr {$latch_y - 0.145}] [expr {$qb_column + 0.105}] [expr {$over_y + 0.105}]]
+    lappend wiring [box m2 QB [expr {$h2 - 0.10}] [expr {$over_y - 0.105}] [expr {$qb_column + 0.105}] [expr {$over_y + 0.105}]]
+    lappend wiring [via QB $qb_p $over_y wide]
+    lappend wiring [box m1 QB [expr {$qb_p - 0.18}] [expr {$o1 + 0.22}] [expr {$qb_p + 0.18}] $rail_clear]
+    lappend wiring [box m2 QB [expr {$h2 - 0.10}] $a0 [expr {$h2 + 0.10}] [expr {$over_y + 0.105}]]
+    lappend wiring [via QB $h2 $input_y wide]
+    lappend wiring "contact QB $h2 $input_y"
+    lappend wiring [box m1 QB [expr {$h2 - 0.145}] [expr {$a0 - 0.15}] [expr {$h2 + 0.145}] $a1]
+
+    # the stack nodes have no wiring, so their contacts grow to the Metal1 area
+    foreach net {STACK_Q STACK_QB} column [list [lindex $y 1] [lindex $y 3]] {
+        lappend wiring [box m1 $net [expr {$column - 0.13}] [expr {$n_bottom + 0.07}] [expr {$column + 0.13}] [expr {$n_bottom + 0.45}]]
+    }
 
     dict set g devices [join $devices \n]
     dict set g wiring [join $wiring \n]

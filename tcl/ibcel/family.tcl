@@ -207,7 +207,14 @@ proc ibcel::check_wiring {cell devices wiring} {
                 }
             }
             gates {set names [lmap device $arguments {string cat $device .gate}]}
-            contact - via1 {set names {}; check_numbers $cell $line $arguments 2}
+            contact {set names {}; check_numbers $cell $line $arguments 2}
+            via1 {
+                set names {}
+                if {[lindex $arguments end] eq "wide"} {
+                    set arguments [lrange $arguments 0 end-1]
+                }
+                check_numbers $cell $line $arguments 2
+            }
             poly - m2 {set names {}; check_numbers $cell $line $arguments 4}
             tie {set names {}}
             default {error "ibcel: unknown wiring operation '$operation' in $cell"}
