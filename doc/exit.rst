@@ -78,9 +78,58 @@ the gate of NL1/PL1 on Metal2 just under the PMOS row and crosses the
 set-reset latch on Metal2 to NS4/PS4, and ``QB`` reaches PS3 and the gate of
 NS2/PS2 on Metal2 over the PMOS row. The pins of A, A_N, CLK and Q keep a
 Via1 landing with their Metal2 track free below them, so the router reaches
-them from below. ``S_N`` and ``R_N`` carry 2.90 and 3.08 fF of wiring (6 %
-apart), and CLK 1.14 fF.
+them from below. In the netlist of ``signoff extract``, ``S_N`` and ``R_N``
+carry 2.90 and 3.08 fF of wiring (6 % apart) and CLK 1.14 fF, out of 9.84 fF
+in all.
 
 The Verilog model is a register on the rising edge of ``CLK`` (``Q <= A``),
 with an edge-sensitive path from ``CLK`` to ``Q`` and a ``$setuphold`` on
 each input from the typical Liberty. It holds for legal pairs only.
+
+Timing
+------
+
+The Liberty describes the cell as an edge-triggered flip-flop (``ff`` group,
+``next_state : "A"``). Its constraints are found by bisection to 1 ps, with
+the pair moving together as a legal pair does (see the README). The table
+below gives the corner points of each table at the fastest edges (18.6 ps on
+both pins) and, after the slash, at the slowest (0.7 ns on the data pair,
+0.3 ns on CLK), from the committed Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ps)
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+   * - setup of A rising / falling
+     - -65 / -294, -70 / -306
+     - -91 / -411, -96 / -424
+   * - hold of A rising / falling
+     - 85 / 319, 93 / 332
+     - 159 / 478, 176 / 495
+   * - least high pulse of CLK
+     - 213 / 282
+     - 373 / 451
+   * - least low pulse of CLK
+     - 68 / 227
+     - 108 / 339
+   * - CLK rising to Q rising, 1 fF / 64.8 fF
+     - 212 / 867
+     - 364 / 1424
+   * - CLK rising to Q falling, 1 fF / 64.8 fF
+     - 281 / 938
+     - 483 / 1612
+
+Setup is negative because the StrongARM latch takes its decision some tens of
+picoseconds after the clock edge, and the hold that follows is the same
+decision seen from the other side. The hold is the figure that matters in the
+block, because the stage that drives the flip-flop precharges one inverter
+delay after the sense clock rises. The Liberty's hold is that of a reversal
+of the pair, while a precharging driver only brings its low side back up, so
+the block's check against it is pessimistic.
+
+signoff's arcs check re-simulates one point of each table and passed at both
+corners. Its pulse run loads Q with 1 fF, and the first characterisation,
+which left Q open, gave a high pulse 5 % short of what the loaded cell needs
+at ss, so the searches now carry the table's least load on Q.

@@ -18,12 +18,13 @@ The project needs `signoff`, the sign-off command of this machine. Its last line
 | cell | kind | sites | area (um2) | wiring (fF) | ports |
 |---|---|---|---|---|---|
 | inv_1 | CMOS inverter | 3 | 4.8384 | 0.978 | A, Y, VDD, VSS |
-| tap_1 | well tap | 2 | 3.2256 | 0.109 | VDD, VSS |
+| tap_1 | well tap | 2 | 3.2256 | 0.173 | VDD, VSS |
 | dcml_buf_1 | DCML buffer | 8 | 12.9024 | 2.37 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
 | ldcml_buf_1 | LDCML buffer | 9 | 14.5152 | 3.84 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
 | cmos2dr_1 | single-rail entry | 7 | 11.2896 | 2.98 | A, Y, Y_N, VDD, VSS |
+| dr2cmos_1 | sense flip-flop exit | 16 | 25.8048 | 9.84 | A, A_N, CLK, Q, VDD, VSS |
 
-The area and the wiring capacitance (all nets together) are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts; `make wiring` gives each net's share in `reports/wiring.md`. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`, the current-mode cells in `doc/current_mode.rst` and the entry in `doc/entry.rst`. cmos2dr_1 misses its 5-site goal, and the sense flip-flop dr2cmos_1 is drawn only in part (`doc/exit.rst`); both stand in `signoff/pending`.
+The area and the wiring capacitance (all nets together) are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts; `make wiring` gives each net's share in `reports/wiring.md`. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`, the current-mode cells in `doc/current_mode.rst`, the entry in `doc/entry.rst` and the exit in `doc/exit.rst`. cmos2dr_1 misses its 5-site goal, which stands in `signoff/pending`.
 
 The current-mode cells precharge both outputs high while CLK is low, and in evaluate the output of the input that falls is pulled down (`Y = !CLK | A`, `Y_N = !CLK | A_N`). Their bias input VBIAS takes 0.7 V at every corner. A DCML output must only be read differentially. `benches/swing.sp` runs four-stage chains of both cells at 500 MHz for the swing rows of the specification.
 
