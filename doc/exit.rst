@@ -130,6 +130,7 @@ of the pair, while a precharging driver only brings its low side back up, so
 the block's check against it is pessimistic.
 
 signoff's arcs check re-simulates one point of each table and passed at both
-corners. Its pulse run loads Q with 1 fF, and the first characterisation,
-which left Q open, gave a high pulse 5 % short of what the loaded cell needs
-at ss, so the searches now carry the table's least load on Q.
+corners. Its pulse run loads Q with 1 fF. The first characterisation left Q
+open and gave a least high pulse of 345.7 ps at ss, at which signoff's loaded
+cell still failed 5 % longer (363 ps), so the searches now carry the table's
+least load on Q.
