@@ -55,9 +55,11 @@ run that does not exist yet has a row in ``signoff/pending``.
        while its driver precharges 0.1 ns after the sample
      - medium
      - dr2cmos_1 is always fed from an LDCML stage
-     - an extracted LDCML and dr2cmos_1 run at ss and 500 MHz with random
-       data and a small offset in both polarities (pending:
-       ``plan:review:R4``)
+     - the exit row (``benches/exit.sp``): extracted DDDL chain, clock
+       inverters and dr2cmos_1 at tt and ss, 500 MHz, 32 random cycles, 0
+       errors, least input at the sample 0.726 V for a 1 and 0.909 V for a
+       0 at ss (``make exit-early``); no offset was added at the sense
+       inputs, which mismatch runs of the next release take up
    * - R5
      - planted faults that cannot be caught
      - a check name that does not exist, a tail cut that reaches both views,
@@ -324,5 +326,8 @@ probes on the extracted cells.
      - medium
      - the early sample is placed before the driving stage's measured 0.30
        VDD time at each corner
-     - pending: ``plan:review:R20`` (the exit bench's early-sense run, with
-       its error count)
+     - ``make exit-early`` (``studies/exit/run.sh``) on the extracted
+       cells: no errors with the sense edge 50 to 200 ps before the 0.30 VDD
+       time at tt, and errors (18 of 32) only with the edge 41 ps after the
+       DCML clock at ss, because the StrongARM latch keeps integrating after
+       its edge (pending: ``plan:review:R20``)

@@ -91,7 +91,7 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 | DCML stages in a row before an LDCML | 3 |
 | deepest LDCML that may feed dr2cmos_1 | 3 |
 
-`make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the four mixes of the rule (three, two, one and no DCML stages before each LDCML) and compares, at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early at a depth that the rule allows, and two depths past it are reported without being gated. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells, finds how deep a chain may go and fails when the rule is not held (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with a hand calculation of C V squared.
+`make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the four mixes of the rule (three, two, one and no DCML stages before each LDCML) and compares, at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early at a depth that the rule allows, and two depths past it are reported without being gated. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells, finds how deep a chain may go and fails when the rule is not held (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with a hand calculation of C V squared. `benches/exit.sp` feeds dr2cmos_1 from an ldcml_buf_1 at depth 4 of a DDDL chain, with the block's two clock trees and 32 cycles of random data, and counts the wrong Q samples for the exit row. It is written by `tclsh benches/exit/write.tcl`, which also writes the deck of `make exit-early`, where an ideal sense clock rises before the LDCML reaches 0.30 VDD.
 
 ## Make targets
 
@@ -102,6 +102,7 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 | `make drc`, `make lvs`, `make pex` | `signoff run --only` on that check, every cell |
 | `make wiring` | each net's wiring capacitance of the current-mode cells, `reports/wiring.md` |
 | `make ripple` | the current-mode data arcs against extracted chains at every depth that the depth rule allows and two past it, `reports/ripple.md`; fails on a miss at an allowed depth that `signoff/pending` does not list |
+| `make exit-early` | the exit bench and its early-sense runs at tt and ss, `reports/exit_early.md` |
 | `make energy-check` | the energy bench on stand-in cells of capacitors, against a hand calculation of C V squared, within 2 % |
 | `make depth` | mixed DCML and LDCML chains of extracted cells, `reports/depth.md`; fails when the depth rule is not held |
 | `make sizing` | the sizing sweep of dcml_buf_1 and ldcml_buf_1, `reports/sizing.md` (about 90 points, each one core for a minute or two) |
