@@ -14,6 +14,17 @@ namespace eval exit_bench {
     # so that a Q caught between the rails is an error in either polarity.
     variable high 0.9
     variable low 0.1
+
+    # parameters of both decks
+    variable common {
+        ".param period = 2n"
+        ".param edge = 30p"
+        ".param drop = 150p"
+        ".param lift = 50p"
+        ".param source_load = 5f"
+        ".param dcml_root_rest = 9.4f"
+        ".param dcml_leaf_rest = 16.5f"
+    }
 }
 
 # bits of every cycle, settling cycles first
@@ -169,16 +180,7 @@ proc exit_bench::deck {sense} {
 proc exit_bench::bench {} {
     return [deck [dict create \
         title "* ibcel exit: dr2cmos_1 fed by an ldcml_buf_1 at depth 4, 500 MHz" \
-        parameters {
-            ".param period = 2n"
-            ".param edge = 30p"
-            ".param drop = 150p"
-            ".param lift = 50p"
-            ".param source_load = 5f"
-            ".param dcml_root_rest = 9.4f"
-            ".param dcml_leaf_rest = 16.5f"
-            ".param sense_rest = 22.4f"
-        } \
+        parameters [list {*}$exit_bench::common ".param sense_rest = 22.4f"] \
         clocks {
             "* clock trees"
             "* clk_dcml is the port through two inv_1 and clk_sense the port through one. The capacitors stand"
@@ -200,19 +202,10 @@ proc exit_bench::bench {} {
 proc exit_bench::early {} {
     return [deck [dict create \
         title "* ibcel exit with an early ideal sense clock, 500 MHz" \
-        parameters {
-            ".param period = 2n"
-            ".param edge = 30p"
-            ".param drop = 150p"
-            ".param lift = 50p"
-            ".param source_load = 5f"
-            ".param dcml_root_rest = 9.4f"
-            ".param dcml_leaf_rest = 16.5f"
-            ""
-            "* early sense, set by studies/exit/run.sh"
-            ".param dcml_clock_delay = 150p"
-            ".param sense_delay = 250p"
-        } \
+        parameters [list {*}$exit_bench::common "" \
+            "* early sense, set by studies/exit/run.sh" \
+            ".param dcml_clock_delay = 150p" \
+            ".param sense_delay = 250p"] \
         clocks {
             "* clock tree and early sense clock"
             "* clk_dcml is the port through two inv_1, loaded as in benches/exit.sp. clk_sense is ideal and"
