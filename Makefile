@@ -28,7 +28,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early fault-patches sizing clean
+.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim fault-patches sizing clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -116,6 +116,15 @@ EXIT_CELLS := dcml_buf_1 ldcml_buf_1 inv_1 dr2cmos_1
 exit-early: $(EXIT_CELLS:%=build/extracted/%.spice)
 	studies/exit/run.sh build/exit > reports/exit_early.md.part
 	mv reports/exit_early.md.part reports/exit_early.md
+
+# depth rule on the block's netlist; breaks pass only as signoff/pending lists them
+block-check:
+	tclsh block/depth.tcl block/pipeline.v
+
+# the block in Icarus on the cells' models, then with clk_sense in phase,
+# which must fail
+block-sim:
+	tclsh block/sim.tcl
 
 # energy bench against C V squared on stand-in cells
 energy-check:

@@ -296,14 +296,7 @@ proc ripple::report {results} {
 # misses that the pending list does not name, as plan:ripple:CORNER/MIX/DEPTH
 # or for a whole chain as plan:ripple:CORNER/MIX
 proc ripple::unlisted {results pending} {
-    set listed {}
-    if {[file readable $pending]} {
-        set channel [open $pending]
-        foreach line [split [read $channel] \n] {
-            lappend listed [lindex $line 0]
-        }
-        close $channel
-    }
+    set listed [rule::listed $pending]
     set result {}
     dict for {corner rows} $results {
         foreach row $rows {

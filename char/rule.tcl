@@ -51,6 +51,23 @@ proc rule::read {{path ""}} {
     return $result
 }
 
+# keys of the pending list, the first word of each row
+proc rule::listed {path} {
+    if {![file readable $path]} {
+        error "rule: cannot read the pending list $path"
+    }
+    set channel [open $path]
+    set lines [split [::read $channel] \n]
+    close $channel
+    set result {}
+    foreach line $lines {
+        if {[regexp {^\s*([^#\s]\S*)} $line -> key]} {
+            lappend result $key
+        }
+    }
+    return $result
+}
+
 # Chains of the ripple check: for each run of DCML stages from the rule's
 # down to none, that many D before each L, cut to DEPTH stages
 proc rule::mixes {rule depth} {

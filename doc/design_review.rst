@@ -35,8 +35,10 @@ run that does not exist yet has a row in ``signoff/pending``.
      - high
      - one clocking table states each clock net, its inversions and what its
        rising edge means
-     - ``make block-sim`` and ``make block-spice`` (pending:
-       ``plan:block-sim``, ``plan:block-spice``)
+     - ``make block-sim`` (32 random cycles, no mismatch; the same testbench
+       with clk_sense forced in phase with the port must fail, and gives 122
+       mismatches of 256) and ``make block-spice`` (pending:
+       ``plan:block-spice``)
    * - R3
      - DCML data arcs unphysical and untimed
      - with the function written on ``A_N`` rising, STA timed only the last

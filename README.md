@@ -83,7 +83,7 @@ The foot is 0.15 um unless `-wtail` is given, in which case it follows `-wtail` 
 
 ## Chain checks
 
-signoff simulates neither the current-mode data arcs nor our way of measuring energy, so both have checks of our own on extracted chains. The depth rule is kept in one file, `char/depth_rule.txt`, which the ripple check and the depth study read (and the block will):
+signoff simulates neither the current-mode data arcs nor our way of measuring energy, so both have checks of our own on extracted chains. The depth rule is kept in one file, `char/depth_rule.txt`, which the ripple check, the depth study and the block's depth check read:
 
 | part | value |
 |---|---|
@@ -102,6 +102,8 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 | `make drc`, `make lvs`, `make pex` | `signoff run --only` on that check, every cell |
 | `make wiring` | each net's wiring capacitance of the current-mode cells, `reports/wiring.md` |
 | `make ripple` | the current-mode data arcs against extracted chains at every depth that the depth rule allows and two past it, `reports/ripple.md`; fails on a miss at an allowed depth that `signoff/pending` does not list |
+| `make block-check` | the depth rule on every path of `block/pipeline.v` from cmos2dr_1 to dr2cmos_1 (`block/depth.tcl`); fails on a break whose lane mix `signoff/pending` does not list as `plan:depth:lane/MIX`, and on such a row under which nothing breaks |
+| `make block-sim` | the block in Icarus on the Verilog models, 32 random cycles at 500 MHz, then the same testbench with clk_sense forced in phase with the port clock, which must fail with mismatches |
 | `make exit-early` | the exit bench and its early-sense runs at tt and ss, `reports/exit_early.md` |
 | `make energy-check` | the energy bench on stand-in cells of capacitors, against a hand calculation of C V squared, within 2 % |
 | `make depth` | mixed DCML and LDCML chains of extracted cells, `reports/depth.md`; fails when the depth rule is not held |
