@@ -28,11 +28,11 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim fault-patches sizing clean
+.PHONY: all cells views lib libs models block kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim fault-patches sizing clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells views libs models
+all: cells views libs models block
 
 cells: $(CELLS:%=build/gds/%.gds)
 views: $(CELLS:%=build/lef/%.lef) build/lef/ibcel_site.lef
@@ -75,6 +75,21 @@ build/lef/ibcel_site.lef: tcl/ibcel/template.tcl tcl/ibcel/views.tcl
 # template bands over Magic's layout
 build/gds/%.gds: build/mag/%.gds build/mag/%.bands klayout/template.py
 	$(PYTHON_EXE) klayout/template.py build/mag/$*.gds build/mag/$*.bands $@
+
+# routed block: OpenROAD on the committed views, then the cells' layouts
+# under the DEF's wiring
+BLOCK_INPUTS := block/pnr.tcl block/floorplan.tcl block/pipeline.v platform/ibcel/platform.tcl tcl/ibcel/template.tcl \
+    $(CELLS:%=lef/%.lef) lef/ibcel_site.lef lib/$(LIBRARY_tt).lib lib/$(LIBRARY_ss).lib
+block: build/block/pipeline.gds
+
+build/block/pipeline.odb build/block/pipeline.def build/block/pipeline_tt.spef &: $(BLOCK_INPUTS) block/depth.tcl char/depth_rule.txt signoff/pending
+	tclsh block/depth.tcl block/pipeline.v
+	@mkdir -p build/log build/block
+	bash -o pipefail -c 'openroad -exit -no_init block/pnr.tcl 2>&1 | tee build/log/pnr.txt | grep --line-buffered -E "^pnr:|Error"' \
+	    || { tail -20 build/log/pnr.txt; exit 1; }
+
+build/block/pipeline.gds: build/block/pipeline.def klayout/merge_gds.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) klayout/merge_gds.py build/block/pipeline.def $@
 
 # copy rebuilt views over the committed ones, before a commit
 commit-views: views libs models

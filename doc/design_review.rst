@@ -170,10 +170,11 @@ tt and ss or by reading the generator and the kit's technology LEF.
        lands on x = 0.24 + 0.48 k
      - medium
      - ``block/pnr.tcl`` makes Metal2 tracks at ``-x_offset 0.24 -x_pitch
-       0.48``
-     - a unit test comparing the offsets of ``block/pnr.tcl`` and
-       ``tcl/ibcel/template.tcl``, and the routed block (pending:
-       ``plan:block``)
+       0.48`` from ``platform/ibcel/platform.tcl``, and the core starts
+       five sites from the die origin
+     - ``tests/block.test`` (the platform's tracks and the core origin
+       against ``tcl/ibcel/template.tcl``, and a misaligned case of each),
+       and signoff's routed check
    * - R14
      - the 16 fF DCML index exceeds the evaluate phase
      - at ss dcml_buf_1 took 0.95 ns at 16 fF, and a chain with 12 fF on
@@ -296,8 +297,9 @@ probes on the extracted cells.
      - the cells of a lane are placed together, ``block/sta.tcl`` reports
        each Y/Y_N pair's difference against a bound proven by a DDDL run,
        and the block in ngspice carries each routed net's capacitance
-     - pending: ``plan:block`` (the pair report and the bound's run) and
-       ``plan:block-spice``
+     - each lane fills one row with its cells abutted (``block/floorplan.tcl``,
+       ``tests/block.test``); pending: ``plan:block`` (the pair report and
+       the bound's run) and ``plan:block-spice``
    * - R18
      - NWell islands without a tap in the first block
      - without fill_1, placement left gaps of 2 to 21 sites and 10 to 15
@@ -306,8 +308,8 @@ probes on the extracted cells.
      - ``klayout/merge_gds.py`` paints the NWell and pSD bands across every
        gap until fill_1 exists, and tap_1 columns start at every row's
        beginning, at most 38.4 um apart
-     - pending: ``ibcel:routed`` and ``plan:block`` (signoff's routed check
-       with LU.a, LU.b and each transistor's body in LVS)
+     - signoff's routed check (LU.a, LU.b and each transistor's body in
+       LVS); without the painted bands it fails LU.a 30 times
    * - R19
      - sizing margin ignores the clock's max_transition
      - a 0.3 ns clock edge lowered the loaded swing at ss by 0.08 to 0.12
