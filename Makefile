@@ -28,7 +28,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models block kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim fault-patches sizing clean
+.PHONY: all cells views lib libs models block picture kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim fault-patches sizing clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -90,6 +90,10 @@ build/block/pipeline.odb build/block/pipeline.def build/block/pipeline_tt.spef &
 
 build/block/pipeline.gds: build/block/pipeline.def klayout/merge_gds.py $(CELLS:%=build/gds/%.gds)
 	$(PYTHON_EXE) klayout/merge_gds.py build/block/pipeline.def $@
+
+# picture of the routed block for the README
+picture: build/block/pipeline.gds klayout/picture.py
+	$(PYTHON_EXE) klayout/picture.py build/block/pipeline.gds doc/block.png
 
 # copy rebuilt views over the committed ones, before a commit
 commit-views: views libs models

@@ -106,6 +106,10 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 | supplies | Metal1 follow-pins, a 0.8 um Metal4 strap over each tap column (VDD left, VSS right), both ports at the die edge |
 | ports | D, CLK and VBIAS on the left edge, Q on the right |
 
+![The routed block: Metal1 blue, Metal2 orange, Metal3 teal, Metal4 violet](doc/block.png)
+
+The picture is written by `make picture`.
+
 Each lane fills one row with its cells abutted in lane order, so that the wires of Y and Y_N stay short. A clock leaf sits at the start of the first of its two lanes' rows, the root at the start of row 3 and the sense clock at the end of row 4, next to the exits. The script places tap_1 at both ends of every row (35.52 um apart), because `tapcell` leaves the odd rows of so narrow a core without a tap. The technology LEF puts Metal2 tracks at x = 0.48 k, while our pins sit on x = 0.24 + 0.48 k, so the platform moves the vertical layers' tracks by half a pitch and the core starts a whole number of sites from the die origin. `tests/block.test` holds both against `tcl/ibcel/template.tcl`. Until fill_1 exists, the merge step paints the template's NWell and pSD bands over every stretch of a row that no cell covers. Without them the routed block fails LU.a 30 times. The kit's OpenRCX rules are nominal only, so the block has one SPEF, `build/block/pipeline_tt.spef`.
 
 ## Make targets
