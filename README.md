@@ -95,7 +95,7 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 
 ## Block
 
-`block/pipeline.v` is the first block: eight lanes from cmos2dr_1 through four DCML or LDCML stages to dr2cmos_1, and the two clock trees of inv_1 cells. `make block` places and routes it with `block/pnr.tcl`, a plain OpenROAD script that reads the kit's technology LEF and our committed LEF and Liberty files as `platform/ibcel/platform.tcl` names them. `klayout/merge_gds.py` then puts the DEF's wiring over the cells' own layouts in `build/block/pipeline.gds`, which signoff's `routed` check judges with DRC (latch-up rules included) and LVS.
+`block/pipeline.v` is the first block: eight lanes from cmos2dr_1 through four DCML or LDCML stages to dr2cmos_1, and the two clock trees of inv_1 cells. `make block` places and routes it with `block/pnr.tcl`, a plain OpenROAD script that reads the kit's technology LEF and our committed LEF and Liberty files as `platform/ibcel/platform.tcl` names them. `klayout/merge_gds.py` then puts the DEF's wiring over the cells' own layouts in `build/block/pipeline.gds`, which signoff's `routed` check judges with DRC (latch-up rules included) and LVS. The figures below are those that `make block` printed.
 
 | item | value |
 |---|---|
