@@ -28,7 +28,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models block picture kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim fault-patches sizing clean
+.PHONY: all cells views lib libs models block picture kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim imbalance block-timing fault-patches sizing clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -144,6 +144,17 @@ block-check:
 # which must fail
 block-sim:
 	tclsh block/sim.tcl
+
+# bound on the routed Y and Y_N imbalance of a current-mode pair, from
+# the exit bench at ss, reports/imbalance.md
+imbalance: $(EXIT_CELLS:%=build/extracted/%.spice)
+	tclsh studies/imbalance/imbalance.tcl reports/imbalance.md
+
+# Static timing of the routed block at tt and ss, reports/block_timing.md.
+# The kit's OpenRCX rules are nominal only, so both corners read the one
+# SPEF that make block writes.
+block-timing: build/block/pipeline_tt.spef
+	tclsh block/sta.tcl -spef tt=build/block/pipeline_tt.spef -spef ss=build/block/pipeline_tt.spef
 
 # energy bench against C V squared on stand-in cells
 energy-check:

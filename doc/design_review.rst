@@ -25,9 +25,10 @@ run that does not exist yet has a row in ``signoff/pending``.
      - the input is launched on the falling clock edge, and ``block/sta.tcl``
        puts setup and hold data checks on every DCML input that cmos2dr_1
        drives
-     - an STA case with the input delay moved into evaluate, which must fail,
-       and ``make block-spice`` with the input 90 ps into evaluate (pending:
-       ``plan:block``, ``plan:block-spice``)
+     - ``block-timing-late-input`` in ``tests/block_timing.test`` runs
+       ``block/sta.tcl`` with D 90 ps into evaluate and sees the entry setup
+       fail in every lane at tt and ss; ``make block-spice`` with the input
+       90 ps into evaluate (pending: ``plan:block-spice``)
    * - R2
      - clock phase stated two ways
      - the sense flip-flop sampled at the start of evaluate while STA
@@ -286,9 +287,13 @@ probes on the extracted cells.
      - edges paired explicitly (multicycle 1 and -1), every entry time taken
        from the DCML clock's arrival at its pins, an input window stated by
        the block
-     - pending: ``plan:block`` (the STA unit tests of each pairing and of an
-       input 90 ps into evaluate) and ``plan:block-spice`` (the late-input
-       run)
+     - ``tests/block_timing.test``: ``block-timing-entry-setup-evaluate``
+       and ``block-timing-entry-hold-precharge`` fail each check in every
+       lane, ``block-timing-plain-setup``, ``block-timing-plain-hold`` and
+       ``block-timing-setup-pairing-only`` show the unpaired checks, and
+       ``block-timing-late-input``; the window is in
+       ``reports/block_timing.md``; pending: ``plan:block-spice`` (the
+       late-input run)
    * - R17
      - unequal routing of Y and Y_N is never bounded
      - 2 fF more on the falling-side output of every stage of a DDDL lane
@@ -298,8 +303,10 @@ probes on the extracted cells.
        each Y/Y_N pair's difference against a bound proven by a DDDL run,
        and the block in ngspice carries each routed net's capacitance
      - each lane fills one row with its cells abutted (``block/floorplan.tcl``,
-       ``tests/block.test``); pending: ``plan:block`` (the pair report and
-       the bound's run) and ``plan:block-spice``
+       ``tests/block.test``), ``make imbalance`` (``reports/imbalance.md``:
+       0.20 fF on every stage held at ss, bound 0.150 fF) and the pair
+       table of ``make block-timing`` on the routed block's SPEF; pending:
+       ``plan:block:pairs`` and ``plan:block-spice``
    * - R18
      - NWell islands without a tap in the first block
      - without fill_1, placement left gaps of 2 to 21 sites and 10 to 15

@@ -125,6 +125,8 @@ Each lane fills one row with its cells abutted in lane order, so that the wires 
 | `make block-check` | the depth rule on every path of `block/pipeline.v` from cmos2dr_1 to dr2cmos_1 (`block/depth.tcl`); fails on a break whose lane mix `signoff/pending` does not list as `plan:depth:lane/MIX`, and on such a row under which nothing breaks |
 | `make block-sim` | the block in Icarus on the Verilog models, 32 random cycles at 500 MHz, then the same testbench with clk_sense forced in phase with the port clock, which must fail with mismatches |
 | `make exit-early` | the exit bench and its early-sense runs at tt and ss, `reports/exit_early.md` |
+| `make imbalance` | the exit bench at ss with extra capacitance on one output of every stage, stepped until the lane fails, and the bound on a pair's routed Y and Y_N difference that `make block-timing` applies, `reports/imbalance.md` |
+| `make block-timing` | OpenSTA on the block at tt and ss and 500 MHz, `reports/block_timing.md`; `SPEF_tt=FILE` and `SPEF_ss=FILE` read the routed block's parasitics; fails on a failing check that `signoff/pending` does not list |
 | `make energy-check` | the energy bench on stand-in cells of capacitors, against a hand calculation of C V squared, within 2 % |
 | `make depth` | mixed DCML and LDCML chains of extracted cells, `reports/depth.md`; fails when the depth rule is not held |
 | `make sizing` | the sizing sweep of dcml_buf_1 and ldcml_buf_1, `reports/sizing.md` (about 90 points, each one core for a minute or two) |
