@@ -10,7 +10,7 @@
 .param source_load = 5f
 .param dcml_root_rest = 9.4f
 .param dcml_leaf_rest = 16.5f
-.param sense_rest = 22.4f
+.param sense_rest = 3.2f
 
 * supplies and port clock
 vdd vdd 0 {vdd}
@@ -20,7 +20,7 @@ vclk clk 0 pulse(0 {vdd} {period/2 - edge/2} {edge} {edge} {period/2 - edge} {pe
 * clock trees
 * clk_dcml is the port through two inv_1 and clk_sense the port through one. The capacitors stand
 * for the root's three other leaf inverters (3.1 fF each), the rest of a leaf's 21 fF beside the
-* chain's four clock pins, and seven more dr2cmos_1 clock pins (3.2 fF each in the schematic).
+* chain's four clock pins, and the other dr2cmos_1 clock pin of the pair of lanes (3.2 fF in the schematic).
 xdcml_root clk dcml_root vdd 0 inv_1
 xdcml_leaf dcml_root clk_dcml vdd 0 inv_1
 xsense clk clk_sense vdd 0 inv_1

@@ -20,11 +20,11 @@ namespace eval floorplan {
     # lanes that it clocks, the root between the leaves and the sense clock
     # at the exits' end.
     variable clock_cells {
-        0 {left dcml_clock_leaf_0}
-        2 {left dcml_clock_leaf_1}
+        0 {left dcml_clock_leaf_0 right sense_clock_0}
+        2 {left dcml_clock_leaf_1 right sense_clock_1}
         3 {left dcml_clock_root}
-        4 {left dcml_clock_leaf_2 right sense_clock}
-        6 {left dcml_clock_leaf_3}
+        4 {left dcml_clock_leaf_2 right sense_clock_2}
+        6 {left dcml_clock_leaf_3 right sense_clock_3}
     }
 }
 

@@ -14,7 +14,10 @@ namespace eval pipeline {
     variable lanes {DDDL DDDL DLDL DLDL LDDL LDDL LLLL LLLL}
     variable swapped_stage 2
 
-    # clk_dcml: a root inv_1 drives one leaf per two lanes
+    # A root inv_1 drives one clk_dcml leaf per two lanes, and each pair of
+    # lanes has its own sense inv_1 too. One sense inverter for all eight
+    # exits rose so late that their hold against the precharge of their
+    # drivers failed by 0.059 ns at tt and 0.115 ns at ss.
     variable lanes_per_leaf 2
 }
 
@@ -45,14 +48,14 @@ proc pipeline::text {} {
 
     # clock trees
     set leaves [expr {($count + $lanes_per_leaf - 1) / $lanes_per_leaf}]
-    lappend lines "  // clock trees: clk_sense is the port through one inv_1, clk_dcml through two" \
-        "  wire clk_sense;" \
+    lappend lines "  // clock trees: each clk_sense is the port through one inv_1, each clk_dcml through two" \
+        "  wire \[[expr {$leaves - 1}]:0\] clk_sense;" \
         "  wire clk_dcml_root;" \
         "  wire \[[expr {$leaves - 1}]:0\] clk_dcml;" \
-        "  inv_1 sense_clock (.A(CLK), .Y(clk_sense));" \
         "  inv_1 dcml_clock_root (.A(CLK), .Y(clk_dcml_root));"
     for {set leaf 0} {$leaf < $leaves} {incr leaf} {
         lappend lines "  inv_1 dcml_clock_leaf_$leaf (.A(clk_dcml_root), .Y(clk_dcml\[$leaf\]));"
+        lappend lines "  inv_1 sense_clock_$leaf (.A(CLK), .Y(clk_sense\[$leaf\]));"
     }
 
     # lanes
@@ -76,7 +79,7 @@ proc pipeline::text {} {
             lappend lines "  [cell [string index $mix [expr {$stage - 1}]]] lane${k}_stage$stage\
                 (.A($a), .A_N($a_n), .CLK($clock), .VBIAS(VBIAS), .Y(lane${k}_$stage), .Y_N(lane${k}_${stage}_n));"
         }
-        lappend lines "  dr2cmos_1 lane${k}_exit (.A(lane${k}_4), .A_N(lane${k}_4_n), .CLK(clk_sense), .Q(Q\[$k\]));"
+        lappend lines "  dr2cmos_1 lane${k}_exit (.A(lane${k}_4), .A_N(lane${k}_4_n), .CLK(clk_sense\[[expr {$k / $lanes_per_leaf}]\]), .Q(Q\[$k\]));"
         incr k
     }
     lappend lines "endmodule"

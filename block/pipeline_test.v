@@ -15,9 +15,12 @@ module pipeline_test;
 
   // A sense clock in phase with the port samples at the start of evaluate,
   // while the stages still hold their precharge. The product netlist stays
-  // as it is, so the variant forces the net from here.
+  // as it is, so the variant forces the clk_sense bus from here, through a
+  // wire: Icarus refuses to force one bit of a bus, and a bus forced to a
+  // replication of CLK never rose.
 `ifdef SENSE_IN_PHASE
-  initial force dut.clk_sense = CLK;
+  wire [3:0] in_phase = {4{CLK}};
+  initial force dut.clk_sense = in_phase;
 `endif
 
   // 500 MHz port clock, first falling edge at 1 ns
@@ -66,7 +69,7 @@ module pipeline_test;
   integer sampled = -1;
   reg [7:0] expected;
   integer lane;
-  always @(posedge dut.clk_sense) begin
+  always @(posedge dut.clk_sense[0]) begin
     if (sampled >= 0) begin
       for (lane = 0; lane < 8; lane = lane + 1) begin
         checks = checks + 1;

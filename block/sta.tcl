@@ -421,7 +421,7 @@ proc block_timing::run_corner {corner options} {
     if {![file readable $liberty]} {
         error "block_timing: no Liberty of $corner at $liberty"
     }
-    set netlist [file join $root block pipeline.v]
+    set netlist [expr {[dict exists $options netlist] ? [dict get $options netlist] : [file join $root block pipeline.v]}]
     if {![file readable $netlist]} {
         error "block_timing: no netlist at $netlist; run tclsh block/pipeline.tcl"
     }

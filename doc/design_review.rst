@@ -60,7 +60,7 @@ run that does not exist yet has a row in ``signoff/pending``.
      - dr2cmos_1 is always fed from an LDCML stage
      - the exit row (``benches/exit.sp``): extracted DDDL chain, clock
        inverters and dr2cmos_1 at tt and ss, 500 MHz, 32 random cycles, 0
-       errors, least input at the sample 0.726 V for a 1 and 0.909 V for a
+       errors, least input at the sample 0.702 V for a 1 and 0.890 V for a
        0 at ss (``make exit-early``); no offset was added at the sense
        inputs, which mismatch runs of the next release take up
    * - R5
@@ -304,9 +304,9 @@ probes on the extracted cells.
        and the block in ngspice carries each routed net's capacitance
      - each lane fills one row with its cells abutted (``block/floorplan.tcl``,
        ``tests/block.test``), ``make imbalance`` (``reports/imbalance.md``:
-       0.20 fF on every stage held at ss, bound 0.150 fF) and the pair
+       0.15 fF on every stage held at ss, bound 0.113 fF) and the pair
        table of ``make block-timing`` on the routed block's SPEF; pending:
-       ``plan:block:pairs`` and ``plan:block-spice``
+       ``plan:block:imbalance`` and ``plan:block-spice``
    * - R18
      - NWell islands without a tap in the first block
      - without fill_1, placement left gaps of 2 to 21 sites and 10 to 15

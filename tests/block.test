@@ -116,7 +116,7 @@ test block-rows-every-instance {every instance of the netlist is placed once} {
         }
     }
     list [llength $placed] [expr {[lsort $placed] eq [lsort [dict keys $sites]]}]
-} {54 1}
+} {57 1}
 
 test block-rows-no-overlap {no two places of a row overlap and each fits in the core} {
     set sites [block_sites]

@@ -170,9 +170,13 @@ test block-timing-exit-setup {the evaluate path meets its sample at both corners
 } {1 1}
 
 test block-timing-exit-hold-listed {a failing exit hold against precharge is named plan:block:exit_hold, not a hold failure of its own} {
-    set result [timing_run ss]
+    set result [timing_run ss netlist [file join $::ibcel_tests::here cases block_timing one_sense.v]]
     list [expr {[dict get $result exit_precharge] < 0}] [lsearch -all -inline -glob [dict get $result violations] *hold*]
 } {1 plan:block:exit_hold}
+
+test block-timing-exit-hold-met {the block's own exit hold against precharge is met, each pair of exits with its own sense inverter} {
+    expr {[dict get [timing_run ss] exit_precharge] > 0}
+} 1
 
 # parasitics
 test block-timing-spef-pairs {the wire capacitance of each pair comes from the SPEF, and a difference over the bound fails} -setup {
@@ -219,11 +223,18 @@ test block-timing-no-liberty {a missing Liberty fails} -setup {
 } -result {block_timing: no Liberty of ss at ROOT/lib/ibcel_ss_missing.lib}
 
 # frequency
-test block-timing-frequency {the shortest period of the setup checks is found to 1 ps, and the exit hold leaves none for every check} {
-    set result [block_timing::judge [block_timing::run_corner ss [dict create folder $::block_timing_folder]] 0.15]
+test block-timing-frequency {the shortest period of the setup checks is found to 1 ps, and a failing exit hold leaves none for every check} {
+    set result [block_timing::judge [block_timing::run_corner ss [dict create folder $::block_timing_folder \
+        netlist [file join $::ibcel_tests::here cases block_timing one_sense.v]]] 0.15]
     set shortest [dict get $result shortest_setup]
     list [dict get $result shortest] [expr {$shortest > 0.2 && $shortest < 2.0}]
 } {none 1}
+
+test block-timing-frequency-block {the block without parasitics meets every check up to a period of its own} {
+    set result [block_timing::judge [block_timing::run_corner ss [dict create folder $::block_timing_folder]] 0.15]
+    set shortest [dict get $result shortest]
+    expr {$shortest ne "none" && $shortest >= [dict get $result shortest_setup] - 1e-9 && $shortest < 2.0}
+} 1
 
 # OpenSTA's output
 test block-timing-parse-stray {a line without the tag fails with the line} {

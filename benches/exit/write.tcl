@@ -180,12 +180,12 @@ proc exit_bench::deck {sense} {
 proc exit_bench::bench {} {
     return [deck [dict create \
         title "* ibcel exit: dr2cmos_1 fed by an ldcml_buf_1 at depth 4, 500 MHz" \
-        parameters [list {*}$exit_bench::common ".param sense_rest = 22.4f"] \
+        parameters [list {*}$exit_bench::common ".param sense_rest = 3.2f"] \
         clocks {
             "* clock trees"
             "* clk_dcml is the port through two inv_1 and clk_sense the port through one. The capacitors stand"
             "* for the root's three other leaf inverters (3.1 fF each), the rest of a leaf's 21 fF beside the"
-            "* chain's four clock pins, and seven more dr2cmos_1 clock pins (3.2 fF each in the schematic)."
+            "* chain's four clock pins, and the other dr2cmos_1 clock pin of the pair of lanes (3.2 fF in the schematic)."
             "xdcml_root clk dcml_root vdd 0 inv_1"
             "xdcml_leaf dcml_root clk_dcml vdd 0 inv_1"
             "xsense clk clk_sense vdd 0 inv_1"

@@ -91,7 +91,7 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 | DCML stages in a row before an LDCML | 3 |
 | deepest LDCML that may feed dr2cmos_1 | 3 |
 
-`make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the four mixes of the rule (three, two, one and no DCML stages before each LDCML) and compares, at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early at a depth that the rule allows, and two depths past it are reported without being gated. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells, finds how deep a chain may go and fails when the rule is not held (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with a hand calculation of C V squared. `benches/exit.sp` feeds dr2cmos_1 from an ldcml_buf_1 at depth 4 of a DDDL chain, with the block's two clock trees and 32 cycles of random data, and counts the wrong Q samples for the exit row. It is written by `tclsh benches/exit/write.tcl`, which also writes the deck of `make exit-early`, where an ideal sense clock rises before the LDCML reaches 0.30 VDD.
+`make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the four mixes of the rule (three, two, one and no DCML stages before each LDCML) and compares, at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early at a depth that the rule allows, and two depths past it are reported without being gated. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells, finds how deep a chain may go and fails when the rule is not held (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with a hand calculation of C V squared. `benches/exit.sp` feeds dr2cmos_1 from an ldcml_buf_1 at depth 4 of a DDDL chain, with the block's clock inverters (a DCML leaf, and a sense inverter that drives the exits of two lanes) and 32 cycles of random data, and counts the wrong Q samples for the exit row. It is written by `tclsh benches/exit/write.tcl`, which also writes the deck of `make exit-early`, where an ideal sense clock rises before the LDCML reaches 0.30 VDD.
 
 ## Block
 
@@ -101,8 +101,8 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 |---|---|
 | die | 41.28 by 33.60 um |
 | core | 36.48 by 26.88 um, 8 rows of 76 sites, 5 sites and one row from the die origin |
-| cells | 54 of the netlist and 16 tap_1, 819.3 um2, 83.6 % of the core |
-| signal wire | 927 um, on Metal2 and Metal3 |
+| cells | 57 of the netlist and 16 tap_1, 833.8 um2, 85.0 % of the core |
+| signal wire | 969 um, on Metal2, Metal3 and Metal4 |
 | supplies | Metal1 follow-pins, a 0.8 um Metal4 strap over each tap column (VDD left, VSS right), both ports at the die edge |
 | ports | D, CLK and VBIAS on the left edge, Q on the right |
 
@@ -110,7 +110,7 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 
 The picture is written by `make picture`.
 
-Each lane fills one row with its cells abutted in lane order, so that the wires of Y and Y_N stay short. A clock leaf sits at the start of the first of its two lanes' rows, the root at the start of row 3 and the sense clock at the end of row 4, next to the exits. The script places tap_1 at both ends of every row (35.52 um apart), because `tapcell` leaves the odd rows of so narrow a core without a tap. The technology LEF puts Metal2 tracks at x = 0.48 k, while our pins sit on x = 0.24 + 0.48 k, so the platform moves the vertical layers' tracks by half a pitch and the core starts a whole number of sites from the die origin. `tests/block.test` holds both against `tcl/ibcel/template.tcl`. Until fill_1 exists, the merge step paints the template's NWell and pSD bands over every stretch of a row that no cell covers. Without them the routed block fails LU.a 30 times. The kit's OpenRCX rules are nominal only, so the block has one SPEF, `build/block/pipeline_tt.spef`.
+Each lane fills one row with its cells abutted in lane order, so that the wires of Y and Y_N stay short. A clock leaf sits at the start of the first of its two lanes' rows and that pair's sense inverter at the end, next to the exits, and the root at the start of row 3. Each pair of lanes has its own sense inv_1: with one sense inverter for all eight exits, clk_sense rose so late that the exits' hold against their drivers' precharge failed by 0.059 ns at tt and 0.115 ns at ss (`make block-timing`), and with four it is met by 0.050 and 0.054 ns. The script places tap_1 at both ends of every row (35.52 um apart), because `tapcell` leaves the odd rows of so narrow a core without a tap. The technology LEF puts Metal2 tracks at x = 0.48 k, while our pins sit on x = 0.24 + 0.48 k, so the platform moves the vertical layers' tracks by half a pitch and the core starts a whole number of sites from the die origin. `tests/block.test` holds both against `tcl/ibcel/template.tcl`. Until fill_1 exists, the merge step paints the template's NWell and pSD bands over every stretch of a row that no cell covers. Without them the routed block fails LU.a 30 times. The kit's OpenRCX rules are nominal only, so the block has one SPEF, `build/block/pipeline_tt.spef`.
 
 ## Make targets
 

@@ -15,20 +15,18 @@ Slacks are in ns, and a negative slack fails.
 
 | check | tt | ss |
 |---|---:|---:|
-| worst setup slack | 0.755 at lane6_exit/A_N | 0.618 at lane6_exit/A_N |
-| worst hold slack | -0.059 at lane0_exit/A_N (fails) | -0.115 at lane0_exit/A_N (fails) |
-| entry setup, worst lane | 0.897 | 0.847 |
+| worst setup slack | 0.650 at lane6_exit/A_N | 0.454 at lane6_exit/A_N |
+| worst hold slack | 0.050 at lane0_exit/A_N | 0.054 at lane0_exit/A_N |
+| entry setup, worst lane | 0.896 | 0.846 |
 | entry hold, worst lane | 0.077 | 0.117 |
-| exit setup against clk_sense, worst exit | 0.755 | 0.618 |
-| exit hold against the driver's precharge, worst exit | -0.059 (fails) | -0.115 (fails) |
-| dr2cmos_1 CLK pulse width | 0.745 | 0.562 |
-| largest current-mode output load against max_capacitance (fF) | 2.50 of 8.00 at lane3_stage3/Y_N | 2.50 of 8.00 at lane3_stage3/Y_N |
-| largest CLK or data pin slew against max_transition (ns) | 0.149 of 0.300 at lane0_exit/CLK | 0.226 of 0.300 at lane0_exit/CLK |
-| largest Y and Y_N difference against the bound (fF) | 1.559 of 0.150 at lane1_stage1 (fails) | 1.559 of 0.150 at lane1_stage1 (fails) |
+| exit setup against clk_sense, worst exit | 0.650 | 0.454 |
+| exit hold against the driver's precharge, worst exit | 0.050 | 0.054 |
+| dr2cmos_1 CLK pulse width | 0.777 | 0.612 |
+| largest current-mode output load against max_capacitance (fF) | 2.20 of 8.00 at lane1_stage1/Y_N | 2.20 of 8.00 at lane1_stage1/Y_N |
+| largest CLK or data pin slew against max_transition (ns) | 0.081 of 0.180 at lane6_stage1/CLK | 0.123 of 0.180 at lane6_stage1/CLK |
+| largest Y and Y_N difference against the bound (fF) | 1.559 of 0.113 at lane1_stage1 (fails) | 1.559 of 0.113 at lane1_stage1 (fails) |
 | highest frequency with every check met | none | none |
-| highest frequency with every setup and pulse width check met | 1956 MHz (0.511 ns) | 1141 MHz (0.876 ns) |
-
-No period meets every check at tt and ss, because the exit's hold against precharge fails there whatever the period.
+| highest frequency with every setup and pulse width check met | 1428 MHz (0.700 ns) | 915 MHz (1.093 ns) |
 
 No period meets every check at tt and ss, because a pair's imbalance fails there whatever the period.
 
@@ -38,8 +36,8 @@ Entry times are taken from the DCML clock's arrival at the first stages' CLK pin
 
 | corner | clk_dcml at the first stages after the port's rise (ns) | after its fall (ns) | D input delay after the port's fall (ns) | D window after the port's fall (ns) |
 |---|---:|---:|---:|---:|
-| tt | 0.132 to 0.142 | 0.138 to 0.147 | 0.147 | 0.071 to 1.044 |
-| ss | 0.201 to 0.217 | 0.209 to 0.223 | 0.223 | 0.106 to 1.070 |
+| tt | 0.132 to 0.143 | 0.138 to 0.148 | 0.148 | 0.071 to 1.044 |
+| ss | 0.201 to 0.218 | 0.208 to 0.224 | 0.224 | 0.106 to 1.070 |
 
 Interface requirement: D changes between 0.106 and 1.044 ns after the falling edge of CLK.
 
@@ -47,29 +45,29 @@ D is launched at the DCML clock's latest fall at the first stages.
 
 | lane | setup tt | setup ss | hold tt | hold ss |
 |---|---:|---:|---:|---:|
-| 0 | 0.897 | 0.847 | 0.084 | 0.128 |
-| 1 | 0.899 | 0.850 | 0.083 | 0.126 |
-| 2 | 0.901 | 0.853 | 0.083 | 0.127 |
-| 3 | 0.899 | 0.850 | 0.080 | 0.122 |
-| 4 | 0.901 | 0.854 | 0.080 | 0.120 |
-| 5 | 0.900 | 0.852 | 0.082 | 0.125 |
+| 0 | 0.896 | 0.846 | 0.084 | 0.129 |
+| 1 | 0.898 | 0.849 | 0.083 | 0.127 |
+| 2 | 0.900 | 0.852 | 0.084 | 0.128 |
+| 3 | 0.899 | 0.850 | 0.081 | 0.123 |
+| 4 | 0.901 | 0.853 | 0.080 | 0.121 |
+| 5 | 0.899 | 0.850 | 0.087 | 0.134 |
 | 6 | 0.908 | 0.863 | 0.077 | 0.117 |
 | 7 | 0.907 | 0.862 | 0.079 | 0.121 |
 
 ## Exit
 
-clk_sense reaches the exits 0.132 to 0.133 ns (tt) and 0.190 to 0.192 ns (ss) after the port's falling edge, and clk_dcml falls at the first stages 0.138 to 0.147 ns (tt) and 0.209 to 0.223 ns (ss) after it. The setup is the evaluate path, from clk_dcml's rise through the lane's four stages to the sample. The hold against precharge is the rise of the driving LDCML's outputs after clk_dcml falls, against the same sample.
+clk_sense reaches the exits 0.055 ns (tt) and 0.076 to 0.077 ns (ss) after the port's falling edge, and clk_dcml falls at the first stages 0.138 to 0.148 ns (tt) and 0.208 to 0.224 ns (ss) after it. The setup is the evaluate path, from clk_dcml's rise through the lane's four stages to the sample. The hold against precharge is the rise of the driving LDCML's outputs after clk_dcml falls, against the same sample.
 
 | exit | setup tt | setup ss | hold against precharge tt | hold against precharge ss |
 |---|---:|---:|---:|---:|
-| lane0_exit | 0.802 | 0.690 | -0.059 (fails) | -0.115 (fails) |
-| lane1_exit | 0.809 | 0.694 | -0.056 (fails) | -0.111 (fails) |
-| lane2_exit | 0.784 | 0.664 | -0.057 (fails) | -0.112 (fails) |
-| lane3_exit | 0.786 | 0.661 | -0.058 (fails) | -0.113 (fails) |
-| lane4_exit | 0.804 | 0.688 | -0.053 (fails) | -0.106 (fails) |
-| lane5_exit | 0.812 | 0.693 | -0.054 (fails) | -0.108 (fails) |
-| lane6_exit | 0.755 | 0.618 | -0.045 (fails) | -0.093 (fails) |
-| lane7_exit | 0.763 | 0.628 | -0.045 (fails) | -0.092 (fails) |
+| lane0_exit | 0.697 | 0.526 | 0.050 | 0.054 |
+| lane1_exit | 0.704 | 0.530 | 0.050 | 0.055 |
+| lane2_exit | 0.677 | 0.498 | 0.052 | 0.059 |
+| lane3_exit | 0.697 | 0.517 | 0.050 | 0.054 |
+| lane4_exit | 0.701 | 0.526 | 0.054 | 0.061 |
+| lane5_exit | 0.707 | 0.530 | 0.053 | 0.059 |
+| lane6_exit | 0.650 | 0.454 | 0.064 | 0.077 |
+| lane7_exit | 0.658 | 0.463 | 0.064 | 0.078 |
 
 ## Loads and slews
 
@@ -77,71 +75,71 @@ Each row is the worst pin of its kind, by OpenSTA's max_capacitance and max_tran
 
 | corner | cell | pin | worst | load | max_capacitance |
 |---|---|---|---|---:|---:|
-| tt | inv_1 | Y | sense_clock/Y | 36.10 | 300.00 |
-| tt | cmos2dr_1 | Y | lane0_entry/Y | 1.40 | 8.00 |
-| tt | cmos2dr_1 | Y_N | lane7_entry/Y_N | 1.80 | 8.00 |
-| tt | dr2cmos_1 | Q | lane3_exit/Q | 6.70 | 300.00 |
+| tt | inv_1 | Y | dcml_clock_leaf_3/Y | 17.90 | 300.00 |
+| tt | cmos2dr_1 | Y | lane5_entry/Y | 1.50 | 8.00 |
+| tt | cmos2dr_1 | Y_N | lane5_entry/Y_N | 1.90 | 8.00 |
+| tt | dr2cmos_1 | Q | lane5_exit/Q | 7.00 | 300.00 |
 | tt | dcml_buf_1 | Y | lane0_stage3/Y | 1.00 | 8.00 |
-| tt | dcml_buf_1 | Y_N | lane3_stage3/Y_N | 2.50 | 8.00 |
+| tt | dcml_buf_1 | Y_N | lane1_stage1/Y_N | 2.20 | 8.00 |
 | tt | ldcml_buf_1 | Y | lane7_stage2/Y | 1.70 | 8.00 |
 | tt | ldcml_buf_1 | Y_N | lane7_stage1/Y_N | 2.10 | 8.00 |
-| ss | inv_1 | Y | sense_clock/Y | 35.10 | 300.00 |
-| ss | cmos2dr_1 | Y | lane0_entry/Y | 1.40 | 8.00 |
-| ss | cmos2dr_1 | Y_N | lane7_entry/Y_N | 1.80 | 8.00 |
-| ss | dr2cmos_1 | Q | lane3_exit/Q | 6.70 | 300.00 |
+| ss | inv_1 | Y | dcml_clock_leaf_3/Y | 17.70 | 300.00 |
+| ss | cmos2dr_1 | Y | lane5_entry/Y | 1.50 | 8.00 |
+| ss | cmos2dr_1 | Y_N | lane5_entry/Y_N | 1.90 | 8.00 |
+| ss | dr2cmos_1 | Q | lane5_exit/Q | 7.00 | 300.00 |
 | ss | dcml_buf_1 | Y | lane0_stage3/Y | 1.00 | 8.00 |
-| ss | dcml_buf_1 | Y_N | lane3_stage3/Y_N | 2.50 | 8.00 |
+| ss | dcml_buf_1 | Y_N | lane1_stage1/Y_N | 2.20 | 8.00 |
 | ss | ldcml_buf_1 | Y | lane7_stage2/Y | 1.70 | 8.00 |
 | ss | ldcml_buf_1 | Y_N | lane7_stage1/Y_N | 2.10 | 8.00 |
 
 | corner | cell | pin | worst | slew | max_transition |
 |---|---|---|---|---:|---:|
-| tt | inv_1 | A | dcml_clock_leaf_0/A | 0.071 | 2.507 |
+| tt | inv_1 | A | dcml_clock_leaf_0/A | 0.070 | 2.507 |
 | tt | cmos2dr_1 | A | lane0_entry/A | 0.050 | 2.507 |
-| tt | dr2cmos_1 | A | lane7_exit/A | 0.174 | 0.700 |
-| tt | dr2cmos_1 | A_N | lane1_exit/A_N | 0.203 | 0.700 |
-| tt | dr2cmos_1 | CLK | lane0_exit/CLK | 0.149 | 0.300 |
+| tt | dr2cmos_1 | A | lane7_exit/A | 0.169 | 0.700 |
+| tt | dr2cmos_1 | A_N | lane1_exit/A_N | 0.199 | 0.700 |
+| tt | dr2cmos_1 | CLK | lane4_exit/CLK | 0.049 | 0.300 |
 | tt | dcml_buf_1 | A | lane3_stage3/A | 0.145 | 0.700 |
 | tt | dcml_buf_1 | A_N | lane1_stage2/A_N | 0.198 | 0.700 |
 | tt | dcml_buf_1 | CLK | lane4_stage2/CLK | 0.071 | 0.240 |
 | tt | ldcml_buf_1 | A | lane7_stage3/A | 0.168 | 0.700 |
-| tt | ldcml_buf_1 | A_N | lane3_stage2/A_N | 0.210 | 0.700 |
-| tt | ldcml_buf_1 | CLK | lane6_stage1/CLK | 0.080 | 0.180 |
-| ss | inv_1 | A | dcml_clock_leaf_0/A | 0.104 | 2.507 |
+| tt | ldcml_buf_1 | A_N | lane7_stage2/A_N | 0.207 | 0.700 |
+| tt | ldcml_buf_1 | CLK | lane6_stage1/CLK | 0.081 | 0.180 |
+| ss | inv_1 | A | dcml_clock_leaf_0/A | 0.103 | 2.507 |
 | ss | cmos2dr_1 | A | lane0_entry/A | 0.050 | 2.507 |
-| ss | dr2cmos_1 | A | lane7_exit/A | 0.210 | 0.700 |
-| ss | dr2cmos_1 | A_N | lane1_exit/A_N | 0.248 | 0.700 |
-| ss | dr2cmos_1 | CLK | lane0_exit/CLK | 0.226 | 0.300 |
+| ss | dr2cmos_1 | A | lane7_exit/A | 0.204 | 0.700 |
+| ss | dr2cmos_1 | A_N | lane1_exit/A_N | 0.242 | 0.700 |
+| ss | dr2cmos_1 | CLK | lane0_exit/CLK | 0.071 | 0.300 |
 | ss | dcml_buf_1 | A | lane1_stage3/A | 0.175 | 0.700 |
 | ss | dcml_buf_1 | A_N | lane1_stage2/A_N | 0.242 | 0.700 |
 | ss | dcml_buf_1 | CLK | lane4_stage2/CLK | 0.109 | 0.240 |
 | ss | ldcml_buf_1 | A | lane7_stage3/A | 0.203 | 0.700 |
-| ss | ldcml_buf_1 | A_N | lane3_stage4/A_N | 0.258 | 0.700 |
-| ss | ldcml_buf_1 | CLK | lane6_stage1/CLK | 0.122 | 0.180 |
+| ss | ldcml_buf_1 | A_N | lane7_stage2/A_N | 0.251 | 0.700 |
+| ss | ldcml_buf_1 | CLK | lane6_stage1/CLK | 0.123 | 0.180 |
 
 ## Y and Y_N
 
-The difference of routed wire capacitance between Y and Y_N of each current-mode pair is held to the bound of 0.150 fF from `make imbalance` (reports/imbalance.md). Each row is the lane's worst pair.
+The difference of routed wire capacitance between Y and Y_N of each current-mode pair is held to the bound of 0.113 fF from `make imbalance` (reports/imbalance.md). Each row is the lane's worst pair.
 
 | corner | worst pair of its lane | Y (fF) | Y_N (fF) | difference (fF) | |
 |---|---|---:|---:|---:|---|
 | tt | lane0_stage2 | 0.233 | 1.529 | 1.296 | over the bound |
 | tt | lane1_stage1 | 0.253 | 1.811 | 1.559 | over the bound |
-| tt | lane2_stage3 | 0.502 | 1.536 | 1.035 | over the bound |
-| tt | lane3_stage3 | 0.507 | 2.043 | 1.536 | over the bound |
-| tt | lane4_stage3 | 0.448 | 1.213 | 0.765 | over the bound |
+| tt | lane2_stage3 | 0.502 | 1.527 | 1.025 | over the bound |
+| tt | lane3_stage1 | 0.497 | 1.335 | 0.837 | over the bound |
+| tt | lane4_stage3 | 0.443 | 1.214 | 0.771 | over the bound |
 | tt | lane5_stage1 | 0.269 | 1.244 | 0.975 | over the bound |
 | tt | lane6_stage2 | 0.382 | 1.234 | 0.852 | over the bound |
 | tt | lane7_stage1 | 0.419 | 1.617 | 1.199 | over the bound |
 | ss | lane0_stage2 | 0.233 | 1.529 | 1.296 | over the bound |
 | ss | lane1_stage1 | 0.253 | 1.811 | 1.559 | over the bound |
-| ss | lane2_stage3 | 0.502 | 1.536 | 1.035 | over the bound |
-| ss | lane3_stage3 | 0.507 | 2.043 | 1.536 | over the bound |
-| ss | lane4_stage3 | 0.448 | 1.213 | 0.765 | over the bound |
+| ss | lane2_stage3 | 0.502 | 1.527 | 1.025 | over the bound |
+| ss | lane3_stage1 | 0.497 | 1.335 | 0.837 | over the bound |
+| ss | lane4_stage3 | 0.443 | 1.214 | 0.771 | over the bound |
 | ss | lane5_stage1 | 0.269 | 1.244 | 0.975 | over the bound |
 | ss | lane6_stage2 | 0.382 | 1.234 | 0.852 | over the bound |
 | ss | lane7_stage1 | 0.419 | 1.617 | 1.199 | over the bound |
 
 ## Failures
 
-These checks fail, each named by its key in `signoff/pending`: plan:block:exit_hold (tt, ss), plan:block:imbalance (tt, ss).
+These checks fail, each named by its key in `signoff/pending`: plan:block:imbalance (tt, ss).

@@ -10,8 +10,8 @@ Times are taken from clk_dcml's 50 % rising point, and each range is over the 32
 
 | corner | LDCML at 0.30 VDD for a 1 (ns) | for a 0 (ns) | sense edge (ns) | clk_dcml falls after the sense edge (ns) | errors of 32 | least input for a 1 (V) | for a 0 (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.289 to 0.297 | 0.239 to 0.246 | 0.956 | 0.051 | 0 | 1.183 | 1.191 |
-| ss | 0.513 to 0.536 | 0.392 to 0.408 | 0.925 | 0.085 | 0 | 0.726 | 0.909 |
+| tt | 0.287 to 0.289 | 0.241 to 0.244 | 0.902 | 0.104 | 0 | 1.183 | 1.188 |
+| ss | 0.547 to 0.555 | 0.419 to 0.425 | 0.841 | 0.169 | 0 | 0.702 | 0.890 |
 
 ## Early sense
 
@@ -19,16 +19,17 @@ A negative least input means that the pair still had the wrong sign when the exi
 
 | corner | margin (ps) | sense edge after clk_dcml (ns) | errors of 32 | least input for a 1 (V) | for a 0 (V) |
 |---|---|---|---|---|---|
-| tt | 50 | 0.189 | 0 | 0.108 | 0.184 |
-| tt | 100 | 0.139 | 0 | -0.005 | 0.043 |
-| tt | 150 | 0.089 | 0 | -0.007 | 0.002 |
-| tt | 200 | 0.039 | 0 | 0.003 | -0.003 |
-| ss | 50 | 0.341 | 0 | 0.126 | 0.213 |
-| ss | 100 | 0.291 | 0 | 0.073 | 0.146 |
-| ss | 150 | 0.241 | 0 | 0.013 | 0.071 |
-| ss | 200 | 0.191 | 0 | -0.022 | 0.011 |
-| ss | 250 | 0.141 | 0 | -0.006 | 0.001 |
-| ss | 300 | 0.091 | 0 | 0.002 | -0.002 |
-| ss | 350 | 0.041 | 18 | 0.003 | -0.003 |
+| tt | 50 | 0.191 | 0 | 0.113 | 0.190 |
+| tt | 100 | 0.141 | 0 | -0.002 | 0.048 |
+| tt | 150 | 0.091 | 0 | -0.008 | 0.002 |
+| tt | 200 | 0.041 | 0 | 0.003 | -0.003 |
+| ss | 50 | 0.369 | 0 | 0.152 | 0.249 |
+| ss | 100 | 0.319 | 0 | 0.103 | 0.184 |
+| ss | 150 | 0.269 | 0 | 0.046 | 0.113 |
+| ss | 200 | 0.219 | 0 | -0.010 | 0.038 |
+| ss | 250 | 0.169 | 0 | -0.017 | 0.002 |
+| ss | 300 | 0.119 | 0 | 0.000 | 0.000 |
+| ss | 350 | 0.069 | 18 | 0.003 | -0.003 |
+| ss | 400 | 0.019 | 18 | 0.003 | -0.003 |
 
-At tt no early sense edge gave errors. At ss the latest sense edge that gave errors came 0.041 ns after clk_dcml.
+At tt no early sense edge gave errors. At ss the latest sense edge that gave errors came 0.069 ns after clk_dcml.

@@ -6,23 +6,21 @@ The router sets the wires of Y and Y_N apart, so a pair can carry more capacitan
 
 | extra capacitance (fF) | on | errors of 32 | least input for a 1 (V) | for a 0 (V) | holds |
 |---:|---|---:|---:|---:|---|
-| 0.00 | Y_N | 0 | 0.726 | 0.909 | yes |
-| 0.00 | Y | 0 | 0.726 | 0.909 | yes |
-| 0.05 | Y_N | 0 | 0.648 | 0.994 | yes |
-| 0.05 | Y | 0 | 0.831 | 0.853 | yes |
-| 0.10 | Y_N | 0 | 0.548 | 1.042 | yes |
-| 0.10 | Y | 0 | 0.918 | 0.793 | yes |
-| 0.15 | Y_N | 0 | 0.436 | 1.061 | yes |
-| 0.15 | Y | 0 | 0.988 | 0.726 | yes |
-| 0.20 | Y_N | 0 | 0.332 | 1.069 | yes |
-| 0.20 | Y | 0 | 1.034 | 0.642 | yes |
-| 0.25 | Y_N | 0 | 0.240 | 1.072 | no |
-| 0.25 | Y | 0 | 1.056 | 0.533 | yes |
+| 0.00 | Y_N | 0 | 0.702 | 0.890 | yes |
+| 0.00 | Y | 0 | 0.702 | 0.890 | yes |
+| 0.05 | Y_N | 0 | 0.607 | 0.972 | yes |
+| 0.05 | Y | 0 | 0.813 | 0.835 | yes |
+| 0.10 | Y_N | 0 | 0.489 | 1.026 | yes |
+| 0.10 | Y | 0 | 0.898 | 0.774 | yes |
+| 0.15 | Y_N | 0 | 0.367 | 1.051 | yes |
+| 0.15 | Y | 0 | 0.967 | 0.698 | yes |
+| 0.20 | Y_N | 0 | 0.254 | 1.062 | no |
+| 0.20 | Y | 0 | 1.017 | 0.594 | yes |
 
 The bound is the largest imbalance that held less a margin of 25 %, for device mismatch, which no bench simulates yet, and for the accuracy of the extraction. `block/sta.tcl` compares the difference of the routed wire capacitance of Y and Y_N of every current-mode pair with it.
 
 | figure | value |
 |---|---|
-| largest imbalance that held | 0.20 fF |
+| largest imbalance that held | 0.15 fF |
 | margin | 25 % |
-| bound | 0.150 fF |
+| bound | 0.113 fF |
