@@ -92,8 +92,9 @@ run that does not exist yet has a row in ``signoff/pending``.
      - DCML load index 1 to 16 fF, slews to 1.5 ns, ``max_capacitance``
        16 fF, narrowed to 8 fF by R14
      - ``make lib CORNER=ss``: the largest delay of any dcml_buf_1 table is
-       0.657 ns and of any ldcml_buf_1 table 0.677 ns; OpenSTA's
-       max-capacitance report on the block is pending (``plan:block``)
+       0.657 ns and of any ldcml_buf_1 table 0.677 ns; ``make
+       block-timing`` on the routed block: the largest current-mode load is
+       2.20 of 8 fF
    * - R8
      - energy figure ambiguous, clock term can read as zero
      - integrating the clock source over whole cycles gave -0.016 fJ per
