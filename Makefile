@@ -28,7 +28,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models block picture kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim imbalance block-timing fault-patches sizing clean
+.PHONY: all cells views lib libs models block picture kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim block-spice block-spice-late imbalance block-timing fault-patches sizing clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -144,6 +144,16 @@ block-check:
 # which must fail
 block-sim:
 	tclsh block/sim.tcl
+
+# the block in ngspice on the extracted cells and the routed nets'
+# capacitance at tt and ss, reports/block_spice.md and block_energy.md
+BLOCK_CELLS := inv_1 dcml_buf_1 ldcml_buf_1 cmos2dr_1 dr2cmos_1
+block-spice: $(BLOCK_CELLS:%=build/extracted/%.spice) build/block/pipeline_tt.spef
+	tclsh block/spice.tcl
+
+# the same with D 90 ps into evaluate, after make block-spice; a study
+block-spice-late: $(BLOCK_CELLS:%=build/extracted/%.spice) build/block/pipeline_tt.spef
+	tclsh block/spice.tcl -late
 
 # bound on the routed Y and Y_N imbalance of a current-mode pair, from
 # the exit bench at ss, reports/imbalance.md

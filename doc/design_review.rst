@@ -27,8 +27,8 @@ run that does not exist yet has a row in ``signoff/pending``.
        drives
      - ``block-timing-late-input`` in ``tests/block_timing.test`` runs
        ``block/sta.tcl`` with D 90 ps into evaluate and sees the entry setup
-       fail in every lane at tt and ss; ``make block-spice`` with the input
-       90 ps into evaluate (pending: ``plan:block-spice``)
+       fail in every lane at tt and ss; ``make block-spice-late`` with the input
+       90 ps into evaluate reads 72 of 80 samples wrong at tt and 68 at ss
    * - R2
      - clock phase stated two ways
      - the sense flip-flop sampled at the start of evaluate while STA
@@ -38,8 +38,8 @@ run that does not exist yet has a row in ``signoff/pending``.
        rising edge means
      - ``make block-sim`` (32 random cycles, no mismatch; the same testbench
        with clk_sense forced in phase with the port must fail, and gives 122
-       mismatches of 256) and ``make block-spice`` (pending:
-       ``plan:block-spice``)
+       mismatches of 256) and ``make block-spice`` (no wrong sample of
+       80 at tt and ss)
    * - R3
      - DCML data arcs unphysical and untimed
      - with the function written on ``A_N`` rising, STA timed only the last
@@ -293,8 +293,8 @@ probes on the extracted cells.
        lane, ``block-timing-plain-setup``, ``block-timing-plain-hold`` and
        ``block-timing-setup-pairing-only`` show the unpaired checks, and
        ``block-timing-late-input``; the window is in
-       ``reports/block_timing.md``; pending: ``plan:block-spice`` (the
-       late-input run)
+       ``reports/block_timing.md``; the late-input run of
+       ``make block-spice-late`` in ``reports/block_spice.md``
    * - R17
      - unequal routing of Y and Y_N is never bounded
      - 2 fF more on the falling-side output of every stage of a DDDL lane
@@ -306,8 +306,8 @@ probes on the extracted cells.
      - each lane fills one row with its cells abutted (``block/floorplan.tcl``,
        ``tests/block.test``), ``make imbalance`` (``reports/imbalance.md``:
        0.15 fF on every stage held at ss, bound 0.113 fF) and the pair
-       table of ``make block-timing`` on the routed block's SPEF; pending:
-       ``plan:block:imbalance`` and ``plan:block-spice``
+       table of ``make block-timing`` on the routed block's SPEF; ``make block-spice``
+       with each routed net's capacitance; pending: ``plan:block:imbalance``
    * - R18
      - NWell islands without a tap in the first block
      - without fill_1, placement left gaps of 2 to 21 sites and 10 to 15

@@ -124,6 +124,8 @@ Each lane fills one row with its cells abutted in lane order, so that the wires 
 | `make ripple` | the current-mode data arcs against extracted chains at every depth that the depth rule allows and two past it, `reports/ripple.md`; fails on a miss at an allowed depth that `signoff/pending` does not list |
 | `make block-check` | the depth rule on every path of `block/pipeline.v` from cmos2dr_1 to dr2cmos_1 (`block/depth.tcl`); fails on a break whose lane mix `signoff/pending` does not list as `plan:depth:lane/MIX`, and on such a row under which nothing breaks |
 | `make block-sim` | the block in Icarus on the Verilog models, 32 random cycles at 500 MHz, then the same testbench with clk_sense forced in phase with the port clock, which must fail with mismatches |
+| `make block-spice` | the block in ngspice on the extracted cells, each routed net with its capacitance from the SPEF, 10 cycles of alternating data at tt and ss, `reports/block_spice.md`, and the energy of each group of cells, `reports/block_energy.md`; fails on a wrong sample (about a minute on 2 cores) |
+| `make block-spice-late` | after `make block-spice`, the same runs with D 90 ps after the DCML clock reaches the first stages, whose wrong samples the late-input table of `reports/block_spice.md` counts |
 | `make exit-early` | the exit bench and its early-sense runs at tt and ss, `reports/exit_early.md` |
 | `make imbalance` | the exit bench at ss with extra capacitance on one output of every stage, stepped until the lane fails, and the bound on a pair's routed Y and Y_N difference that `make block-timing` applies, `reports/imbalance.md` |
 | `make block-timing` | OpenSTA on the block at tt and ss and 500 MHz, `reports/block_timing.md`; `SPEF_tt=FILE` and `SPEF_ss=FILE` read the routed block's parasitics; fails on a failing check that `signoff/pending` does not list |

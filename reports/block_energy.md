@@ -1,0 +1,11 @@
+# Block energy
+
+Written by `make block-spice` from its run at tt (`tclsh block/spice.tcl`): the charge drawn from each group's own supply over cycles 2 to 10 of alternating data on every lane, times VDD, per cycle. The port clock and the D sources drive only gates, and their energy is not counted. The ss column is for comparison.
+
+| group | cells | tt (fJ per cycle) | ss (fJ per cycle) |
+|---|---:|---:|---:|
+| clock trees | 9 | 196.8 | 157.7 |
+| entry | 8 | 50.7 | 41.5 |
+| exit | 8 | 179.2 | 143.9 |
+| current-mode stages | 32 | 172.9 | 140.4 |
+| whole block | 57 | 599.5 | 483.5 |
