@@ -548,7 +548,51 @@ proc block_spice::energy_text {base} {
         lappend lines "| [join $row { | }] |"
     }
     lappend lines "| whole block | [dict size $instances] | [format %.1f [dict get $totals tt]] | [format %.1f [dict get $totals ss]] |"
+
+    # hand check of the clock trees
+    lassign [clock_load $instances $wiring tt] wire pins
+    set vdd [dict get [char::corner tt] vdd]
+    set hand [expr {($wire + $pins) * $vdd * $vdd * 1e15}]
+    set figures [figures [read_log [folder_of $base tt 0]] [names $lanes]]
+    set measured [expr {-[dict get $figures charge_clock] * $vdd / ($to - $from) * 1e15}]
+    lappend lines "" \
+        "A hand calculation checks the clock trees: every node that an inv_1 drives is charged once per cycle, so their supply takes at least C V squared, where C is the routed wire of those nets from the SPEF ([format %.1f [expr {$wire * 1e15}]] fF) and the input capacitance of the pins on them from the tt Liberty ([format %.1f [expr {$pins * 1e15}]] fF). That gives [format %.1f $hand] fJ at tt, and the run took [format %.2f [expr {$measured / $hand}]] times as much, the rest being the inverters' own drains and their short-circuit current."
     return [join $lines \n]\n
+}
+
+# Wire and pin capacitance (F) of the nets that inv_1 cells drive: the
+# routed capacitance from the SPEF and each reading pin's Liberty figure.
+proc block_spice::clock_load {instances wiring corner} {
+    variable root
+    if {![namespace exists ::libread]} {
+        source [file join $root char libread.tcl]
+    }
+    if {![namespace exists ::ibcel::platform]} {
+        source [file join $root platform ibcel platform.tcl]
+    }
+    set library [libread::load [ibcel::platform::liberty $corner]]
+    set nets {}
+    dict for {instance data} $instances {
+        if {[dict get $data cell] eq "inv_1" && [dict exists $data pins Y]} {
+            lappend nets [dict get $data pins Y]
+        }
+    }
+    set wire 0.0
+    foreach net $nets {
+        if {![dict exists $wiring $net]} {
+            error "spice.tcl: the SPEF has no capacitance of the clock net $net"
+        }
+        set wire [expr {$wire + [dict get $wiring $net]}]
+    }
+    set pins 0.0
+    dict for {instance data} $instances {
+        dict for {pin net} [dict get $data pins] {
+            if {$net ni $nets || ($pin eq "Y" && [dict get $data cell] eq "inv_1")} continue
+            set group [libread::pin [libread::cell $library [dict get $data cell]] $pin]
+            set pins [expr {$pins + [libread::attribute $group capacitance] * 1e-12}]
+        }
+    }
+    return [list $wire $pins]
 }
 
 proc block_spice::write_text {path text} {

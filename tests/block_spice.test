@@ -114,3 +114,27 @@ test block-spice-judge {a Q between the rails and a wrong sign are counted} {
     set results [block_spice::judge $::block_spice_lanes $figures 1.2]
     list [dict get $results 0 wrong] [dict get $results 3 least] [dict get $results 4 least] [block_spice::count $results]
 } {1 -0.5 0.5 1}
+
+# clock load of the energy hand check
+test block-spice-clock-wire {the clock nets are those that inv_1 cells drive: a root, four leaves and four sense nets} {
+    lassign [block_spice::clock_load $::block_spice_instances [block_spice_wiring] tt] wire pins
+    format %.1f [expr {$wire * 1e15}]
+} 9.0
+
+test block-spice-clock-pins {the pins on the clock nets: four leaf inputs, 32 stage clocks and 8 exit clocks, from the Liberty} {
+    source [file join [file dirname $::ibcel_tests::here] char libread.tcl]
+    set library [libread::load [file join [file dirname $::ibcel_tests::here] lib ibcel_tt_1p20V_25C.lib]]
+    set expected 0.0
+    foreach {cell pin count} {inv_1 A 4 dcml_buf_1 CLK 14 ldcml_buf_1 CLK 18 dr2cmos_1 CLK 8} {
+        set group [libread::pin [libread::cell $library $cell] $pin]
+        set expected [expr {$expected + $count * [libread::attribute $group capacitance] * 1e-12}]
+    }
+    lassign [block_spice::clock_load $::block_spice_instances [block_spice_wiring] tt] wire pins
+    expr {abs($pins - $expected) < 1e-18}
+} 1
+
+test block-spice-clock-missing {a clock net without SPEF capacitance fails} {
+    set wiring [dict remove [block_spice_wiring] {clk_sense[2]}]
+    catch {block_spice::clock_load $::block_spice_instances $wiring tt} message
+    set message
+} {spice.tcl: the SPEF has no capacitance of the clock net clk_sense[2]}

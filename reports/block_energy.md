@@ -9,3 +9,5 @@ Written by `make block-spice` from its run at tt (`tclsh block/spice.tcl`): the 
 | exit | 8 | 179.2 | 143.9 |
 | current-mode stages | 32 | 172.9 | 140.4 |
 | whole block | 57 | 599.5 | 483.5 |
+
+A hand calculation checks the clock trees: every node that an inv_1 drives is charged once per cycle, so their supply takes at least C V squared, where C is the routed wire of those nets from the SPEF (31.4 fF) and the input capacitance of the pins on them from the tt Liberty (83.6 fF). That gives 165.7 fJ at tt, and the run took 1.19 times as much, the rest being the inverters' own drains and their short-circuit current.

@@ -17,7 +17,7 @@ The least input is A - A_N of the exit at its sample for an expected 1 and A_N -
 | 6 | LLLL | no | 0 of 10 | 0 of 10 | 1.198 | 1.055 |
 | 7 | LLLL | yes | 0 of 10 | 0 of 10 | 1.198 | 1.066 |
 
-At tt the block read 0 of 80 samples wrong, and the run took 59 s (clk_dcml at the first stages 0.118 to 0.129 ns after the port's rise). At ss the block read 0 of 80 samples wrong, and the run took 61 s (clk_dcml at the first stages 0.182 to 0.199 ns after the port's rise).
+At tt the block read 0 of 80 samples wrong, and the run took 54 s (clk_dcml at the first stages 0.118 to 0.129 ns after the port's rise). At ss the block read 0 of 80 samples wrong, and the run took 54 s (clk_dcml at the first stages 0.182 to 0.199 ns after the port's rise).
 
 ## Late input
 
@@ -34,4 +34,4 @@ Written by `make block-spice-late`: the same runs with D changing 90 ps after cl
 | 6 | 9 of 10 | 5 of 10 | -1.201 | -1.081 |
 | 7 | 9 of 10 | 9 of 10 | -1.202 | -1.079 |
 
-At tt the late input gave 72 wrong samples of 80, and the run took 65 s. At ss the late input gave 68 wrong samples of 80, and the run took 64 s.
+At tt the late input gave 72 wrong samples of 80, and the run took 57 s. At ss the late input gave 68 wrong samples of 80, and the run took 60 s.
