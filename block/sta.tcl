@@ -884,14 +884,11 @@ proc block_timing::input_words {input} {
 
 # failures that signoff/pending does not list
 proc block_timing::unlisted {results pending} {
-    set listed {}
-    if {[file readable $pending]} {
-        set channel [open $pending]
-        foreach line [split [read $channel] \n] {
-            lappend listed [lindex $line 0]
-        }
-        close $channel
+    variable root
+    if {![namespace exists ::rule]} {
+        source [file join $root char rule.tcl]
     }
+    set listed [rule::listed $pending]
     set result {}
     dict for {corner result_of_corner} $results {
         foreach key [dict get $result_of_corner violations] {

@@ -357,4 +357,10 @@ test block-timing-unlisted {a failure that signoff/pending lists passes, another
         [file join $::block_timing_cases pending.txt]
 } {plan:block:entry_setup}
 
+test block-timing-unlisted-no-pending {a pending list that is not there fails} {
+    catch {block_timing::unlisted {ss {violations {plan:block:exit_hold}}} \
+        [file join $::block_timing_cases no_such_pending.txt]} message
+    string match "rule: cannot read the pending list *no_such_pending.txt" $message
+} 1
+
 file delete -force $::block_timing_folder
