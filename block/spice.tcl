@@ -327,19 +327,7 @@ proc block_spice::figures {log names} {
     if {[llength $failed]} {
         error "spice.tcl: a measure failed: [string trim [lindex $failed 0]]"
     }
-    set result {}
-    foreach name $names {
-        set found [regexp -all -line -inline "^$name\\s*=\\s*(\\S+)" $log]
-        if {[llength $found] != 2} {
-            error "spice.tcl: the log prints [expr {[llength $found] / 2}] values of $name, not one"
-        }
-        set value [lindex $found 1]
-        if {![measure::finite $value]} {
-            error "spice.tcl: the log gives '$value' for $name"
-        }
-        dict set result $name $value
-    }
-    return $result
+    return [measure::printed $log $names spice.tcl]
 }
 
 # per lane: wrong samples, checks and the least differential of the right

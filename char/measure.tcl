@@ -9,6 +9,24 @@ proc measure::finite {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
+# NAMES as ngspice printed them ("name = number"), each exactly once and
+# finite; WHO leads the error message
+proc measure::printed {log names who} {
+    set result {}
+    foreach name $names {
+        set found [regexp -all -line -inline "^$name\\s*=\\s*(\\S+)" $log]
+        if {[llength $found] != 2} {
+            error "$who: the log prints [expr {[llength $found] / 2}] values of $name, not one"
+        }
+        set value [lindex $found 1]
+        if {![finite $value]} {
+            error "$who: the log gives '$value' for $name"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
 # waveform file -> dict of vector name -> list of values, time under "time"
 proc measure::load {path} {
     if {![file readable $path]} {

@@ -81,19 +81,9 @@ proc imbalance::deck {corner side imbalance} {
 # the bench's figures from an ngspice log: errors and the least input for
 # each value, in volts
 proc imbalance::figures {log} {
-    set result {}
-    foreach name {dr2cmos_1_errors least_input_one least_input_zero} key {errors one zero} {
-        set found [regexp -all -line -inline "^$name\\s*=\\s*(\\S+)" $log]
-        if {[llength $found] != 2} {
-            error "imbalance: the log prints [expr {[llength $found] / 2}] values of $name, not one"
-        }
-        set value [lindex $found 1]
-        if {![measure::finite $value]} {
-            error "imbalance: the log gives '$value' for $name"
-        }
-        dict set result $key $value
-    }
-    return $result
+    set printed [measure::printed $log {dr2cmos_1_errors least_input_one least_input_zero} imbalance]
+    return [dict create errors [dict get $printed dr2cmos_1_errors] \
+        one [dict get $printed least_input_one] zero [dict get $printed least_input_zero]]
 }
 
 # a run holds when the exit read every cycle right and both values kept
