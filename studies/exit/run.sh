@@ -40,40 +40,18 @@ done
 
 # corner of the locked limits: process vdd temp vbias
 corner_values() {
-    awk -v wanted="$1" '
-        function report() {
-            if (inside && name == wanted) {
-                print process, vdd, temp, vbias
-                found = 1
-            }
-        }
-        { sub(/#.*/, "") }
-        /^\[/ { report(); inside = ($0 ~ /^\[\[corner\]\]/); name = process = vdd = temp = vbias = ""; next }
-        inside && /=/ {
-            key = $0; sub(/ *=.*/, "", key); gsub(/ /, "", key)
-            value = $0; sub(/^[^=]*= */, "", value); gsub(/[" ]/, "", value)
-            if (key == "name") name = value
-            if (key == "process") process = value
-            if (key == "vdd") vdd = value
-            if (key == "temp") temp = value
-            if (key == "params" && match(value, /vbias=[-0-9.eE+]+/)) vbias = substr(value, RSTART + 6, RLENGTH - 6)
-        }
-        END { report(); if (!found) exit 1 }
-    ' "$root/signoff/ibcel.limits.toml"
+    printf 'source {%s}\nif {[catch {char::corner %s} corner]} {puts stderr $corner; exit 1}\nputs [join [lmap key {process vdd temp vbias} {dict get $corner $key}]]\n' \
+        "$root/char/char.tcl" "$1" | tclsh
 }
 
 # the deck's title, the corner and the cells, then the rest of the deck
 assemble() {
     local deck=$1 corner=$2 folder=$3
     local process vdd temp vbias
-    read -r process vdd temp vbias < <(corner_values "$corner") || {
-        echo "run.sh: corner $corner not in signoff/ibcel.limits.toml" >&2
+    read -r process vdd temp vbias < <(corner_values "$corner") && [ -n "$vbias" ] || {
+        echo "run.sh: no corner $corner with its vbias in signoff/ibcel.limits.toml" >&2
         return 1
     }
-    if [ -z "$vbias" ]; then
-        echo "run.sh: corner $corner has no vbias in signoff/ibcel.limits.toml" >&2
-        return 1
-    fi
     {
         head -1 "$deck"
         echo ".lib cornerMOSlv.lib mos_$process"
