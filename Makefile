@@ -28,7 +28,7 @@ LIBRARY_tt := ibcel_tt_1p20V_25C
 LIBRARY_ss := ibcel_ss_1p08V_125C
 LIBRARIES := build/lib/$(LIBRARY_tt).lib build/lib/$(LIBRARY_ss).lib
 
-.PHONY: all cells views lib libs models block picture kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early block-check block-sim block-spice block-spice-late imbalance block-timing fault-patches sizing clean
+.PHONY: all cells views lib libs models block picture kit-compare ripple commit-views drc lvs pex wiring test test-unit signoff pending review depth energy-check exit-early exit-pulse block-check block-sim block-spice block-spice-late imbalance block-timing fault-patches sizing clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -135,6 +135,11 @@ EXIT_CELLS := dcml_buf_1 ldcml_buf_1 inv_1 dr2cmos_1
 exit-early: $(EXIT_CELLS:%=build/extracted/%.spice)
 	studies/exit/run.sh build/exit > reports/exit_early.md.part
 	mv reports/exit_early.md.part reports/exit_early.md
+
+# least CLK-high pulse of dr2cmos_1 at each Q load of its Liberty, at tt
+# and ss, reports/exit_pulse.md
+exit-pulse: build/extracted/dr2cmos_1.spice $(LIBRARIES)
+	tclsh studies/exit/pulse.tcl reports/exit_pulse.md tt=build/lib/$(LIBRARY_tt).lib ss=build/lib/$(LIBRARY_ss).lib
 
 # depth rule on the block's netlist; breaks pass only as signoff/pending lists them
 block-check:

@@ -119,7 +119,8 @@ proc flipflop::searches {cell timing corner netlist ports folder} {
 # parameters, and the level that Q starts from and must end at.
 #   setup, hold: CLK rises at edge; the pair moves to the new value of EDGE
 #     OFFSET before it (setup), or away from the held value OFFSET after it
-#   pulse_high: CLK high for OFFSET between its 50 % points
+#   pulse_high: CLK high for OFFSET between its 50 % points, capturing the
+#     value of EDGE
 #   pulse_low: an evaluation of 0, the pair moves to 1 while CLK is high,
 #     then CLK low for OFFSET
 # A pulse narrower than the clock's ramp is a triangle that still crosses
@@ -149,9 +150,9 @@ proc flipflop::sources {search} {
                 $data_n "pwl(0 $after {d0} $after {d1} $before)"]
         }
         pulse_high {
-            set sources [dict merge [tables::levels [pair $names 1 $vdd]] [dict create \
+            set sources [dict merge [tables::levels [pair $names $value $vdd]] [dict create \
                 $clock "pwl(0 0 {c0} 0 {c1} {peak} {c2} {peak} {c3} 0)"]]
-            set wanted 1
+            set wanted $value
         }
         pulse_low {
             set sources [dict create \
@@ -164,10 +165,19 @@ proc flipflop::sources {search} {
     return [dict create sources $sources wanted $wanted old [expr {!$wanted}]]
 }
 
-# parameters of one trial at OFFSET (s), and the time by which Q has settled
+# Parameters of one trial at OFFSET (s), and the time by which Q has
+# settled. A point may carry its own Q load (pF) and settling time (s);
+# otherwise Q carries the table's least load.
 proc flipflop::trial {search point offset} {
     variable edge
-    variable settle
+    set settle $flipflop::settle
+    if {[dict exists $point settle]} {
+        set settle [dict get $point settle]
+    }
+    set load [lindex $tables::cmos_loads 0]
+    if {[dict exists $point load]} {
+        set load [dict get $point load]
+    }
     set vdd [dict get $search corner vdd]
     set ramp [expr {[dict get $point clock_slew] * 1e-9 / 0.6}]
     switch -- [dict get $search kind] {
@@ -199,13 +209,14 @@ proc flipflop::trial {search point offset} {
             set stop [expr {$edge + $width + $ramp + $settle}]
         }
     }
+    dict set params load [expr {$load * 1e-12}]
     return [dict create params $params stop $stop]
 }
 
 # One deck of a search step: the points one after another, each at its own
-# offset, each printing Q at its end after a line naming the point. Q carries
-# the table's least load, because an unloaded set-reset latch flips on a
-# narrower pulse than any real one.
+# offset and Q load, each printing Q at its end after a line naming the
+# point. Q is never left open, because an unloaded set-reset latch flips on
+# a narrower pulse than any real one.
 proc flipflop::deck {search offsets} {
     set names [dict get $search names]
     set output [string tolower [dict get $names output]]
@@ -239,7 +250,7 @@ proc flipflop::deck {search offsets} {
         }
     }
     lappend lines "xdut [join $nodes] $cell" \
-        "cload_$output $output 0 [sim::number [expr {[lindex $tables::cmos_loads 0] * 1e-12}]]" \
+        "cload_$output $output 0 {load}" \
         ".nodeset v($output)=[sim::number [expr {[dict get $plan old] * [dict get $corner vdd]}]]" \
         ".control"
     set k 0
@@ -298,15 +309,18 @@ proc flipflop::results {path count vdd} {
 
 # Runs every search to the end, all tables of a step in parallel. The first
 # step tries both ends of each range, which must capture and fail, or the
-# search stops. A trial whose Q ends between the rails has not captured:
-# near the boundary the latch can be left unresolved for longer than the
-# window.
-proc flipflop::run {searches workers} {
+# search stops. With FAR set to mark, a point that does not capture at the
+# far end of its range is marked open instead, and the halvings leave it
+# alone. A trial whose Q ends between the rails has not captured: near the
+# boundary the latch can be left unresolved for longer than the window.
+proc flipflop::run {searches workers {far error}} {
     variable steps
+    if {$far ni {error mark}} {
+        error "flipflop: FAR must be error or mark, got '$far'"
+    }
     if {$searches eq ""} {
         return {}
     }
-    set vdd [dict get [lindex $searches 0] corner vdd]
 
     # ends of each range
     foreach side {captures fails} {
@@ -321,18 +335,26 @@ proc flipflop::run {searches workers} {
             lappend expected $wanted
         }
         sim::run $jobs $workers
+        set next {}
         foreach search $searches wanted $expected {
             set folder [file join [dict get $search folder] $side]
-            set got [results [file join $folder ngspice.log] [llength $wanted] $vdd]
+            set got [results [file join $folder ngspice.log] [llength $wanted] [dict get $search corner vdd]]
+            set points {}
             foreach point [dict get $search points] want $wanted have $got {
                 set ok [expr {$have eq $want}]
-                if {($side eq "captures") != $ok} {
+                if {$side eq "captures" && !$ok && $far eq "mark"} {
+                    dict set point open 1
+                } elseif {($side eq "captures") != $ok} {
                     error "flipflop: [dict get $search cell] [dict get $search name] does not [expr {$side eq "captures" ? "capture" : "fail"}]\
                         at [sim::number [expr {[dict get $point $side] * 1e9}]] ns, the end of its range\
                         ([point_name $point]; Q ended $have, wanted $want)"
                 }
+                lappend points $point
             }
+            dict set search points $points
+            lappend next $search
         }
+        set searches $next
     }
 
     # halvings
@@ -352,10 +374,12 @@ proc flipflop::run {searches workers} {
         foreach search $searches item $expected {
             lassign $item offsets wanted
             set folder [file join [dict get $search folder] step_$step]
-            set got [results [file join $folder ngspice.log] [llength $wanted] $vdd]
+            set got [results [file join $folder ngspice.log] [llength $wanted] [dict get $search corner vdd]]
             set points {}
             foreach point [dict get $search points] offset $offsets want $wanted have $got {
-                dict set point [expr {$have eq $want ? "captures" : "fails"}] $offset
+                if {![dict exists $point open]} {
+                    dict set point [expr {$have eq $want ? "captures" : "fails"}] $offset
+                }
                 lappend points $point
             }
             dict set search points $points

@@ -127,6 +127,7 @@ Each lane fills one row with its cells abutted in lane order, so that the wires 
 | `make block-spice` | the block in ngspice on the extracted cells, each routed net with its capacitance from the SPEF, 10 cycles of alternating data at tt and ss, `reports/block_spice.md`, and the energy of each group of cells, `reports/block_energy.md`; fails on a wrong sample (about a minute on 2 cores) |
 | `make block-spice-late` | after `make block-spice`, the same runs with D 90 ps after the DCML clock reaches the first stages, whose wrong samples the late-input table of `reports/block_spice.md` counts |
 | `make exit-early` | the exit bench and its early-sense runs at tt and ss, `reports/exit_early.md` |
+| `make exit-pulse` | the least CLK-high pulse of dr2cmos_1 that captures both values at every Q load of its Liberty up to `max_capacitance`, at tt and ss, after a run at the Liberty's own `min_pulse_width`, `reports/exit_pulse.md`; fails when that pulse loses a value at a corner that `signoff/pending` does not list as `plan:exit:pulse/CORNER` |
 | `make imbalance` | the exit bench at ss with extra capacitance on one output of every stage, stepped until the lane fails, and the bound on a pair's routed Y and Y_N difference that `make block-timing` applies, `reports/imbalance.md` |
 | `make block-timing` | OpenSTA on the block at tt and ss and 500 MHz, `reports/block_timing.md`; `SPEF_tt=FILE` and `SPEF_ss=FILE` read the routed block's parasitics; fails on a failing check that `signoff/pending` does not list |
 | `make energy-check` | the energy bench on stand-in cells of capacitors, against a hand calculation of C V squared, within 2 % |
