@@ -2,7 +2,7 @@
 
 namespace eval floorplan {
     # The fullest row, lane 4 with a clock leaf and the sense clock between
-    # two taps, takes 67 sites; the rest is room for the router.
+    # two taps, takes 69 sites; the rest is room for the router.
     variable core_sites 76
     variable row_count 8
 

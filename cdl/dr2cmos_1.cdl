@@ -11,12 +11,14 @@ MPC3 VDD CLK SX VDD sg13_lv_pmos W=0.3u L=0.13u
 MPC4 RX CLK VDD VDD sg13_lv_pmos W=0.3u L=0.13u
 MPC2 VDD CLK R_N VDD sg13_lv_pmos W=0.3u L=0.13u
 MPL2 R_N S_N VDD VDD sg13_lv_pmos W=0.3u L=0.13u
-MNS1 Q S_N STACK_Q VSS sg13_lv_nmos W=0.3u L=0.13u
-MNS2 STACK_Q QB VSS VSS sg13_lv_nmos W=0.3u L=0.13u
-MNS3 VSS Q STACK_QB VSS sg13_lv_nmos W=0.3u L=0.13u
-MNS4 STACK_QB R_N QB VSS sg13_lv_nmos W=0.3u L=0.13u
-MPS1 VDD S_N Q VDD sg13_lv_pmos W=0.3u L=0.13u
-MPS2 Q QB VDD VDD sg13_lv_pmos W=0.3u L=0.13u
-MPS3 VDD Q QB VDD sg13_lv_pmos W=0.3u L=0.13u
-MPS4 QB R_N VDD VDD sg13_lv_pmos W=0.3u L=0.13u
+MNS1 LATCH S_N STACK VSS sg13_lv_nmos W=0.3u L=0.13u
+MNS2 STACK LATCH_N VSS VSS sg13_lv_nmos W=0.3u L=0.13u
+MNS3 VSS LATCH STACK_N VSS sg13_lv_nmos W=0.3u L=0.13u
+MNS4 STACK_N R_N LATCH_N VSS sg13_lv_nmos W=0.3u L=0.13u
+MPS1 VDD S_N LATCH VDD sg13_lv_pmos W=0.3u L=0.13u
+MPS2 LATCH LATCH_N VDD VDD sg13_lv_pmos W=0.3u L=0.13u
+MPS3 VDD LATCH LATCH_N VDD sg13_lv_pmos W=0.3u L=0.13u
+MPS4 LATCH_N R_N VDD VDD sg13_lv_pmos W=0.3u L=0.13u
+MNO VSS LATCH_N Q VSS sg13_lv_nmos W=0.74u L=0.13u
+MPO VDD LATCH_N Q VDD sg13_lv_pmos W=1.12u L=0.13u
 .ENDS

@@ -21,14 +21,30 @@ namespace eval flipflop {
     variable margin 0.10
 }
 
-# timing: flipflop CLOCK OUTPUT {DATA DATA_N}
+# timing: flipflop CLOCK OUTPUT {DATA DATA_N} ?{STATE STATE_N}?, where
+# STATE and STATE_N are the nodes inside the cell that hold the state, STATE
+# at the level of OUTPUT
 proc flipflop::parse {cell timing} {
-    if {[llength $timing] != 4 || [llength [lindex $timing 3]] != 2} {
-        error "flipflop: $cell timing must read 'flipflop CLOCK OUTPUT {DATA DATA_N}', got '$timing'"
+    if {[llength $timing] ni {4 5} || [llength [lindex $timing 3]] != 2
+            || ([llength $timing] == 5 && [llength [lindex $timing 4]] != 2)} {
+        error "flipflop: $cell timing must read 'flipflop CLOCK OUTPUT {DATA DATA_N} ?{STATE STATE_N}?', got '$timing'"
     }
-    lassign $timing kind clock output pair
+    lassign $timing kind clock output pair state
     lassign $pair data data_n
-    return [dict create clock $clock output $output data $data data_n $data_n]
+    lassign $state state state_n
+    return [dict create clock $clock output $output data $data data_n $data_n state $state state_n $state_n]
+}
+
+# Nodesets that start the cell with OUTPUT at VALUE: the output, and the
+# state nodes inside the instance xdut
+proc flipflop::nodeset {names value vdd} {
+    set level [expr {$value ? $vdd : 0}]
+    set result [dict create [dict get $names output] $level]
+    if {[dict get $names state] ne ""} {
+        dict set result xdut.[dict get $names state] $level
+        dict set result xdut.[dict get $names state_n] [expr {$value ? 0 : $vdd}]
+    }
+    return $result
 }
 
 # levels of the pair for a value of DATA
@@ -51,7 +67,7 @@ proc flipflop::decks {cell timing corner netlist ports folder} {
         set setup [tables::base $cell $corner $netlist $ports "$clock rising to $output ${edge}"]
         dict set setup sources [dict merge [tables::levels [pair $names $value $vdd]] \
             [dict create $clock [tables::ramp 0 $vdd]]]
-        dict set setup nodeset [dict create $output [expr {$value ? 0 : $vdd}]]
+        dict set setup nodeset [nodeset $names [expr {!$value}] $vdd]
         dict set setup load $output
         dict set setup save [list v([string tolower $clock]) v([string tolower $output]) i(vvdd)]
         dict set setup points [tables::points $tables::clock_slews $tables::cmos_loads $output $edge \
@@ -70,7 +86,7 @@ proc flipflop::decks {cell timing corner netlist ports folder} {
         set states [list [dict create $clock 0 $data $value $data_n [expr {!$value}]] \
             [dict create $clock 1 $data $value $data_n [expr {!$value}]]]
         set deck [tables::leakage $cell $corner $netlist $ports [file join $folder q$value] $states {}]
-        dict set deck setup nodeset [dict create $output [expr {$value * $vdd}]]
+        dict set deck setup nodeset [nodeset $names $value $vdd]
         dict set deck name leakage_q$value
         lappend decks $deck
     }
@@ -78,9 +94,10 @@ proc flipflop::decks {cell timing corner netlist ports folder} {
 }
 
 # Constraint searches of one cell: setup and hold of each edge of DATA
-# (DATA_N moves with it), and the least high and low pulse of CLOCK. Each
-# is a table whose points each hold a range {captures fails} that the
-# search narrows.
+# (DATA_N moves with it), and the least high and low pulse of CLOCK that
+# captures a 1 (rise) and a 0 (fall). Each is a table whose points each
+# hold a range {captures fails} that the search narrows. The two searches
+# of a pulse share one Liberty table (table), which takes the longer.
 proc flipflop::searches {cell timing corner netlist ports folder} {
     variable data_slews
     variable clock_slews
@@ -104,13 +121,15 @@ proc flipflop::searches {cell timing corner netlist ports folder} {
         }
     }
     foreach level {high low} {
-        set points {}
-        foreach clock_slew $clock_slews {
-            lappend points [dict create clock_slew $clock_slew captures $pulse_range fails 0.0]
+        foreach edge {rise fall} {
+            set points {}
+            foreach clock_slew $clock_slews {
+                lappend points [dict create clock_slew $clock_slew captures $pulse_range fails 0.0]
+            }
+            lappend searches [dict create name pulse_${level}_$edge table pulse_$level kind pulse_$level \
+                edge $edge cell $cell names $names corner $corner netlist $netlist ports $ports \
+                points $points folder [file join $folder pulse_${level}_$edge]]
         }
-        lappend searches [dict create name pulse_$level kind pulse_$level edge rise cell $cell \
-            names $names corner $corner netlist $netlist ports $ports points $points \
-            folder [file join $folder pulse_$level]]
     }
     return $searches
 }
@@ -121,8 +140,8 @@ proc flipflop::searches {cell timing corner netlist ports folder} {
 #     OFFSET before it (setup), or away from the held value OFFSET after it
 #   pulse_high: CLK high for OFFSET between its 50 % points, capturing the
 #     value of EDGE
-#   pulse_low: an evaluation of 0, the pair moves to 1 while CLK is high,
-#     then CLK low for OFFSET
+#   pulse_low: an evaluation of the other value, the pair moves to the
+#     value of EDGE while CLK is high, then CLK low for OFFSET
 # A pulse narrower than the clock's ramp is a triangle that still crosses
 # 50 % at both ends.
 proc flipflop::sources {search} {
@@ -155,11 +174,13 @@ proc flipflop::sources {search} {
             set wanted $value
         }
         pulse_low {
+            set to [sim::number [expr {$value * $vdd}]]
+            set from [sim::number [expr {!$value * $vdd}]]
             set sources [dict create \
                 $clock "pwl(0 0 {f0} 0 {f1} $vdd {c0} $vdd {c1} {trough} {c2} {trough} {c3} $vdd)" \
-                $data "pwl(0 0 {f1 + 0.3n} 0 {f1 + 0.35n} $vdd)" \
-                $data_n "pwl(0 $vdd {f1 + 0.3n} $vdd {f1 + 0.35n} 0)"]
-            set wanted 1
+                $data "pwl(0 $from {f1 + 0.3n} $from {f1 + 0.35n} $to)" \
+                $data_n "pwl(0 $to {f1 + 0.3n} $to {f1 + 0.35n} $from)"]
+            set wanted $value
         }
     }
     return [dict create sources $sources wanted $wanted old [expr {!$wanted}]]
@@ -215,8 +236,8 @@ proc flipflop::trial {search point offset} {
 
 # One deck of a search step: the points one after another, each at its own
 # offset and Q load, each printing Q at its end after a line naming the
-# point. Q is never left open, because an unloaded set-reset latch flips on
-# a narrower pulse than any real one.
+# point. Q is never left open, because a latch that drives Q itself flips on
+# a narrower pulse with no load than with any real one.
 proc flipflop::deck {search offsets} {
     set names [dict get $search names]
     set output [string tolower [dict get $names output]]
@@ -251,7 +272,9 @@ proc flipflop::deck {search offsets} {
     }
     lappend lines "xdut [join $nodes] $cell" \
         "cload_$output $output 0 {load}" \
-        ".nodeset v($output)=[sim::number [expr {[dict get $plan old] * [dict get $corner vdd]}]]" \
+        {*}[lmap {node level} [nodeset $names [dict get $plan old] [dict get $corner vdd]] {
+            format ".nodeset v(%s)=%s" [string tolower $node] [sim::number $level]
+        }] \
         ".control"
     set k 0
     foreach trial $trials {
@@ -402,14 +425,24 @@ proc flipflop::point_name {point} {
 }
 
 # Liberty groups of the searched constraints, in ns: each value is the
-# offset that still captured, the safe side of the boundary.
+# offset that still captured, the safe side of the boundary. Searches that
+# share a table give it the longer value at each point.
 proc flipflop::constraints {searches} {
     variable data_slews
     variable clock_slews
-    set result {}
+    set merged {}
     foreach search $searches {
+        set name [expr {[dict exists $search table] ? [dict get $search table] : [dict get $search name]}]
         set values [lmap point [dict get $search points] {expr {[dict get $point captures] * 1e9}}]
-        if {[string match pulse_* [dict get $search kind]]} {
+        if {[dict exists $merged $name]} {
+            set values [lmap old [dict get $merged $name values] new $values {expr {max($old, $new)}}]
+        }
+        dict set merged $name [dict create kind [dict get $search kind] values $values]
+    }
+    set result {}
+    dict for {name entry} $merged {
+        set values [dict get $entry values]
+        if {[string match pulse_* [dict get $entry kind]]} {
             set table [dict create index_1 $clock_slews index_2 {} values [list $values]]
         } else {
             set rows {}
@@ -419,7 +452,7 @@ proc flipflop::constraints {searches} {
             }
             set table [dict create index_1 $data_slews index_2 $clock_slews values $rows]
         }
-        dict set result [dict get $search name] $table
+        dict set result $name $table
     }
     return $result
 }

@@ -340,6 +340,27 @@ probes on the extracted cells.
        VDD time at each corner
      - ``make exit-early`` (``studies/exit/run.sh``) on the extracted
        cells: no errors with the sense edge 50 to 200 ps before the 0.30 VDD
-       time at tt, and errors (18 of 32) only with the edge 41 ps after the
-       DCML clock at ss, because the StrongARM latch keeps integrating after
-       its edge (pending: ``plan:review:R20``)
+       time at tt, and errors only with the edge 69 ps (1 of 32) and 19 ps
+       (18 of 32) after the DCML clock at ss, because the StrongARM latch
+       keeps integrating after its edge (pending: ``plan:review:R20``)
+
+Found in the block
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 30 7 22 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - dr2cmos_1 drops its sample with Q loaded
+     - Q was the latch's node: 64.8 fF needed 1563 ps of CLK at ss, the
+       Liberty 373
+     - high
+     - an inverter drives Q
+     - ``make exit-pulse``, every Q load, tt and ss

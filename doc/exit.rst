@@ -2,11 +2,17 @@ Exit cell
 =========
 
 dr2cmos_1 is a sense-amplifier flip-flop. A StrongARM latch resolves the sign
-of ``A - A_N`` at the rising edge of ``CLK``, and a NAND set-reset latch holds
-``Q`` while the StrongARM precharges. The latch outputs ``S_N`` and ``R_N``
-are precharged high while ``CLK`` is low, together with the inner nodes ``SX``
-and ``RX`` of the input pair. When ``A`` is above ``A_N``, ``S_N`` falls and
-sets ``Q``.
+of ``A - A_N`` at the rising edge of ``CLK``, a NAND set-reset latch holds the
+result while the StrongARM precharges, and an inverter drives ``Q`` from the
+set-reset latch's node ``LATCH_N``. The latch outputs ``S_N`` and ``R_N`` are
+precharged high while ``CLK`` is low, together with the inner nodes ``SX`` and
+``RX`` of the input pair. When ``A`` is above ``A_N``, ``S_N`` falls, sets
+``LATCH`` and clears ``LATCH_N``, and ``Q`` rises.
+
+The set-reset latch must flip while ``S_N`` or ``R_N`` is low, that is while
+``CLK`` is high. Its nodes stay inside the cell, so the load on ``Q`` does not
+slow that flip, and the least high pulse of ``CLK`` holds at every load up to
+``max_capacitance``.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +51,17 @@ sets ``Q``.
    * - PS1 to PS4
      - set-reset latch PMOS
      - ``-wsp`` (0.30)
+   * - NO, PO on LATCH_N
+     - output inverter
+     - ``-wqn`` (0.74), ``-wqp`` (1.12), the sizes of inv_1
 
-Every length is ``-l`` (0.13 um). The cell is 16 sites wide (25.8048 um2).
-Its chains share contacts at the pitch of undogboned devices, so every width
-is at least 0.30 um, and the NMOS row sits at the bottom of its row to leave
-the band between the rows for wiring. The band bounds each width from above:
+Every length is ``-l`` (0.13 um). The cell is 18 sites wide (29.0304 um2),
+two sites over its goal of 16, which stands in ``signoff/pending``. The
+latches' chains share contacts at the pitch of undogboned devices, so each of
+their widths is at least 0.30 um, and the NMOS row sits at the bottom of its
+row to leave the band between the rows for wiring. The output inverter has
+diffusions of its own beyond ``LATCH_N``'s column, because the set-reset
+latch's NMOS chain ends on ``LATCH_N``. The band bounds each width from above:
 
 .. list-table::
    :header-rows: 1
@@ -69,18 +81,23 @@ the band between the rows for wiring. The band bounds each width from above:
    * - ``-wsp``
      - 0.45
      - the gate contact of NS3/PS3 keeps 0.14 um from the PMOS active
+   * - ``-wqn``, ``-wqp``
+     - 0.79, 1.20
+     - the NMOS and PMOS rows
 
 Each gate of a cross-coupled pair lies between the two contacts of the net
 that it does not carry, so one of the two wires leaves on Metal2 or through a
 spare Metal1 column beside the row. ``S_N`` runs on Metal2 up the cell's left
 side and over the PMOS row to the gates of NL2/PL2 and NS1/PS1. ``R_N`` leaves
 the gate of NL1/PL1 on Metal2 just under the PMOS row and crosses the
-set-reset latch on Metal2 to NS4/PS4, and ``QB`` reaches PS3 and the gate of
-NS2/PS2 on Metal2 over the PMOS row. The pins of A, A_N, CLK and Q keep a
+set-reset latch on Metal2 to NS4/PS4, and ``LATCH_N`` reaches PS3 and the
+gate of NS2/PS2 on Metal2 over the PMOS row. ``LATCH_N`` also leaves its
+column on Metal1 at 1.475 um for the output inverter's gate contact, which
+sits over the inverter's supply column. The pins of A, A_N, CLK and Q keep a
 Via1 landing with their Metal2 track free below them, so the router reaches
 them from below. In the netlist of ``signoff extract``, ``S_N`` and ``R_N``
-carry 2.90 and 3.08 fF of wiring (6 % apart) and CLK 1.14 fF, out of 9.84 fF
-in all.
+carry 2.90 and 3.07 fF of wiring (6 % apart), ``LATCH`` and ``LATCH_N`` 1.45
+and 1.91 fF and CLK 1.14 fF, out of 10.73 fF in all.
 
 The Verilog model is a register on the rising edge of ``CLK`` (``Q <= A``),
 with an edge-sensitive path from ``CLK`` to ``Q`` and a ``$setuphold`` on
@@ -103,23 +120,23 @@ both pins) and, after the slash, at the slowest (0.7 ns on the data pair,
      - tt, 1.20 V, 25 C
      - ss, 1.08 V, 125 C
    * - setup of A rising / falling
-     - -65 / -294, -70 / -306
-     - -91 / -411, -96 / -424
+     - -64 / -294, -70 / -306
+     - -85 / -406, -99 / -426
    * - hold of A rising / falling
-     - 85 / 319, 93 / 332
-     - 159 / 478, 176 / 495
+     - 93 / 328, 92 / 330
+     - 175 / 491, 172 / 492
    * - least high pulse of CLK
-     - 213 / 282
-     - 373 / 451
+     - 250 / 309
+     - 432 / 495
    * - least low pulse of CLK
-     - 68 / 227
-     - 108 / 339
+     - 69 / 229
+     - 115 / 344
    * - CLK rising to Q rising, 1 fF / 64.8 fF
-     - 212 / 867
-     - 364 / 1424
+     - 337 / 532
+     - 577 / 885
    * - CLK rising to Q falling, 1 fF / 64.8 fF
-     - 281 / 938
-     - 483 / 1612
+     - 274 / 441
+     - 465 / 741
 
 Setup is negative because the StrongARM latch takes its decision some tens of
 picoseconds after the clock edge, and the hold that follows is the same
@@ -129,8 +146,10 @@ delay after the sense clock rises. The Liberty's hold is that of a reversal
 of the pair, while a precharging driver only brings its low side back up, so
 the block's check against it is pessimistic.
 
-signoff's arcs check re-simulates one point of each table and passed at both
-corners. Its pulse run loads Q with 1 fF. The first characterisation left Q
-open and gave a least high pulse of 345.7 ps at ss, at which signoff's loaded
-cell still failed 5 % longer (363 ps), so the searches now carry the table's
-least load on Q.
+Q rises one NAND delay later than it falls, because the inverter reads
+``LATCH_N``, which falls only once ``LATCH`` has risen. Each pulse is searched
+for a 1 and for a 0, and the Liberty takes the longer, which for the high
+pulse is that of a 0. signoff's arcs check re-simulates one point of each
+table with 1 fF on Q. ``make exit-pulse`` runs the high pulse at every Q load
+of the table up to ``max_capacitance`` at both corners, and the Liberty's
+pulse keeps both values at each of them (``reports/exit_pulse.md``).

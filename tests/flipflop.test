@@ -17,21 +17,46 @@ proc flipflop_searches {} {
 # timing line
 test flipflop-parse {the timing line names the clock, the output and the pair} {
     flipflop::parse dr2cmos_1 {flipflop CLK Q {A A_N}}
-} {clock CLK output Q data A data_n A_N}
+} {clock CLK output Q data A data_n A_N state {} state_n {}}
 
 test flipflop-parse-no-pair {a timing line without the pair is refused} {
     catch {flipflop::parse dr2cmos_1 {flipflop CLK Q A}} message
     set message
-} {flipflop: dr2cmos_1 timing must read 'flipflop CLOCK OUTPUT {DATA DATA_N}', got 'flipflop CLK Q A'}
+} {flipflop: dr2cmos_1 timing must read 'flipflop CLOCK OUTPUT {DATA DATA_N} ?{STATE STATE_N}?', got 'flipflop CLK Q A'}
+
+test flipflop-parse-state {the timing line may name the state nodes inside the cell} {
+    dict get [flipflop::parse dr2cmos_1 {flipflop CLK Q {A A_N} {LATCH LATCH_N}}] state_n
+} LATCH_N
+
+test flipflop-parse-half-state {a state without its partner is refused} {
+    catch {flipflop::parse dr2cmos_1 {flipflop CLK Q {A A_N} LATCH}} message
+    string match "flipflop: dr2cmos_1 timing must read*" $message
+} 1
+
+test flipflop-nodeset {a start from a Q of 1 sets the output, the state node and its partner} {
+    list [flipflop::nodeset [flipflop::parse dr2cmos_1 {flipflop CLK Q {A A_N} {LATCH LATCH_N}}] 1 1.2] \
+        [flipflop::nodeset [flipflop::parse dr2cmos_1 {flipflop CLK Q {A A_N}}] 0 1.2]
+} {{Q 1.2 xdut.LATCH 1.2 xdut.LATCH_N 0} {Q 0}}
+
+test flipflop-deck-nodeset {a search deck starts the state nodes from the old value} {
+    set search [lindex [flipflop::searches dr2cmos_1 {flipflop CLK Q {A A_N} {LATCH LATCH_N}} [flipflop_corner] none.spice \
+        {A A_N CLK Q VDD VSS} [file join [tcltest::temporaryDirectory] flipflop]] 0]
+    join [lsearch -all -inline [split [lindex [flipflop::deck $search [lrepeat 16 0.1e-9]] 0] \n] .nodeset*] |
+} {.nodeset v(q)=0|.nodeset v(xdut.latch)=0|.nodeset v(xdut.latch_n)=1.2}
 
 # searches
-test flipflop-searches {six tables: setup and hold of each edge, and both pulses} {
+test flipflop-searches {eight searches: setup and hold of each edge, and both pulses for each value} {
     lmap search [flipflop_searches] {dict get $search name}
-} {setup_rise setup_fall hold_rise hold_fall pulse_high pulse_low}
+} {setup_rise setup_fall hold_rise hold_fall pulse_high_rise pulse_high_fall pulse_low_rise pulse_low_fall}
 
 test flipflop-search-points {a constraint table has 4 by 4 points, a pulse table 4} {
     lmap search [flipflop_searches] {llength [dict get $search points]}
-} {16 16 16 16 4 4}
+} {16 16 16 16 4 4 4 4}
+
+test flipflop-pulse-low-sources {the low pulse of a 0 evaluates a 1 first and then moves the pair to 0} {
+    set plan [flipflop::sources [lindex [flipflop_searches] 7]]
+    list [dict get $plan sources A] [dict get $plan sources A_N] [dict get $plan wanted] [dict get $plan old]
+} {{pwl(0 1.2 {f1 + 0.3n} 1.2 {f1 + 0.35n} 0)} {pwl(0 0 {f1 + 0.3n} 0 {f1 + 0.35n} 1.2)} 0 1}
 
 # trial sources
 test flipflop-setup-rise-sources {setup of a rise: A rises before CLK, Q must end at 1} {
@@ -86,7 +111,7 @@ test flipflop-pulse-triangle {a high pulse narrower than the ramp is a triangle 
 } {0.900 50.0}
 
 test flipflop-pulse-low-triangle {a low pulse narrower than the ramp dips to the level that a high one peaks at, mirrored} {
-    set search [lindex [flipflop_searches] 5]
+    set search [lindex [flipflop_searches] 6]
     set params [dict get [flipflop::trial $search [dict create clock_slew 0.06] 50e-12] params]
     format %.3f [dict get $params trough]
 } 0.300
@@ -150,9 +175,12 @@ proc flipflop_stubbed {boundaries script} {
     return -code $status $result
 }
 
-proc flipflop_boundaries {setup hold pulse} {
+proc flipflop_boundaries {setup hold pulse {pulse_zero ""}} {
+    if {$pulse_zero eq ""} {
+        set pulse_zero $pulse
+    }
     return [dict create setup_rise $setup setup_fall $setup hold_rise $hold hold_fall $hold \
-        pulse_high $pulse pulse_low $pulse]
+        pulse_high_rise $pulse pulse_high_fall $pulse_zero pulse_low_rise $pulse pulse_low_fall $pulse_zero]
 }
 
 test flipflop-search-converges {every table ends within 1 ps above the boundary, on the side that captures} {
@@ -166,6 +194,20 @@ test flipflop-search-converges {every table ends within 1 ps above the boundary,
     }
     set result
 } {1 1 1}
+
+test flipflop-pulse-longer {a pulse table takes the longer of a 1 and a 0, in both orders} {
+    set result {}
+    foreach {one zero} {123e-12 167e-12 167e-12 123e-12} {
+        flipflop_stubbed [flipflop_boundaries -46e-12 56e-12 $one $zero] {
+            set tables [flipflop::constraints [flipflop::run [flipflop_searches] 1]]
+        }
+        foreach name {pulse_high pulse_low} {
+            set value [lindex [dict get $tables $name values] 0 0]
+            lappend result [expr {$value >= 0.167 && $value - 0.167 < 0.001}]
+        }
+    }
+    list $result [lsort [dict keys $tables]]
+} {{1 1 1 1} {hold_fall hold_rise pulse_high pulse_low setup_fall setup_rise}}
 
 test flipflop-search-table-shape {a constraint table is 4 rows by 4, over data and clock slews} {
     flipflop_stubbed [flipflop_boundaries -46e-12 56e-12 123e-12] {
@@ -198,7 +240,7 @@ test flipflop-search-never-fails {a pulse that captures even at zero width stops
             flipflop::run [flipflop_searches] 1
         }
     } message
-    string match "flipflop: dr2cmos_1 pulse_high does not fail at 0 ns, the end of its range*" $message
+    string match "flipflop: dr2cmos_1 pulse_high_rise does not fail at 0 ns, the end of its range*" $message
 } 1
 
 test flipflop-constraints-missing {a flip-flop without its pulse tables has no Liberty} {

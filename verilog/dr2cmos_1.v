@@ -9,9 +9,9 @@ module dr2cmos_1 (A, A_N, CLK, Q);
   reg Q;
   always @(posedge CLK) Q <= A;
   specify
-    (posedge CLK => (Q +: A)) = (0.8669, 0.9378);
-    $setuphold(posedge CLK, A, -0.0654, 0.0928);
-    $setuphold(posedge CLK, A_N, -0.0654, 0.0928);
+    (posedge CLK => (Q +: A)) = (0.5323, 0.4408);
+    $setuphold(posedge CLK, A, -0.0645, 0.0928);
+    $setuphold(posedge CLK, A_N, -0.0645, 0.0928);
   endspecify
 endmodule
 `endcelldefine

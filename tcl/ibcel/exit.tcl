@@ -1,26 +1,30 @@
 # Layout of the exit dr2cmos_1: a StrongARM latch beside a NAND set-reset
-# latch. The NMOS row sits at the bottom of its row, so that the band between
-# the rows holds five Metal1 levels. The latch halves mirror each other about
-# the split of the foot, and three Metal1 columns without devices (|) stand
-# beside the end contacts R_N, Q and QB of the NMOS row:
+# latch and an output inverter. The NMOS row sits at the bottom of its row,
+# so that the band between the rows holds five Metal1 levels. The latch
+# halves mirror each other about the split of the foot, and three Metal1
+# columns without devices (|) stand beside the end contacts R_N, LATCH and
+# LATCH_N of the NMOS row:
 #
-#   PMOS row   VDD [PL1 R_N] S_N [PC1 CLK] VDD [PC3 CLK] SX | RX [PC4 CLK] VDD [PC2 CLK] R_N [PL2 S_N] VDD     VDD [PS1 S_N] Q [PS2 QB] VDD [PS3 Q] QB [PS4 R_N] VDD
-#   NMOS row   S_N [NL1 R_N] SX [N1 A] TAIL [NF CLK] VSS | VSS [NF CLK] TAIL [N2 A_N] RX [NL2 S_N] R_N  |R_N |Q  Q [NS1 S_N] STACK_Q [NS2 QB] VSS [NS3 Q] STACK_QB [NS4 R_N] QB  |QB
+#   PMOS row   VDD [PL1 R_N] S_N [PC1 CLK] VDD [PC3 CLK] SX | RX [PC4 CLK] VDD [PC2 CLK] R_N [PL2 S_N] VDD     VDD [PS1 S_N] LATCH [PS2 LATCH_N] VDD [PS3 LATCH] LATCH_N [PS4 R_N] VDD          VDD [PO LATCH_N] Q
+#   NMOS row   S_N [NL1 R_N] SX [N1 A] TAIL [NF CLK] VSS | VSS [NF CLK] TAIL [N2 A_N] RX [NL2 S_N] R_N  |R_N |LATCH  LATCH [NS1 S_N] STACK [NS2 LATCH_N] VSS [NS3 LATCH] STACK_N [NS4 R_N] LATCH_N  |LATCH_N  VSS [NO LATCH_N] Q
 #
-#   band         StrongARM                                 set-reset latch
-#   0.78  tail   TAIL bar, R_N out to its column           Q pin out to its column, QB out to its column
-#   1.12  clock  CLK contact and pin                       R_N on Metal2 (1.355) to the gate of NS4/PS4
+#   band         StrongARM                                 set-reset latch and output
+#   0.78  tail   TAIL bar, R_N out to its column           LATCH and LATCH_N out to their columns
+#   1.12  clock  CLK contact and pin                       R_N on Metal2 (1.355) to the gate of NS4/PS4; LATCH_N on to the gate of NO/PO
 #   1.51  inner  SX and RX up to PC3 and PC4
-#   1.85  input  A, A_N, S_N down to the gate of NL2/PL2   S_N and QB down to the gates of NS1/PS1, NS2/PS2
-#   2.24  output                                           Q over NS1's gate to PS1's drain and the gate of NS3/PS3
+#   1.85  input  A, A_N, S_N down to the gate of NL2/PL2   S_N and LATCH_N down to the gates of NS1/PS1, NS2/PS2
+#   2.24  output                                           LATCH over NS1's gate to PS1's drain and the gate of NS3/PS3
 #   2.315 upper  R_N from the gate of NL1/PL1 on Metal2 to N2's tail contact, then on Metal1 past NL2's gate to PC2 and its column
-#   2.84  over   S_N on Metal2 from NL1's drain up the side, through PL1's drain, to both its gates; QB on Metal2 to PS3's drain
+#   2.84  over   S_N on Metal2 from NL1's drain up the side, through PL1's drain, to both its gates; LATCH_N on Metal2 to PS3's drain
 #
 # Each gate of a cross-coupled pair lies between the two contacts of the net
 # it does not carry, so that net leaves one of them on Metal2 or through a
 # spare column. The clock gates of the PMOS row meet on a poly bridge over
 # the row, and the two foot gates run straight up into it. The pins of A,
 # A_N, CLK and Q have their Metal2 tracks free below them.
+#
+# Q comes from its own inverter, so that the latch flips in the same time
+# whatever Q carries.
 
 namespace eval ibcel::exit {
     variable left 0.33
@@ -42,8 +46,11 @@ namespace eval ibcel::exit {
 
     # Widest devices that the band holds: the tail bar passes 0.18 um over
     # the foot's VSS contacts, and the gate contacts of NL1/PL1 and NS3/PS3
-    # keep 0.14 um from the PMOS active.
-    variable most {-wn 0.30 -wp 0.35 -wsn 0.50 -wsp 0.45}
+    # keep 0.14 um from the PMOS active. The output inverter fills its rows.
+    variable most {-wn 0.30 -wp 0.35 -wsn 0.50 -wsp 0.45 -wqn 0.79 -wqp 1.20}
+
+    # gate contact of the output inverter, between its rows
+    variable output_gate_y 1.475
 }
 
 proc ibcel::exit::um {value} {
@@ -67,7 +74,7 @@ proc ibcel::exit::via {net x y {shape tall}} {
     return $line
 }
 
-proc ibcel::exit::layout {wn wp wsn wsp l} {
+proc ibcel::exit::layout {wn wp wsn wsp wqn wqp l} {
     variable left
     variable n_bottom
     variable bridge
@@ -80,13 +87,14 @@ proc ibcel::exit::layout {wn wp wsn wsp l} {
     variable latch_y
     variable over_y
     variable most
+    variable output_gate_y
     set g [dict create]
     set devices {}
     set wiring {}
 
     # limits of this arrangement
-    foreach {option width} [list -wn $wn -wp $wp -wsn $wsn -wsp $wsp] {
-        if {$width < 0.30 - 1e-9} {
+    foreach {option width} [list -wn $wn -wp $wp -wsn $wsn -wsp $wsp -wqn $wqn -wqp $wqp] {
+        if {$width < 0.30 - 1e-9 && $option ni {-wqn -wqp}} {
             error "ibcel: $option $width must be at least 0.30 um; the exit layout shares contacts at the pitch of undogboned devices"
         }
         if {$width > [dict get $most $option] + 1e-9} {
@@ -110,9 +118,15 @@ proc ibcel::exit::layout {wn wp wsn wsp l} {
     set h {}
     for {set k 0} {$k < 4} {incr k} {lappend h [um [expr {[lindex $y $k] + $pitch / 2}]]}
     lassign $h h1 h2 h3 h4
-    # QB's column beyond the latch keeps its Via1 0.09 um from the side
-    set sites [expr {max([ibcel::template::sites_for [expr {[lindex $y 4] + 0.15 + 0.075}]],
-        int(ceil(([lindex $y 4] + 0.25 + 0.105 + 0.09) / $ibcel::template::site_width - 1e-6)))}]
+    # Output inverter beyond LATCH_N's column: its supply contacts keep
+    # 0.18 um of Metal1 from the column, and its Q contact takes Act.b/2
+    # from the side.
+    set latch_n_column [um [expr {[lindex $y 4] + 0.25}]]
+    set out_pitch [expr {max([ibcel::template::pitch $wqn $l], [ibcel::template::pitch $wqp $l])}]
+    set supply [um [expr {$latch_n_column + 0.08 + 0.18 + 0.13}]]
+    set out [um [expr {$supply + $out_pitch / 2}]]
+    set q_x [um [expr {$supply + $out_pitch}]]
+    set sites [ibcel::template::sites_for [expr {$q_x + 0.15}]]
     dict set g sites $sites
 
     # StrongARM latch
@@ -132,19 +146,24 @@ proc ibcel::exit::layout {wn wp wsn wsp l} {
     lappend devices "PL2 sg13_lv_pmos {R_N S_N VDD} $wp $l $g6 y $pmos"
 
     # set-reset latch
-    lappend devices "NS1 sg13_lv_nmos {Q S_N STACK_Q} $wsn $l $h1 y $n_bottom"
-    lappend devices "NS2 sg13_lv_nmos {STACK_Q QB VSS} $wsn $l $h2 y $n_bottom"
-    lappend devices "NS3 sg13_lv_nmos {VSS Q STACK_QB} $wsn $l $h3 y $n_bottom"
-    lappend devices "NS4 sg13_lv_nmos {STACK_QB R_N QB} $wsn $l $h4 y $n_bottom"
-    lappend devices "PS1 sg13_lv_pmos {VDD S_N Q} $wsp $l $h1 y $pmos_sr"
-    lappend devices "PS2 sg13_lv_pmos {Q QB VDD} $wsp $l $h2 y $pmos_sr"
-    lappend devices "PS3 sg13_lv_pmos {VDD Q QB} $wsp $l $h3 y $pmos_sr"
-    lappend devices "PS4 sg13_lv_pmos {QB R_N VDD} $wsp $l $h4 y $pmos_sr"
+    lappend devices "NS1 sg13_lv_nmos {LATCH S_N STACK} $wsn $l $h1 y $n_bottom"
+    lappend devices "NS2 sg13_lv_nmos {STACK LATCH_N VSS} $wsn $l $h2 y $n_bottom"
+    lappend devices "NS3 sg13_lv_nmos {VSS LATCH STACK_N} $wsn $l $h3 y $n_bottom"
+    lappend devices "NS4 sg13_lv_nmos {STACK_N R_N LATCH_N} $wsn $l $h4 y $n_bottom"
+    lappend devices "PS1 sg13_lv_pmos {VDD S_N LATCH} $wsp $l $h1 y $pmos_sr"
+    lappend devices "PS2 sg13_lv_pmos {LATCH LATCH_N VDD} $wsp $l $h2 y $pmos_sr"
+    lappend devices "PS3 sg13_lv_pmos {VDD LATCH LATCH_N} $wsp $l $h3 y $pmos_sr"
+    lappend devices "PS4 sg13_lv_pmos {LATCH_N R_N VDD} $wsp $l $h4 y $pmos_sr"
+
+    # output inverter
+    lappend devices "NO sg13_lv_nmos {VSS LATCH_N Q} $wqn $l $out y $n_bottom"
+    lappend devices "PO sg13_lv_pmos {VDD LATCH_N Q} $wqp $l $out y [um [expr {$ibcel::template::pmos_top - [ibcel::diffusion_height $wqp]}]]"
 
     # rails
     lappend wiring "rail VSS NF.1.right" "rail VSS NF.2.left" "rail VSS NS2.right"
     lappend wiring "rail VDD PL1.left" "rail VDD PC1.right" "rail VDD PC4.right" "rail VDD PL2.right"
     lappend wiring "rail VDD PS1.left" "rail VDD PS2.right" "rail VDD PS4.right"
+    lappend wiring "rail VSS NO.left" "rail VDD PO.left"
 
     # clock: foot gates straight up into the bridge over the PMOS row
     set half [expr {$l / 2}]
@@ -201,15 +220,15 @@ proc ibcel::exit::layout {wn wp wsn wsp l} {
 
     # latch gates straight through the band
     lappend wiring "gates R_N NL1 PL1" "gates S_N NL2 PL2"
-    foreach net {S_N QB Q R_N} first {NS1 NS2 NS3 NS4} second {PS1 PS2 PS3 PS4} {
+    foreach net {S_N LATCH_N LATCH R_N} first {NS1 NS2 NS3 NS4} second {PS1 PS2 PS3 PS4} {
         lappend wiring "gates $net $first $second"
     }
 
     # Spare columns: R_N's keeps 0.18 um from the S_N pad on NL2's gate and
-    # Q's from R_N's Via1, and QB's leaves room for the Via1 of R_N on NS4's gate.
+    # LATCH's from R_N's Via1, and LATCH_N's leaves room for the Via1 of R_N
+    # on NS4's gate.
     set r_column [um [expr {$g6 + 0.435}]]
-    set q_column [um [expr {$r_column + 0.37}]]
-    set qb_column [um [expr {[lindex $y 4] + 0.25}]]
+    set latch_column [um [expr {$r_column + 0.37}]]
     lassign $output_level o0 o1
     lassign $upper_level u0 u1
     set upper_y [um [expr {($u0 + $u1) / 2}]]
@@ -259,39 +278,51 @@ proc ibcel::exit::layout {wn wp wsn wsp l} {
     lappend wiring [via R_N $h4 $latch_y wide]
     lappend wiring [box m1 R_N [expr {$h4 - 0.145}] [expr {$latch_y - 0.105}] [expr {$h4 + 0.145}] [expr {$latch_y + 0.245}]]
 
-    # Q: NMOS contact out to the spare column, over NS1's gate to PS1's
-    # drain and on to the gate of NS3/PS3; the pin is the jog to the column
-    set q_n [lindex $y 0]
-    set q_p [lindex $y 1]
-    set q_top [um [expr {$t0 + 0.21}]]
-    set q_y [um [expr {($o0 + $o1) / 2}]]
-    lappend wiring [strip m1 Q $q_n $n_contact $q_top]
-    lassign [ibcel::template::reach $sites [expr {$q_column - 0.08}] [expr {$q_p - 0.31}] $q_column {} 1] w0 w1
-    lappend wiring "pin Q [um [expr {min($w0, $q_column - 0.08)}]] $t0 [um [expr {max($w1, $q_n + 0.08)}]] $q_top"
-    lappend wiring [strip m1 Q $q_column $t0 $o1]
-    lappend wiring [box m1 Q [expr {$q_column - 0.08}] $o0 [expr {$h3 + 0.13}] $o1]
-    lappend wiring [strip m1 Q $q_p $o0 $p_contact_sr]
-    lappend wiring "contact Q $h3 $q_y"
+    # LATCH: NMOS contact out to the spare column, over NS1's gate to PS1's
+    # drain and on to the gate of NS3/PS3
+    set latch_n [lindex $y 0]
+    set latch_p [lindex $y 1]
+    set latch_top [um [expr {$t0 + 0.21}]]
+    set latch_contact_y [um [expr {($o0 + $o1) / 2}]]
+    lappend wiring [strip m1 LATCH $latch_n $n_contact $latch_top]
+    lappend wiring [box m1 LATCH [expr {$latch_column - 0.08}] $t0 [expr {$latch_n + 0.08}] $latch_top]
+    lappend wiring [strip m1 LATCH $latch_column $t0 $o1]
+    lappend wiring [box m1 LATCH [expr {$latch_column - 0.08}] $o0 [expr {$h3 + 0.13}] $o1]
+    lappend wiring [strip m1 LATCH $latch_p $o0 $p_contact_sr]
+    lappend wiring "contact LATCH $h3 $latch_contact_y"
 
-    # QB: NMOS contact out to the column beyond the latch, on Metal2 over
-    # the PMOS row to PS3's drain and down to the gate of NS2/PS2
-    set qb_n [lindex $y 4]
-    set qb_p [lindex $y 3]
-    lappend wiring [strip m1 QB $qb_n $n_contact $t1]
-    lappend wiring [box m1 QB [expr {$qb_n - 0.08}] $t0 [expr {$qb_column + 0.08}] $t1]
-    lappend wiring [strip m1 QB $qb_column $t0 [expr {$latch_y + 0.145}]]
-    lappend wiring [via QB $qb_column $latch_y]
-    lappend wiring [box m2 QB [expr {$qb_column - 0.105}] [expr {$latch_y - 0.145}] [expr {$qb_column + 0.105}] [expr {$over_y + 0.105}]]
-    lappend wiring [box m2 QB [expr {$h2 - 0.10}] [expr {$over_y - 0.105}] [expr {$qb_column + 0.105}] [expr {$over_y + 0.105}]]
-    lappend wiring [via QB $qb_p $over_y wide]
-    lappend wiring [box m1 QB [expr {$qb_p - 0.18}] [expr {$o1 + 0.22}] [expr {$qb_p + 0.18}] $rail_clear]
-    lappend wiring [box m2 QB [expr {$h2 - 0.10}] $a0 [expr {$h2 + 0.10}] [expr {$over_y + 0.105}]]
-    lappend wiring [via QB $h2 $input_y wide]
-    lappend wiring "contact QB $h2 $input_y"
-    lappend wiring [box m1 QB [expr {$h2 - 0.145}] [expr {$a0 - 0.15}] [expr {$h2 + 0.145}] $a1]
+    # LATCH_N: NMOS contact out to the column beyond the latch, on Metal2
+    # over the PMOS row to PS3's drain and down to the gate of NS2/PS2, and
+    # on Metal1 over the VSS contact of NO to the gate of the inverter
+    set latch_n_n [lindex $y 4]
+    set latch_n_p [lindex $y 3]
+    set gate_y $output_gate_y
+    lappend wiring [strip m1 LATCH_N $latch_n_n $n_contact $t1]
+    lappend wiring [box m1 LATCH_N [expr {$latch_n_n - 0.08}] $t0 [expr {$latch_n_column + 0.08}] $t1]
+    lappend wiring [strip m1 LATCH_N $latch_n_column $t0 [expr {$gate_y + 0.08}]]
+    lappend wiring [via LATCH_N $latch_n_column $latch_y]
+    lappend wiring [box m2 LATCH_N [expr {$latch_n_column - 0.105}] [expr {$latch_y - 0.145}] [expr {$latch_n_column + 0.105}] [expr {$over_y + 0.105}]]
+    lappend wiring [box m2 LATCH_N [expr {$h2 - 0.10}] [expr {$over_y - 0.105}] [expr {$latch_n_column + 0.105}] [expr {$over_y + 0.105}]]
+    lappend wiring [via LATCH_N $latch_n_p $over_y wide]
+    lappend wiring [box m1 LATCH_N [expr {$latch_n_p - 0.18}] [expr {$o1 + 0.22}] [expr {$latch_n_p + 0.18}] $rail_clear]
+    lappend wiring [box m2 LATCH_N [expr {$h2 - 0.10}] $a0 [expr {$h2 + 0.10}] [expr {$over_y + 0.105}]]
+    lappend wiring [via LATCH_N $h2 $input_y wide]
+    lappend wiring "contact LATCH_N $h2 $input_y"
+    lappend wiring [box m1 LATCH_N [expr {$h2 - 0.145}] [expr {$a0 - 0.15}] [expr {$h2 + 0.145}] $a1]
+    lappend wiring [box m1 LATCH_N [expr {$latch_n_column - 0.08}] [expr {$gate_y - 0.08}] $supply [expr {$gate_y + 0.08}]]
+    lappend wiring "contact LATCH_N $supply $gate_y"
+    lappend wiring "gates LATCH_N NO PO"
+    lappend wiring "poly LATCH_N $supply [um [expr {$gate_y - 0.15}]] [um [expr {$out + $l / 2}]] [um [expr {$gate_y + 0.15}]]"
+
+    # Q: the inverter's drains, with a pad out to a Metal2 track
+    set q_low [expr {$q_x - 0.13}]
+    set q_high [expr {[ibcel::template::width $sites] - 0.135}]
+    lassign [ibcel::template::reach $sites $q_low $q_high $q_x] w0 w1
+    lappend wiring "pin Q NO.right PO.right"
+    lappend wiring "pin Q [um $q_low] [um [expr {$gate_y - 0.20}]] [um [expr {max($w1, $q_x + 0.13)}]] [um [expr {$gate_y + 0.20}]]"
 
     # the stack nodes have no wiring, so their contacts grow to the Metal1 area
-    foreach net {STACK_Q STACK_QB} column [list [lindex $y 1] [lindex $y 3]] {
+    foreach net {STACK STACK_N} column [list [lindex $y 1] [lindex $y 3]] {
         lappend wiring [box m1 $net [expr {$column - 0.13}] [expr {$n_bottom + 0.07}] [expr {$column + 0.13}] [expr {$n_bottom + 0.45}]]
     }
 

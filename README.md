@@ -22,9 +22,9 @@ The project needs `signoff`, the sign-off command of this machine. Its last line
 | dcml_buf_1 | DCML buffer | 8 | 12.9024 | 2.37 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
 | ldcml_buf_1 | LDCML buffer | 9 | 14.5152 | 3.84 | A, A_N, CLK, VBIAS, Y, Y_N, VDD, VSS |
 | cmos2dr_1 | single-rail entry | 7 | 11.2896 | 2.98 | A, Y, Y_N, VDD, VSS |
-| dr2cmos_1 | sense flip-flop exit | 16 | 25.8048 | 9.84 | A, A_N, CLK, Q, VDD, VSS |
+| dr2cmos_1 | sense flip-flop exit | 18 | 29.0304 | 10.73 | A, A_N, CLK, Q, VDD, VSS |
 
-The area and the wiring capacitance (all nets together) are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts; `make wiring` gives each net's share in `reports/wiring.md`. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`, the current-mode cells in `doc/current_mode.rst`, the entry in `doc/entry.rst` and the exit in `doc/exit.rst`. cmos2dr_1 misses its 5-site goal, which stands in `signoff/pending`.
+The area and the wiring capacitance (all nets together) are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts; `make wiring` gives each net's share in `reports/wiring.md`. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`, the current-mode cells in `doc/current_mode.rst`, the entry in `doc/entry.rst` and the exit in `doc/exit.rst`. cmos2dr_1 and dr2cmos_1 miss their goals of 5 and 16 sites, which stand in `signoff/pending`.
 
 The current-mode cells precharge both outputs high while CLK is low, and in evaluate the output of the input that falls is pulled down (`Y = !CLK | A`, `Y_N = !CLK | A_N`). Their bias input VBIAS takes 0.7 V at every corner. A DCML output must only be read differentially. `benches/swing.sp` runs four-stage chains of both cells at 500 MHz for the swing rows of the specification.
 
@@ -62,13 +62,13 @@ The committed views in `lef/`, `cdl/`, `verilog/` and `lib/` are rebuilt by `mak
 | cmos2dr_1 | A to Y (positive unate) and A to Y_N (negative unate), rise and fall | the kit's input slews, load 1 to 8 fF |
 | dr2cmos_1 | CLK rising to Q, rise and fall | CLK slew 0.0186 to 0.3 ns, the kit's loads |
 | dr2cmos_1 | setup and hold of A and A_N against CLK rising, rise and fall | 4 by 4: data slew 0.0186 to 0.7 ns, CLK slew 0.0186 to 0.3 ns |
-| dr2cmos_1 | least high and low pulse of CLK | CLK slew 0.0186 to 0.3 ns |
+| dr2cmos_1 | least high and low pulse of CLK, the longer of those that capture a 1 and a 0 | CLK slew 0.0186 to 0.3 ns |
 
 A current-mode output's `max_capacitance` is 8 fF, because a larger load reaches past the evaluate phase at ss. CLK's `max_transition` is 0.24 ns on dcml_buf_1 and 0.18 ns on ldcml_buf_1, the slowest clock edges at which their loaded chains keep 0.30 VDD at ss (`make sizing`), so the block's clock trees must meet them. The clock tables still reach 0.3 ns.
 
 In a chain both outputs of a stage droop from the clock edge on, because the tail current runs through both branches while both inputs are still high. The 50 % crossing of one output is therefore the wrong event for a data arc, and the data arcs run between differential events instead. For A to Y, the delay runs from the time at which A_N - A reaches 0.30 VDD to the time at which Y_N - Y reaches 0.30 VDD, with A_N held at VDD and the table's load on both outputs. It is negative where the output pair leads the input pair, which happens at slow input slews because the pair has gain, and it is written as measured. The slew of a data arc is that of the falling output, from 20 % to 80 %. A point whose output pair has not reached 0.30 VDD 1 ns after the clock's 50 % point (the evaluate phase at 500 MHz) stops the characteriser, so every point inside `max_transition` (0.7 ns on A and A_N) and `max_capacitance` resolves. The Liberty's header comment says the same. signoff does not simulate these arcs; they are checked against extracted chains by the ripple check. Pin capacitance comes from the charge over the swing, leakage from each input state, and internal energy from the supply charge less the load's C V squared and leakage. The Verilog models carry a `specify` block whose delays come from the typical Liberty.
 
-The sense flip-flop's constraints are found by bisection (`char/flipflop.tcl`). Each step runs one deck per table in which every point is simulated at its own offset, and keeps the half in which Q changes from ending at the right rail to not. A setup trial moves the pair (A and A_N together, as a legal pair moves) to the new value at the offset before CLK's 50 % point, and a hold trial moves it away from the held value at the offset after it. Both start with Q at the other value (a nodeset). The published value is the last offset that still captured, within 1 ps of the boundary, so that the cell is disturbed well inside 30 % short of it. A Q that ends between the rails counts as not captured, because near the boundary the latch can stay unresolved for longer than the window. Both ends of each range are tried first, and a point that does not capture at one end and fail at the other stops the characteriser. A pulse narrower than the clock's ramp is drawn as a triangle that still crosses 50 % that far apart.
+The sense flip-flop's constraints are found by bisection (`char/flipflop.tcl`). Each step runs one deck per table in which every point is simulated at its own offset, and keeps the half in which Q changes from ending at the right rail to not. A setup trial moves the pair (A and A_N together, as a legal pair moves) to the new value at the offset before CLK's 50 % point, and a hold trial moves it away from the held value at the offset after it. Both start with Q at the other value, by nodesets on Q and on the latch nodes that the description names. A pulse trial captures a 1 or a 0, and the Liberty takes the longer pulse of the two. The published value is the last offset that still captured, within 1 ps of the boundary, so that the cell is disturbed well inside 30 % short of it. A Q that ends between the rails counts as not captured, because near the boundary the latch can stay unresolved for longer than the window. Both ends of each range are tried first, and a point that does not capture at one end and fail at the other stops the characteriser. A pulse narrower than the clock's ramp is drawn as a triangle that still crosses 50 % that far apart.
 
 ## Sizing
 
@@ -101,8 +101,8 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 |---|---|
 | die | 41.28 by 33.60 um |
 | core | 36.48 by 26.88 um, 8 rows of 76 sites, 5 sites and one row from the die origin |
-| cells | 57 of the netlist and 16 tap_1, 833.8 um2, 85.0 % of the core |
-| signal wire | 969 um, on Metal2, Metal3 and Metal4 |
+| cells | 57 of the netlist and 16 tap_1, 859.6 um2, 87.7 % of the core |
+| signal wire | 949 um, on Metal2, Metal3 and Metal4 |
 | supplies | Metal1 follow-pins, a 0.8 um Metal4 strap over each tap column (VDD left, VSS right), both ports at the die edge |
 | ports | D, CLK and VBIAS on the left edge, Q on the right |
 
@@ -110,7 +110,7 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 
 The picture is written by `make picture`.
 
-Each lane fills one row with its cells abutted in lane order, so that the wires of Y and Y_N stay short. A clock leaf sits at the start of the first of its two lanes' rows and that pair's sense inverter at the end, next to the exits, and the root at the start of row 3. Each pair of lanes has its own sense inv_1: with one sense inverter for all eight exits, clk_sense rose so late that the exits' hold against their drivers' precharge failed by 0.059 ns at tt and 0.115 ns at ss (`make block-timing`), and with four it is met by 0.050 and 0.054 ns. The script places tap_1 at both ends of every row (35.52 um apart), because `tapcell` leaves the odd rows of so narrow a core without a tap. The technology LEF puts Metal2 tracks at x = 0.48 k, while our pins sit on x = 0.24 + 0.48 k, so the platform moves the vertical layers' tracks by half a pitch and the core starts a whole number of sites from the die origin. `tests/block.test` holds both against `tcl/ibcel/template.tcl`. Until fill_1 exists, the merge step paints the template's NWell and pSD bands over every stretch of a row that no cell covers. Without them the routed block fails LU.a 30 times. The kit's OpenRCX rules are nominal only, so the block has one SPEF, `build/block/pipeline_tt.spef`.
+Each lane fills one row with its cells abutted in lane order, so that the wires of Y and Y_N stay short. A clock leaf sits at the start of the first of its two lanes' rows and that pair's sense inverter at the end, next to the exits, and the root at the start of row 3. Each pair of lanes has its own sense inv_1: with one sense inverter for all eight exits, clk_sense rose so late that the exits' hold against their drivers' precharge failed by 0.059 ns at tt and 0.115 ns at ss (`make block-timing`), and with four it is met by 0.044 ns at both corners. The script places tap_1 at both ends of every row (35.52 um apart), because `tapcell` leaves the odd rows of so narrow a core without a tap. The technology LEF puts Metal2 tracks at x = 0.48 k, while our pins sit on x = 0.24 + 0.48 k, so the platform moves the vertical layers' tracks by half a pitch and the core starts a whole number of sites from the die origin. `tests/block.test` holds both against `tcl/ibcel/template.tcl`. Until fill_1 exists, the merge step paints the template's NWell and pSD bands over every stretch of a row that no cell covers. Without them the routed block fails LU.a 30 times. The kit's OpenRCX rules are nominal only, so the block has one SPEF, `build/block/pipeline_tt.spef`.
 
 ## Make targets
 

@@ -8,16 +8,16 @@ The least input is A - A_N of the exit at its sample for an expected 1 and A_N -
 
 | lane | mix | inverts | wrong at tt | wrong at ss | least input at tt (V) | least input at ss (V) |
 |---|---|---|---:|---:|---:|---:|
-| 0 | DDDL | no | 0 of 10 | 0 of 10 | 1.169 | 0.450 |
+| 0 | DDDL | no | 0 of 10 | 0 of 10 | 1.166 | 0.437 |
 | 1 | DDDL | yes | 0 of 10 | 0 of 10 | 1.195 | 1.031 |
-| 2 | DLDL | no | 0 of 10 | 0 of 10 | 1.191 | 0.661 |
-| 3 | DLDL | yes | 0 of 10 | 0 of 10 | 1.196 | 0.996 |
-| 4 | LDDL | no | 0 of 10 | 0 of 10 | 1.186 | 0.628 |
-| 5 | LDDL | yes | 0 of 10 | 0 of 10 | 1.195 | 1.030 |
-| 6 | LLLL | no | 0 of 10 | 0 of 10 | 1.198 | 1.055 |
-| 7 | LLLL | yes | 0 of 10 | 0 of 10 | 1.198 | 1.066 |
+| 2 | DLDL | no | 0 of 10 | 0 of 10 | 1.191 | 0.657 |
+| 3 | DLDL | yes | 0 of 10 | 0 of 10 | 1.196 | 0.995 |
+| 4 | LDDL | no | 0 of 10 | 0 of 10 | 1.180 | 0.571 |
+| 5 | LDDL | yes | 0 of 10 | 0 of 10 | 1.195 | 1.036 |
+| 6 | LLLL | no | 0 of 10 | 0 of 10 | 1.198 | 1.053 |
+| 7 | LLLL | yes | 0 of 10 | 0 of 10 | 1.198 | 1.067 |
 
-At tt the block read 0 of 80 samples wrong, and the run took 54 s (clk_dcml at the first stages 0.118 to 0.129 ns after the port's rise). At ss the block read 0 of 80 samples wrong, and the run took 54 s (clk_dcml at the first stages 0.182 to 0.199 ns after the port's rise).
+At tt the block read 0 of 80 samples wrong, and the run took 24 s (clk_dcml at the first stages 0.118 to 0.129 ns after the port's rise). At ss the block read 0 of 80 samples wrong, and the run took 24 s (clk_dcml at the first stages 0.182 to 0.199 ns after the port's rise).
 
 ## Late input
 
@@ -29,9 +29,9 @@ Written by `make block-spice-late`: the same runs with D changing 90 ps after cl
 | 1 | 9 of 10 | 9 of 10 | -1.199 | -1.075 |
 | 2 | 9 of 10 | 9 of 10 | -1.197 | -1.077 |
 | 3 | 9 of 10 | 9 of 10 | -1.198 | -1.076 |
-| 4 | 9 of 10 | 9 of 10 | -1.197 | -1.076 |
-| 5 | 9 of 10 | 9 of 10 | -1.199 | -1.075 |
+| 4 | 9 of 10 | 9 of 10 | -1.196 | -1.076 |
+| 5 | 9 of 10 | 9 of 10 | -1.198 | -1.075 |
 | 6 | 9 of 10 | 5 of 10 | -1.201 | -1.081 |
-| 7 | 9 of 10 | 9 of 10 | -1.202 | -1.079 |
+| 7 | 9 of 10 | 9 of 10 | -1.201 | -1.079 |
 
-At tt the late input gave 72 wrong samples of 80, and the run took 57 s. At ss the late input gave 68 wrong samples of 80, and the run took 60 s.
+At tt the late input gave 72 wrong samples of 80, and the run took 25 s. At ss the late input gave 68 wrong samples of 80, and the run took 24 s.

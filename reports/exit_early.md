@@ -29,7 +29,7 @@ A negative least input means that the pair still had the wrong sign when the exi
 | ss | 200 | 0.219 | 0 | -0.010 | 0.038 |
 | ss | 250 | 0.169 | 0 | -0.017 | 0.002 |
 | ss | 300 | 0.119 | 0 | 0.000 | 0.000 |
-| ss | 350 | 0.069 | 18 | 0.003 | -0.003 |
+| ss | 350 | 0.069 | 1 | 0.003 | -0.003 |
 | ss | 400 | 0.019 | 18 | 0.003 | -0.003 |
 
 At tt no early sense edge gave errors. At ss the latest sense edge that gave errors came 0.069 ns after clk_dcml.

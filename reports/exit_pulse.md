@@ -8,28 +8,28 @@ The pair is held at a legal value while CLK rises from a Q of the other value (a
 
 | Q load (fF) | CLK slew 18.6 ps | CLK slew 80 ps | CLK slew 200 ps | CLK slew 300 ps |
 |---:|---:|---:|---:|---:|
-| Liberty min_pulse_width | 213 | 225 | 257 | 282 |
-| 1 | 215 / 203 | 227 / 215 | 258 / 250 | 285 / 273 |
-| 23.4 | 484 / 348, lost | 484 / 344, lost | 488 / 332, lost | 496 / 336, lost |
-| 39 | 656 / 480, lost | 656 / 477, lost | 656 / 465, lost | 660 / 453, lost |
-| 64.8 | 926 / 719, lost | 926 / 715, lost | 926 / 699, lost | 930 / 691, lost |
-| 108 | 1375 / 1133, lost | 1371 / 1129, lost | 1371 / 1113, lost | 1375 / 1105, lost |
-| 180 | 2105 / 1840, lost | 2105 / 1836, lost | 2102 / 1820, lost | 2105 / 1813, lost |
-| 300 | 3309 / 3043, lost | 3305 / 3043, lost | 3305 / 3027, lost | 3305 / 3020, lost |
+| Liberty min_pulse_width | 250 | 257 | 284 | 309 |
+| 1 | 207 / 250 | 219 / 258 | 254 / 285 | 277 / 309 |
+| 23.4 | 207 / 238 | 219 / 246 | 250 / 277 | 277 / 301 |
+| 39 | 207 / 238 | 219 / 246 | 250 / 277 | 277 / 301 |
+| 64.8 | 207 / 238 | 219 / 246 | 250 / 273 | 277 / 301 |
+| 108 | 207 / 234 | 219 / 246 | 250 / 273 | 277 / 301 |
+| 180 | 207 / 234 | 219 / 246 | 250 / 273 | 277 / 297 |
+| 300 | 207 / 234 | 219 / 246 | 250 / 273 | 277 / 297 |
 
-At tt the Liberty's pulse lost a value at 24 of 28 points, and the longest least pulse is 3309 ps.
+At tt the Liberty's pulse kept both values at every point, and the longest least pulse is 309 ps.
 
 ## ss, 1.08 V, 125 C
 
 | Q load (fF) | CLK slew 18.6 ps | CLK slew 80 ps | CLK slew 200 ps | CLK slew 300 ps |
 |---:|---:|---:|---:|---:|
-| Liberty min_pulse_width | 373 | 385 | 417 | 451 |
-| 1 | 375 / 355 | 387 / 367 | 418 / 402 | 453 / 438 |
-| 23.4 | 828 / 590, lost | 828 / 590, lost | 828 / 578, lost | 832 / 574, lost |
-| 39 | 1109 / 816, lost | 1109 / 816, lost | 1109 / 805, lost | 1113 / 793, lost |
-| 64.8 | 1563 / 1215, lost | 1563 / 1215, lost | 1563 / 1203, lost | 1563 / 1191, lost |
-| 108 | 2297 / 1910, lost | 2297 / 1910, lost | 2297 / 1898, lost | 2297 / 1891, lost |
-| 180 | 3496 / 3105, lost | 3496 / 3109, lost | 3496 / 3098, lost | 3496 / 3090, lost |
-| 300 | over 4000 / over 4000, lost | over 4000 / over 4000, lost | over 4000 / over 4000, lost | over 4000 / over 4000, lost |
+| Liberty min_pulse_width | 432 | 439 | 465 | 495 |
+| 1 | 359 / 434 | 371 / 441 | 406 / 465 | 441 / 496 |
+| 23.4 | 359 / 414 | 371 / 422 | 406 / 449 | 441 / 480 |
+| 39 | 359 / 410 | 371 / 418 | 406 / 449 | 441 / 480 |
+| 64.8 | 359 / 410 | 371 / 418 | 406 / 445 | 441 / 480 |
+| 108 | 359 / 410 | 371 / 418 | 406 / 445 | 441 / 477 |
+| 180 | 359 / 406 | 371 / 418 | 406 / 445 | 441 / 477 |
+| 300 | 359 / 406 | 371 / 418 | 406 / 445 | 441 / 477 |
 
-At ss the Liberty's pulse lost a value at 24 of 28 points, and the longest least pulse is over 4000 ps.
+At ss the Liberty's pulse kept both values at every point, and the longest least pulse is 496 ps.

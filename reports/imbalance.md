@@ -8,7 +8,7 @@ The router sets the wires of Y and Y_N apart, so a pair can carry more capacitan
 |---:|---|---:|---:|---:|---|
 | 0.00 | Y_N | 0 | 0.702 | 0.890 | yes |
 | 0.00 | Y | 0 | 0.702 | 0.890 | yes |
-| 0.05 | Y_N | 0 | 0.607 | 0.972 | yes |
+| 0.05 | Y_N | 0 | 0.607 | 0.973 | yes |
 | 0.05 | Y | 0 | 0.813 | 0.835 | yes |
 | 0.10 | Y_N | 0 | 0.489 | 1.026 | yes |
 | 0.10 | Y | 0 | 0.898 | 0.774 | yes |
