@@ -85,6 +85,10 @@ latch's NMOS chain ends on ``LATCH_N``. The band bounds each width from above:
      - 0.79, 1.20
      - the NMOS and PMOS rows
 
+One build at the widest value of every option, and one with ``-wqn 0.20
+-wqp 0.20``, passed signoff's drc, lvs, lef and abutment in a scratch copy
+of the project. CI builds the defaults only.
+
 Each gate of a cross-coupled pair lies between the two contacts of the net
 that it does not carry, so one of the two wires leaves on Metal2 or through a
 spare Metal1 column beside the row. ``S_N`` runs on Metal2 up the cell's left
