@@ -26,7 +26,7 @@ The project needs `signoff`, the sign-off command of this machine. Its last line
 
 The area and the wiring capacitance (all nets together) are those that `signoff run signoff/ibcel.toml -v` reported for the current layouts; `make wiring` gives each net's share in `reports/wiring.md`. The kit's sg13g2_inv_1 takes 5.4432 um2. The row is described in `doc/template.rst`, the current-mode cells in `doc/current_mode.rst`, the entry in `doc/entry.rst` and the exit in `doc/exit.rst`. cmos2dr_1 and dr2cmos_1 miss their goals of 5 and 16 sites, which stand in `signoff/pending`.
 
-The current-mode cells precharge both outputs high while CLK is low, and in evaluate the output of the input that falls is pulled down (`Y = !CLK | A`, `Y_N = !CLK | A_N`). Their bias input VBIAS takes 0.7 V at every corner. A DCML output must only be read differentially. `benches/swing.sp` runs four-stage chains of both cells at 500 MHz for the swing rows of the specification.
+The current-mode cells precharge both outputs high while CLK is low, and in evaluate the output of the input that falls is pulled down (`Y = !CLK | A`, `Y_N = !CLK | A_N`). This holds for legal pairs (A = !A_N) only. With both inputs high through evaluate both outputs discharge, and with both low both stay high, where the Verilog models and the Liberty give the opposite. Their bias input VBIAS takes 0.7 V at every corner. A DCML output must only be read differentially. `benches/swing.sp` runs four-stage chains of both cells at 500 MHz for the swing rows of the specification.
 
 ## Generator
 
@@ -52,7 +52,7 @@ The committed views in `lef/`, `cdl/`, `verilog/` and `lib/` are rebuilt by `mak
 
 ## Characterisation
 
-`char/char.tcl` writes the Liberty of every drawn cell at one corner of the specification (tt: mos_tt, 1.20 V, 25 C; ss: mos_ss, 1.08 V, 125 C, both with VBIAS at 0.7 V). It simulates, in ngspice, the very netlists that signoff re-simulates (`signoff extract`), with one deck for each table and one worker for each core (`nproc`), each in its own folder under `build/char/`. Every point of a table stops once its output has finished the measured edge. Delay is taken at 50 % and slew from 20 % to 80 %, from a straight input ramp, on every arc but the current-mode data arcs.
+`char/char.tcl` writes the Liberty of every drawn cell at one corner of the specification (tt: mos_tt, 1.20 V, 25 C; ss: mos_ss, 1.08 V, 125 C, both with VBIAS at 0.7 V). The library is characterised and verified at these two corners only. Fast silicon is not covered, and with the Y and Y_N imbalance of the routed block (`plan:block:imbalance`) the DDDL lane reads wrong at ff, 1.2 V, 125 C. It simulates, in ngspice, the very netlists that signoff re-simulates (`signoff extract`), with one deck for each table and one worker for each core (`nproc`), each in its own folder under `build/char/`. Every point of a table stops once its output has finished the measured edge. Delay is taken at 50 % and slew from 20 % to 80 %, from a straight input ramp, on every arc but the current-mode data arcs.
 
 | cell | arcs | index |
 |---|---|---|
@@ -74,7 +74,7 @@ The sense flip-flop's constraints are found by bisection (`char/flipflop.tcl`). 
 
 The defaults of the current-mode cells are the least-energy points of `make sizing`, which draws both cells at 90 sets of widths (pair and precharge 0.15 to 0.30 um, bias device 0.30 to 0.60 um, foot 0.15 to 0.50 um and no wider than the bias device), extracts them and runs the swing, energy and delay benches on each. A point may be chosen when every swing row keeps 0.33 VDD at tt and ss (10 % over the specification, because mismatch is not simulated yet), its loaded row keeps 0.30 VDD at ss with the clock at 0.18 ns or slower, and its area meets the cell's goal. `reports/sizing.md` tables every point with its Pareto front of energy and delay, and `reports/sizing.svg` plots them.
 
-| cell | wn | wp | wtail | wfoot | energy per stage at tt (fJ) | over inv_1 | CLK max_transition (ns) |
+| cell | wn | wp | wtail | wfoot | energy per stage at tt, ideal clock driver (fJ) | over inv_1 | CLK max_transition (ns) |
 |---|---|---|---|---|---|---|---|
 | dcml_buf_1 | 0.15 | 0.15 | 0.50 | 0.15 | 4.59 (3.12 supply, 1.48 clock) | 1.16 | 0.24 |
 | ldcml_buf_1 | 0.15 | 0.15 | 0.60 | 0.15 | 7.11 (4.94 supply, 2.17 clock) | 1.79 | 0.18 |
@@ -91,7 +91,7 @@ signoff simulates neither the current-mode data arcs nor our way of measuring en
 | DCML stages in a row before an LDCML | 3 |
 | deepest LDCML that may feed dr2cmos_1 | 3 |
 
-`make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the four mixes of the rule (three, two, one and no DCML stages before each LDCML) and compares, at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early at a depth that the rule allows, and two depths past it are reported without being gated. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells, finds how deep a chain may go and fails when the rule is not held (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with the clock driver on a supply of its own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with a hand calculation of C V squared. `benches/exit.sp` feeds dr2cmos_1 from an ldcml_buf_1 at depth 4 of a DDDL chain, with the block's clock inverters (a DCML leaf, and a sense inverter that drives the exits of two lanes) and 32 cycles of random data, and counts the wrong Q samples for the exit row. It is written by `tclsh benches/exit/write.tcl`, which also writes the deck of `make exit-early`, where an ideal sense clock rises before the LDCML reaches 0.30 VDD.
+`make ripple` builds chains of dcml_buf_1 and ldcml_buf_1 in the four mixes of the rule (three, two, one and no DCML stages before each LDCML) and compares, at tt and ss, the latest arrival that OpenSTA gives from our Liberty with the time at which the chain's differential output first reaches 0.30 VDD in ngspice. STA must never be early at a depth that the rule allows, and two depths past it are reported without being gated. `make depth` runs the mixes of DCML and LDCML stages in one evaluate phase on extracted cells, finds how deep a chain may go and fails when the rule is not held (`reports/depth.md`). `benches/energy.sp` gives the energy per stage and cycle of four-stage chains at 100 MHz and activity 0.5, with an ideal switched clock driver on a supply of its own, so the clock part is the charge into the CLK pins and leaves out a real driver's own, for the energy rows of the specification. `make energy-check` runs the same deck on stand-in cells made of capacitors and switches and compares each printed term with a hand calculation of C V squared. `benches/exit.sp` feeds dr2cmos_1 from an ldcml_buf_1 at depth 4 of a DDDL chain, with the block's clock inverters (a DCML leaf, and a sense inverter that drives the exits of two lanes) and 32 cycles of random data, and counts the wrong Q samples for the exit row. It is written by `tclsh benches/exit/write.tcl`, which also writes the deck of `make exit-early`, where an ideal sense clock rises before the LDCML reaches 0.30 VDD.
 
 ## Block
 
