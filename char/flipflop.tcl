@@ -330,6 +330,29 @@ proc flipflop::results {path count vdd} {
     return $result
 }
 
+# One step of trials: each search's points at OFFSETS (a list for each
+# search), one deck for each search in its folder STEP, all in parallel.
+# Gives for each search a list of {wanted got} end levels of Q.
+proc flipflop::trials {searches offsets step workers} {
+    set jobs {}
+    set expected {}
+    foreach search $searches values $offsets {
+        lassign [deck $search $values] text wanted
+        set folder [file join [dict get $search folder] $step]
+        sim::prepare $folder $text
+        lappend jobs [list $folder "[dict get $search cell] [dict get $search name] [string map {_ { }} $step]"]
+        lappend expected $wanted
+    }
+    sim::run $jobs $workers
+    set result {}
+    foreach search $searches wanted $expected {
+        set got [results [file join [dict get $search folder] $step ngspice.log] [llength $wanted] \
+            [dict get $search corner vdd]]
+        lappend result [lmap want $wanted have $got {list $want $have}]
+    }
+    return $result
+}
+
 # Runs every search to the end, all tables of a step in parallel. The first
 # step tries both ends of each range, which must capture and fail, or the
 # search stops. With FAR set to mark, a point that does not capture at the
@@ -347,23 +370,14 @@ proc flipflop::run {searches workers {far error}} {
 
     # ends of each range
     foreach side {captures fails} {
-        set jobs {}
-        set expected {}
-        foreach search $searches {
-            set offsets [lmap point [dict get $search points] {dict get $point $side}]
-            lassign [deck $search $offsets] text wanted
-            set folder [file join [dict get $search folder] $side]
-            sim::prepare $folder $text
-            lappend jobs [list $folder "[dict get $search cell] [dict get $search name] $side end"]
-            lappend expected $wanted
-        }
-        sim::run $jobs $workers
+        set offsets [lmap search $searches {
+            lmap point [dict get $search points] {dict get $point $side}
+        }]
         set next {}
-        foreach search $searches wanted $expected {
-            set folder [file join [dict get $search folder] $side]
-            set got [results [file join $folder ngspice.log] [llength $wanted] [dict get $search corner vdd]]
+        foreach search $searches ends [trials $searches $offsets $side $workers] {
             set points {}
-            foreach point [dict get $search points] want $wanted have $got {
+            foreach point [dict get $search points] end $ends {
+                lassign $end want have
                 set ok [expr {$have eq $want}]
                 if {$side eq "captures" && !$ok && $far eq "mark"} {
                     dict set point open 1
@@ -382,24 +396,14 @@ proc flipflop::run {searches workers {far error}} {
 
     # halvings
     for {set step 1} {$step <= $steps} {incr step} {
-        set jobs {}
-        set expected {}
-        foreach search $searches {
-            set offsets [lmap point [dict get $search points] {expr {([dict get $point captures] + [dict get $point fails]) / 2}}]
-            lassign [deck $search $offsets] text wanted
-            set folder [file join [dict get $search folder] step_$step]
-            sim::prepare $folder $text
-            lappend jobs [list $folder "[dict get $search cell] [dict get $search name] step $step"]
-            lappend expected [list $offsets $wanted]
-        }
-        sim::run $jobs $workers
+        set offsets [lmap search $searches {
+            lmap point [dict get $search points] {expr {([dict get $point captures] + [dict get $point fails]) / 2}}
+        }]
         set next {}
-        foreach search $searches item $expected {
-            lassign $item offsets wanted
-            set folder [file join [dict get $search folder] step_$step]
-            set got [results [file join $folder ngspice.log] [llength $wanted] [dict get $search corner vdd]]
+        foreach search $searches values $offsets ends [trials $searches $offsets step_$step $workers] {
             set points {}
-            foreach point [dict get $search points] offset $offsets want $wanted have $got {
+            foreach point [dict get $search points] offset $values end $ends {
+                lassign $end want have
                 if {![dict exists $point open]} {
                     dict set point [expr {$have eq $want ? "captures" : "fails"}] $offset
                 }

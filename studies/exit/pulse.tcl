@@ -139,23 +139,10 @@ proc pulse::liberty_offsets {search figures} {
 # One deck per search at the Liberty's pulse; for each search a list of
 # 1 (captured) or 0, in point order
 proc pulse::at_liberty {searches figures workers} {
-    set jobs {}
-    set expected {}
-    foreach search $searches {
-        lassign [flipflop::deck $search [liberty_offsets $search $figures]] text wanted
-        set folder [file join [dict get $search folder] liberty]
-        sim::prepare $folder $text
-        lappend jobs [list $folder "[dict get $search cell] [dict get $search corner name] [dict get $search name] at the Liberty's pulse"]
-        lappend expected $wanted
-    }
-    sim::run $jobs $workers
-    set result {}
-    foreach search $searches wanted $expected {
-        set got [flipflop::results [file join [dict get $search folder] liberty ngspice.log] \
-            [llength $wanted] [dict get $search corner vdd]]
-        lappend result [lmap want $wanted have $got {expr {$have eq $want}}]
-    }
-    return $result
+    set offsets [lmap search $searches {liberty_offsets $search $figures}]
+    return [lmap ends [flipflop::trials $searches $offsets liberty $workers] {
+        lmap end $ends {expr {[lindex $end 0] eq [lindex $end 1]}}
+    }]
 }
 
 # Rows of one corner, one per {slew load}: the least pulse that captures a
