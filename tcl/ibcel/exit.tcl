@@ -10,8 +10,8 @@
 #
 #   band         StrongARM                                 set-reset latch and output
 #   0.78  tail   TAIL bar, R_N out to its column           LATCH and LATCH_N out to their columns
-#   1.12  clock  CLK contact and pin                       R_N on Metal2 (1.355) to the gate of NS4/PS4; LATCH_N on to the gate of NO/PO
-#   1.51  inner  SX and RX up to PC3 and PC4
+#   1.12  clock  CLK contact and pin                       R_N on Metal2 (1.355) to the gate of NS4/PS4
+#   1.51  inner  SX and RX up to PC3 and PC4               LATCH_N on Metal1 (1.475) to the gate contact of NO/PO
 #   1.85  input  A, A_N, S_N down to the gate of NL2/PL2   S_N and LATCH_N down to the gates of NS1/PS1, NS2/PS2
 #   2.24  output                                           LATCH over NS1's gate to PS1's drain and the gate of NS3/PS3
 #   2.315 upper  R_N from the gate of NL1/PL1 on Metal2 to N2's tail contact, then on Metal1 past NL2's gate to PC2 and its column
@@ -293,7 +293,7 @@ proc ibcel::exit::layout {wn wp wsn wsp wqn wqp l} {
 
     # LATCH_N: NMOS contact out to the column beyond the latch, on Metal2
     # over the PMOS row to PS3's drain and down to the gate of NS2/PS2, and
-    # on Metal1 over the VSS contact of NO to the gate of the inverter
+    # on Metal1 to the inverter's gate contact over its supply column
     set latch_n_n [lindex $y 4]
     set latch_n_p [lindex $y 3]
     set gate_y $output_gate_y
